@@ -1,0 +1,53 @@
+* tone: one level at {freq}, both inputs from 50 ohm, the auxiliary 90 degrees behind
+.include ../circuits/anistak.sp
+.include fixture.sp
+.param freq=28e9 vdd=2.5 vdig=1.2 code=8
+.param pavail_dbm=-15 settle=6n
+.param vpeak={sqrt(8*50*1e-3*pow(10, pavail_dbm/10))}
+.param window={10/freq}
+.option klu
+
+* supply, bias and code
+vsupply supply 0 dc {vdd}
+xharness supply vcc iref_main iref_aux code3 code2 code1 code0 harness level={vdig} code={code}
+
+* RF ports
+vsrc_main src_main 0 dc 0 sin(0 {vpeak} {freq} 0 0 0)
+rsrc_main src_main in_main 50
+vsrc_aux src_aux 0 dc 0 sin(0 {vpeak} {freq} 0 0 -90)
+rsrc_aux src_aux in_aux 50
+rload out 0 50
+
+xpa in_main in_aux out vcc 0 iref_main iref_aux code3 code2 code1 code0 anistak
+
+* the saved record starts a tenth of a period early, so it holds ten whole periods
+.tran 0.25p {settle+window} {settle-0.1/freq} 0.75p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(src_main) v(vcc) i(v.xharness.vmeas_vcc) i(v.xharness.vmeas_iref_main) i(v.xharness.vmeas_iref_aux)
++ i(l.xpa.xcombiner.lt3p) i(l.xpa.xcombiner.lt4p) v(xpa.coll_main) v(xpa.coll_aux)
++ v(xpa.base_main) v(xpa.base_aux) v(xpa.xmain.mid) v(xpa.xaux.mid) v(xpa.xmain.base) v(xpa.xaux.base)
+run
+
+* level record
+let v_out = v(out)
+let v_src = v(src_main)
+let v_vcc = v(vcc)
+let i_vcc = i(v.xharness.vmeas_vcc)
+let i_iref_main = i(v.xharness.vmeas_iref_main)
+let i_iref_aux = i(v.xharness.vmeas_iref_aux)
+let i_main = -i(l.xpa.xcombiner.lt3p)
+let i_aux = -i(l.xpa.xcombiner.lt4p)
+let v_coll_main = v(xpa.coll_main)
+let vcb_main_ce = v(xpa.xmain.mid) - v(xpa.base_main)
+let vce_main_ce = v(xpa.xmain.mid)
+let vcb_main_cb = v(xpa.coll_main) - v(xpa.xmain.base)
+let vce_main_cb = v(xpa.coll_main) - v(xpa.xmain.mid)
+let vcb_aux_ce = v(xpa.xaux.mid) - v(xpa.base_aux)
+let vce_aux_ce = v(xpa.xaux.mid)
+let vcb_aux_cb = v(xpa.coll_aux) - v(xpa.xaux.base)
+let vce_aux_cb = v(xpa.coll_aux) - v(xpa.xaux.mid)
+wrdata tone.txt v_out v_src v_vcc i_vcc i_iref_main i_iref_aux i_main i_aux v_coll_main vcb_main_ce vce_main_ce vcb_main_cb vce_main_cb vcb_aux_ce vce_aux_ce vcb_aux_cb vce_aux_cb
+.endc
+.end

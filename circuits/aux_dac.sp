@@ -1,0 +1,50 @@
+* aux_dac: four-bit binary-weighted current DAC for the auxiliary bias
+.subckt aux_dac iref iout code3 code2 code1 code0 vcc gnd
+
+* reference, four separate Nx=2 instances (8 emitters, 7.5 uA each at 60 uA)
+* One emitter resistor a group drops 150 mV, so group currents follow the resistors
+* (gm R = 5.8) and the switch resistance of each bit stays near 1 % of its resistor.
+xqref1 dref dbase eref gnd npn13G2 Nx=2
+xqref2 dref dbase eref gnd npn13G2 Nx=2
+xqref3 dref dbase eref gnd npn13G2 Nx=2
+xqref4 dref dbase eref gnd npn13G2 Nx=2
+xreref eref gnd gnd rppd w=1u l=9.5u
+xrin iref dref gnd rppd w=2u l=0.5u
+
+* reference beta helper and its 20 uA pull-down
+xqhelper vcc dref dbase gnd npn13G2 Nx=1
+xrpulldown dbase gnd gnd rppd w=0.5u l=90u
+
+* always-on unit, so code 0 still gives one LSB and no device sits at zero current
+xqon sum dbase eon gnd npn13G2 Nx=1
+xreon eon gnd gnd rppd w=0.5u l=38u
+
+* bit 3, four Nx=2 units behind 2.5 kohm and a 20 um switch (25 ohm)
+xq3a sum dbase e3 gnd npn13G2 Nx=2
+xq3b sum dbase e3 gnd npn13G2 Nx=2
+xq3c sum dbase e3 gnd npn13G2 Nx=2
+xq3d sum dbase e3 gnd npn13G2 Nx=2
+xre3 e3 s3 gnd rppd w=1u l=9.5u
+xmsw3 s3 code3 gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3p ad=3p ps=24u pd=24u
+
+* bit 2, two Nx=2 units behind 5 kohm
+xq2a sum dbase e2 gnd npn13G2 Nx=2
+xq2b sum dbase e2 gnd npn13G2 Nx=2
+xre2 e2 s2 gnd rppd w=1u l=19u
+xmsw2 s2 code2 gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=1.5p ad=1.5p ps=12u pd=12u
+
+* bit 1, one Nx=2 unit behind 10 kohm
+xq1 sum dbase e1 gnd npn13G2 Nx=2
+xre1 e1 s1 gnd rppd w=0.5u l=19u
+xmsw1 s1 code1 gnd gnd sg13_lv_nmos w=5u l=0.13u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+
+* bit 0, one Nx=1 unit behind 20 kohm
+xq0 sum dbase e0 gnd npn13G2 Nx=1
+xre0 e0 s0 gnd rppd w=0.5u l=38u
+xmsw0 s0 code0 gnd gnd sg13_lv_nmos w=2.5u l=0.13u as=0.75p ad=0.75p ps=5.6u pd=5.6u
+
+* output fold, hv PMOS 1:1 mirror on vcc
+* 20/1 um: 0.25 V overdrive at 70 uA leaves the output 0.3 V of compliance at ss_cold
+xmfold sum sum vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41u pd=41u
+xmout iout sum vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41u pd=41u
+.ends aux_dac

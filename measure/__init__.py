@@ -1,0 +1,5 @@
+"""Product measurements on Anistak simulation waveforms."""
+
+
+class MeasureError(Exception):
+    """A figure that cannot be measured from its inputs."""

@@ -1,0 +1,353 @@
+"""Gain, P1dB, AM-PM, PAE and device stress from one power sweep of the PA."""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.tone import MIN_POINTS_PER_PERIOD, Window, wrap_phase_deg
+from measure.waveform import read_waveform
+
+LOAD_OHM = 50.0
+SWEEP_OFFSETS_DB = (-15.0, -10.0, -6.0, -3.0, -1.5, -0.5, 0.5, 1.5)
+LINEAR_LIMIT_DB = 0.2
+TOP_COMPRESSION_MIN_DB = 1.2
+AMPM_SPAN_DB = 10.0
+TWO_INPUTS_DB = 10.0 * math.log10(2.0)
+
+SIGNAL_COLUMNS = (
+    "v_out",
+    "v_src",
+    "i_vcc",
+    "v_vcc",
+    "i_iref_main",
+    "i_iref_aux",
+    "i_main",
+    "i_aux",
+    "v_coll_main",
+)
+
+
+def dbm(power_w):
+    if not power_w > 0:
+        raise MeasureError(f"power {power_w:.6g} W has no level in dBm")
+    return 10.0 * math.log10(power_w / 1e-3)
+
+
+def watts(power_dbm):
+    return 1e-3 * 10.0 ** (power_dbm / 10.0)
+
+
+def pae_pct(pout_w, pin_w, pdc_w):
+    if not pdc_w > 0:
+        raise MeasureError(f"DC power {pdc_w:.6g} W is not positive, so PAE has no value")
+    return 100.0 * (pout_w - pin_w) / pdc_w
+
+
+@dataclass(frozen=True)
+class LevelFigures:
+    """One input level. Input power is the sum over both sources, each giving pavail."""
+
+    pavail_dbm: float
+    pout_w: float
+    phase_deg: float
+    pdc_w: float
+    idc_main_a: float
+    idc_aux_a: float
+    vcoll_dc_v: float
+    vcoll_min_v: float
+    vce_min_v: dict
+    vcb_peak_v: dict
+
+    @property
+    def pin_w(self):
+        return 2.0 * watts(self.pavail_dbm)
+
+    @property
+    def pin_dbm(self):
+        return self.pavail_dbm + TWO_INPUTS_DB
+
+    @property
+    def pout_dbm(self):
+        return dbm(self.pout_w)
+
+    @property
+    def gain_db(self):
+        return self.pout_dbm - self.pin_dbm
+
+    @property
+    def pae_pct(self):
+        return pae_pct(self.pout_w, self.pin_w, self.pdc_w)
+
+
+@dataclass(frozen=True)
+class SweepFigures:
+    figures: dict
+    worst_device: str
+
+
+def measure_level(
+    pavail_dbm, time, signals, freq, periods=10, rload=LOAD_OHM, points_per_period=MIN_POINTS_PER_PERIOD
+):
+    """Figures of one level from its waveforms, a dict of column name to samples on time."""
+    missing = [name for name in SIGNAL_COLUMNS if name not in signals]
+    if missing:
+        raise MeasureError(f"missing column(s) {', '.join(missing)}")
+    if not rload > 0:
+        raise MeasureError(f"load resistance {rload} ohm is not positive")
+    vcb = _device_columns(signals, "vcb_")
+    vce = _device_columns(signals, "vce_")
+    window = Window(time, freq, periods, points_per_period)
+
+    # Output and phase
+    out = window.phasor(signals["v_out"])
+    source = window.phasor(signals["v_src"])
+    if source == 0:
+        raise MeasureError("v_src carries no tone, so the output phase has no reference")
+
+    # DC power
+    v_vcc = np.asarray(signals["v_vcc"], dtype=float)
+    i_vcc = np.asarray(signals["i_vcc"], dtype=float)
+    i_iref = window.mean(signals["i_iref_main"]) + window.mean(signals["i_iref_aux"])
+    pdc = window.mean(v_vcc * i_vcc) + window.mean(v_vcc) * i_iref
+
+    return LevelFigures(
+        pavail_dbm=float(pavail_dbm),
+        pout_w=abs(out) ** 2 / (2.0 * rload),
+        phase_deg=wrap_phase_deg(np.degrees(np.angle(out / source))),
+        pdc_w=pdc,
+        idc_main_a=window.mean(signals["i_main"]),
+        idc_aux_a=window.mean(signals["i_aux"]),
+        vcoll_dc_v=window.mean(signals["v_coll_main"]),
+        vcoll_min_v=window.minimum(signals["v_coll_main"]),
+        vce_min_v={device: window.minimum(values) for device, values in vce.items()},
+        vcb_peak_v={device: window.maximum(values) for device, values in vcb.items()},
+    )
+
+
+def read_level(pavail_dbm, path, freq, periods=10, rload=LOAD_OHM, points_per_period=MIN_POINTS_PER_PERIOD):
+    time, signals = read_waveform(path, SIGNAL_COLUMNS)
+    try:
+        return measure_level(pavail_dbm, time, signals, freq, periods, rload, points_per_period)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def _device_columns(signals, prefix):
+    devices = {name[len(prefix):]: values for name, values in signals.items() if name.startswith(prefix)}
+    if "" in devices:
+        raise MeasureError(f"column {prefix} names no device")
+    if not devices:
+        raise MeasureError(f"no {prefix}<device> columns")
+    return devices
+
+
+def _crossing(pin_dbm, gains_db, reference_db):
+    """First level compressed 1 dB or more, and the input power of exactly 1 dB compression."""
+    compression = reference_db - gains_db
+    compressed = np.flatnonzero(compression >= 1.0)
+    if compressed.size == 0:
+        raise MeasureError(
+            f"gain never falls 1 dB below {reference_db:.4f} dB; the top level is compressed {compression[-1]:.3f} dB"
+        )
+    k = int(compressed[0])
+    if k == 0:
+        raise MeasureError("the lowest level is already compressed 1 dB")
+
+    # Quadratic through levels k-1, k, k+1, or the top three
+    first = min(k - 1, len(pin_dbm) - 3)
+    origin = pin_dbm[k - 1]
+    fit = slice(first, first + 3)
+    coefficients = np.polyfit(pin_dbm[fit] - origin, gains_db[fit], 2)
+    coefficients[-1] -= reference_db - 1.0
+
+    # The fit is above the target at level k-1 and not above it at level k, so it
+    # crosses once in between; bisection finds that root whatever the curvature.
+    low, high = 0.0, pin_dbm[k] - origin
+    for _ in range(64):
+        middle = 0.5 * (low + high)
+        if np.polyval(coefficients, middle) > 0.0:
+            low = middle
+        else:
+            high = middle
+    return k, origin + 0.5 * (low + high)
+
+
+def _sorted_levels(pavail_dbm, values):
+    pavail_dbm = np.asarray(pavail_dbm, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if pavail_dbm.ndim != 1 or pavail_dbm.shape != values.shape:
+        raise MeasureError(f"{pavail_dbm.size} input levels against {values.size} values")
+    if pavail_dbm.size < 3:
+        raise MeasureError(f"{pavail_dbm.size} level(s), at least 3 needed")
+    if not (np.isfinite(pavail_dbm).all() and np.isfinite(values).all()):
+        raise MeasureError("input levels or values are not finite")
+    order = np.argsort(pavail_dbm, kind="stable")
+    pavail_dbm, values = pavail_dbm[order], values[order]
+    if (np.diff(pavail_dbm) <= 0).any():
+        raise MeasureError("two levels have the same input power")
+    return pavail_dbm, values
+
+
+def p1db_prescan(pavail_dbm, gains_db):
+    """Available power per input at 1 dB compression, against the gain of the lowest level."""
+    pavail_dbm, gains_db = _sorted_levels(pavail_dbm, gains_db)
+    return float(_crossing(pavail_dbm, gains_db, gains_db[0])[1])
+
+
+def sweep_grid(p1db_in_dbm):
+    """Available power per input of each level of the sweep."""
+    return [p1db_in_dbm + offset for offset in SWEEP_OFFSETS_DB]
+
+
+def _between(lower, upper, fraction):
+    return lower + fraction * (upper - lower)
+
+
+def _ampm_deg(pout_dbm, phase_deg, op1db_dbm):
+    low, high = op1db_dbm - AMPM_SPAN_DB, op1db_dbm
+
+    # Phase is interpolated in output power, so use only the levels where it still rises.
+    falls = np.flatnonzero(np.diff(pout_dbm) <= 0)
+    rising = falls[0] + 1 if falls.size else pout_dbm.size
+    pout_dbm, phase_deg = pout_dbm[:rising], phase_deg[:rising]
+    if low < pout_dbm[0]:
+        raise MeasureError(
+            f"the lowest level gives {pout_dbm[0]:.2f} dBm, above the AM-PM range start {low:.2f} dBm"
+        )
+    if high > pout_dbm[-1]:
+        raise MeasureError(f"output power stops rising at {pout_dbm[-1]:.2f} dBm, below P1dB {high:.2f} dBm")
+
+    ends = np.interp([low, high], pout_dbm, phase_deg)
+    inside = phase_deg[(pout_dbm > low) & (pout_dbm < high)]
+    phases = np.concatenate((ends, inside))
+    return float(phases.max() - phases.min())
+
+
+def sweep_figures(levels):
+    """Figures of the sweep, by name, from the figures of its levels."""
+    levels = sorted(levels, key=lambda level: level.pavail_dbm)
+    _, pin_dbm = _sorted_levels([level.pavail_dbm for level in levels], [level.pin_dbm for level in levels])
+    vcb_devices = list(levels[0].vcb_peak_v)
+    vce_devices = list(levels[0].vce_min_v)
+    for level in levels:
+        if set(level.vcb_peak_v) != set(vcb_devices) or set(level.vce_min_v) != set(vce_devices):
+            raise MeasureError(f"the level at {level.pavail_dbm:g} dBm has other devices than the lowest level")
+    if not vcb_devices:
+        raise MeasureError("no device collector-base voltage to judge")
+
+    gain_db = np.array([level.gain_db for level in levels])
+    pout_dbm = np.array([level.pout_dbm for level in levels])
+    phase_deg = np.unwrap([level.phase_deg for level in levels], period=360.0)
+
+    # Sweep validity
+    gain_ss = gain_db[0]
+    if abs(gain_db[1] - gain_ss) > LINEAR_LIMIT_DB:
+        raise MeasureError(
+            f"the lowest level is not in the linear region: gain {gain_ss:.3f} dB there, "
+            f"{gain_db[1]:.3f} dB at the next level ({LINEAR_LIMIT_DB} dB allowed)"
+        )
+    top_compression = gain_ss - gain_db[-1]
+    if top_compression < TOP_COMPRESSION_MIN_DB:
+        raise MeasureError(
+            f"the top level is compressed {top_compression:.3f} dB, at least {TOP_COMPRESSION_MIN_DB} dB needed"
+        )
+
+    # P1dB
+    k, pin_p1db = _crossing(pin_dbm, gain_db, gain_ss)
+    op1db = pin_p1db + gain_ss - 1.0
+    fraction = (pin_p1db - pin_dbm[k - 1]) / (pin_dbm[k] - pin_dbm[k - 1])
+
+    # PAE and collector-base peak at P1dB
+    below, above = levels[k - 1], levels[k]
+    pae = _between(below.pae_pct, above.pae_pct, fraction)
+    vcb_peak = {
+        device: _between(below.vcb_peak_v[device], above.vcb_peak_v[device], fraction) for device in vcb_devices
+    }
+    worst_device = max(vcb_peak, key=vcb_peak.get)
+
+    figures = {
+        "gain_ss_db": gain_ss,
+        "op1db_dbm": op1db,
+        "ip1db_dbm": pin_p1db - TWO_INPUTS_DB,
+        "ampm_deg": _ampm_deg(pout_dbm, phase_deg, op1db),
+        "pae_pct": pae,
+        "vcb_peak_v": vcb_peak[worst_device],
+    }
+
+    # Levels
+    for index, level in enumerate(levels):
+        prefix = f"level{index}_"
+        figures[prefix + "pin_dbm"] = pin_dbm[index]
+        figures[prefix + "pout_dbm"] = pout_dbm[index]
+        figures[prefix + "gain_db"] = gain_db[index]
+        figures[prefix + "phase_deg"] = phase_deg[index]
+        figures[prefix + "idc_main_ma"] = 1e3 * level.idc_main_a
+        figures[prefix + "idc_aux_ma"] = 1e3 * level.idc_aux_a
+        figures[prefix + "vcoll_dc_v"] = level.vcoll_dc_v
+        figures[prefix + "vcoll_min_v"] = level.vcoll_min_v
+        for device in vce_devices:
+            figures[f"{prefix}vce_min_{device}_v"] = level.vce_min_v[device]
+
+    figures = {name: float(value) for name, value in figures.items()}
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise MeasureError(f"figure(s) without a finite value: {', '.join(bad)}")
+    return SweepFigures(figures, worst_device)
+
+
+def measure_sweep(level_specs, freq, periods=10, rload=LOAD_OHM, points_per_period=MIN_POINTS_PER_PERIOD):
+    """Sweep figures from (available power per input in dBm, waveform file) pairs."""
+    levels = [read_level(pavail, path, freq, periods, rload, points_per_period) for pavail, path in level_specs]
+    return sweep_figures(levels)
+
+
+def parse_level_spec(text):
+    pavail, separator, path = text.partition(":")
+    try:
+        pavail_dbm = float(pavail)
+    except ValueError:
+        pavail_dbm = math.nan
+    if not separator or not path or not math.isfinite(pavail_dbm):
+        raise MeasureError(f"level '{text}' is not PAVAIL_DBM:FILE")
+    return pavail_dbm, Path(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.compression", description=__doc__)
+    parser.add_argument("--freq", type=float, required=True, help="tone frequency in Hz")
+    parser.add_argument("--periods", type=int, default=10, help="whole periods at the end of each record")
+    parser.add_argument("--rload", type=float, default=LOAD_OHM, help="load resistance in ohm")
+    parser.add_argument(
+        "levels", nargs="*", metavar="PAVAIL_DBM:FILE", help="available power per input and its waveform file"
+    )
+
+    # A level below 0 dBm starts with a minus sign, which argparse takes for an unknown option,
+    # and then it leaves the levels after it unparsed too; collect them all from what is left.
+    args, others = parser.parse_known_args(argv)
+    unknown = [text for text in others if text.startswith("-") and not re.match(r"-[0-9.]", text)]
+    if unknown:
+        parser.error(f"unrecognized arguments: {' '.join(unknown)}")
+    if not args.levels + others:
+        parser.error("no PAVAIL_DBM:FILE level given")
+
+    try:
+        level_specs = [parse_level_spec(text) for text in args.levels + others]
+        sweep = measure_sweep(level_specs, args.freq, args.periods, args.rload)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in sweep.figures.items():
+        print(f"{name} = {value:.7g}")
+    print(f"* vcb_peak_device: {sweep.worst_device}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

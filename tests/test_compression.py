@@ -1,0 +1,290 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.compression import (
+    SWEEP_OFFSETS_DB,
+    measure_level,
+    p1db_prescan,
+    pae_pct,
+    sweep_figures,
+    sweep_grid,
+    watts,
+)
+from synthetic import FREQ, RappPA
+
+TWO_INPUTS_DB = 10.0 * math.log10(2.0)
+
+
+def sweep(pa, estimate_offset_db=0.0, phases=None):
+    levels = [pa.level(pavail) for pavail in sweep_grid(pa.pavail_p1db_dbm + estimate_offset_db)]
+    if phases is not None:
+        levels = [dataclasses.replace(level, phase_deg=phase) for level, phase in zip(levels, phases)]
+    return sweep_figures(levels)
+
+
+def test_pae():
+    assert pae_pct(6e-3, 0.5e-3, 37e-3) == pytest.approx(14.86, abs=0.01)
+    with pytest.raises(MeasureError, match="DC power"):
+        pae_pct(6e-3, 0.5e-3, 0.0)
+
+
+def test_input_power_is_both_sources():
+    pavail_dbm = 10.0 * math.log10(0.25)
+    level = dataclasses.replace(RappPA().level(pavail_dbm), pout_w=6e-3, pdc_w=37e-3)
+    assert level.pin_w == pytest.approx(0.5e-3)
+    assert level.pin_dbm == pytest.approx(10.0 * math.log10(0.5))
+    assert level.gain_db == pytest.approx(10.0 * math.log10(12.0))
+    assert level.pae_pct == pytest.approx(14.86, abs=0.01)
+
+
+def test_sweep_grid():
+    assert sweep_grid(-4.0) == pytest.approx([-19.0, -14.0, -10.0, -7.0, -5.5, -4.5, -3.5, -2.5])
+
+
+# P1dB of a Rapp amplifier
+
+@pytest.mark.parametrize(
+    "smoothness, estimate_offset_db",
+    [(2.0, 0.0), (3.0, 0.0), (2.0, 1.0), (3.0, 1.0), (3.0, -1.0)],
+)
+def test_rapp_p1db(smoothness, estimate_offset_db):
+    pa = RappPA(smoothness=smoothness)
+    figures = sweep(pa, estimate_offset_db).figures
+    assert figures["gain_ss_db"] == pytest.approx(pa.gain_db, abs=0.01)
+    assert figures["op1db_dbm"] == pytest.approx(pa.op1db_dbm, abs=0.05)
+    assert figures["ip1db_dbm"] == pytest.approx(pa.pavail_p1db_dbm, abs=0.05)
+
+
+def compressed_sweep(compression_db):
+    """Levels of the standard grid with the given compression each, on 14 dB gain."""
+    pa = RappPA()
+    levels = []
+    for pavail, compression in zip(sweep_grid(pa.pavail_p1db_dbm), compression_db):
+        level = pa.level(pavail)
+        levels.append(dataclasses.replace(level, pout_w=watts(level.pin_dbm + 14.0 - compression)))
+    return levels
+
+
+@pytest.mark.parametrize(
+    "compression_db, message",
+    [
+        ([0.0, 0.01, 0.05, 0.2, 0.4, 0.6, 0.9, 1.1], "top level is compressed 1.100 dB"),
+        ([0.0, 0.25, 0.3, 0.4, 0.5, 0.7, 1.1, 1.6], "not in the linear region"),
+        ([0.0, -0.25, -0.3, 0.0, 0.3, 0.7, 1.1, 1.6], "not in the linear region"),
+    ],
+)
+def test_sweep_limits_fail(compression_db, message):
+    with pytest.raises(MeasureError, match=message):
+        sweep_figures(compressed_sweep(compression_db))
+
+
+@pytest.mark.parametrize(
+    "compression_db",
+    [[0.0, 0.01, 0.05, 0.2, 0.4, 0.6, 0.9, 1.25], [0.0, 0.15, 0.3, 0.4, 0.5, 0.7, 1.1, 1.6]],
+)
+def test_sweep_limits_pass(compression_db):
+    figures = sweep_figures(compressed_sweep(compression_db)).figures
+    assert figures["gain_ss_db"] == pytest.approx(14.0)
+    assert figures["level7_gain_db"] == pytest.approx(14.0 - compression_db[-1])
+
+
+def test_p1db_past_top_level_fails():
+    with pytest.raises(MeasureError, match="top level is compressed"):
+        sweep(RappPA(), estimate_offset_db=-3.0)
+
+
+def test_lowest_level_not_linear_fails():
+    with pytest.raises(MeasureError, match="not in the linear region"):
+        sweep(RappPA(smoothness=2.0), estimate_offset_db=10.0)
+
+
+def test_levels_are_sorted_by_input_power():
+    pa = RappPA()
+    levels = [pa.level(pavail) for pavail in sweep_grid(pa.pavail_p1db_dbm)]
+    forward = sweep_figures(levels).figures
+    assert sweep_figures(levels[::-1]).figures == forward
+    assert forward["level0_pin_dbm"] == pytest.approx(pa.pavail_p1db_dbm - 15.0 + TWO_INPUTS_DB)
+
+
+def test_prescan():
+    pa = RappPA(smoothness=2.0)
+    pavail = np.arange(-30.0, 9.0, 3.0)
+    gains = [pa.level(level).gain_db for level in pavail]
+    assert p1db_prescan(pavail, gains) == pytest.approx(pa.pavail_p1db_dbm, abs=0.1)
+    assert p1db_prescan(pavail[::-1], gains[::-1]) == pytest.approx(pa.pavail_p1db_dbm, abs=0.1)
+    with pytest.raises(MeasureError, match="never falls 1 dB"):
+        p1db_prescan(pavail[:6], gains[:6])
+
+
+# AM-PM
+
+@pytest.mark.parametrize("slope", [0.25, -0.4])
+def test_ampm_linear_in_output_power(slope):
+    figures = sweep(RappPA(ampm_deg_per_db=slope)).figures
+    assert figures["ampm_deg"] == pytest.approx(10.0 * abs(slope), abs=1e-6)
+
+
+def test_ampm_across_the_phase_wrap():
+    pa = RappPA(ampm_deg_per_db=0.5)
+    levels = [pa.level(pavail) for pavail in sweep_grid(pa.pavail_p1db_dbm)]
+    phases = [(level.phase_deg + 175.0 + 180.0) % 360.0 - 180.0 for level in levels]
+    figures = sweep(pa, phases=phases).figures
+    assert figures["ampm_deg"] == pytest.approx(5.0, abs=1e-6)
+    steps = np.diff([figures[f"level{k}_phase_deg"] for k in range(8)])
+    assert (steps > 0).all() and (steps < 5.0).all()
+
+
+@pytest.mark.parametrize("bump", [3.0, -3.0])
+def test_ampm_counts_levels_inside_range(bump):
+    phases = [0.0, 0.0, 0.0, bump, 0.0, 0.0, 0.0, 0.0]
+    assert sweep(RappPA(), phases=phases).figures["ampm_deg"] == pytest.approx(3.0, abs=1e-9)
+
+
+def test_ampm_level_below_range_counts_through_interpolation():
+    # The range starts about four fifths of the way from the lowest level to the next.
+    phases = [5.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    figures = sweep(RappPA(), phases=phases).figures
+    pout_low = figures["level0_pout_dbm"]
+    pout_next = figures["level1_pout_dbm"]
+    fraction = (figures["op1db_dbm"] - 10.0 - pout_low) / (pout_next - pout_low)
+    assert figures["ampm_deg"] == pytest.approx(5.0 * (1.0 - fraction), abs=1e-9)
+
+
+# PAE and device stress at P1dB
+
+def test_pae_and_vcb_interpolated_at_p1db():
+    # PAE and vcb linear in input power, so the interpolation at P1dB is exact
+    pa = RappPA()
+    levels = []
+    for pavail in sweep_grid(pa.pavail_p1db_dbm):
+        level = pa.level(pavail)
+        pae = 2.0 * level.pin_dbm + 40.0
+        levels.append(
+            dataclasses.replace(
+                level,
+                pdc_w=(level.pout_w - level.pin_w) / (pae / 100.0),
+                vcb_peak_v={"q_main": 0.1 * level.pin_dbm + 3.0, "q_aux": 0.05 * level.pin_dbm + 2.0},
+            )
+        )
+    sweep_result = sweep_figures(levels)
+    pin_p1db = sweep_result.figures["ip1db_dbm"] + TWO_INPUTS_DB
+    assert sweep_result.figures["pae_pct"] == pytest.approx(2.0 * pin_p1db + 40.0, abs=1e-9)
+    assert sweep_result.figures["vcb_peak_v"] == pytest.approx(0.1 * pin_p1db + 3.0, abs=1e-9)
+    assert sweep_result.worst_device == "q_main"
+
+
+@pytest.mark.parametrize(
+    "vcb, worst",
+    [
+        ({"q_main": 1.5, "q_aux": 1.1}, "q_main"),
+        ({"q_aux": 1.1, "q_main": 1.5}, "q_main"),
+        ({"q_main": 1.1, "q_aux": 1.5}, "q_aux"),
+        ({"q_aux": 1.5, "q_main": 1.1}, "q_aux"),
+    ],
+)
+def test_worst_vcb_device_in_either_column_order(vcb, worst):
+    pa = RappPA(vcb_peak_v=vcb)
+    grid = sweep_grid(pa.pavail_p1db_dbm)
+    levels = [measure_level(pavail, *pa.waveforms(pavail), FREQ) for pavail in grid]
+    for level, pavail in zip(levels, grid):
+        assert level.vcb_peak_v == pytest.approx(pa.level(pavail).vcb_peak_v, abs=5e-3)
+    result = sweep_figures(levels)
+    assert result.worst_device == worst
+    assert result.figures["vcb_peak_v"] == pytest.approx(2.0 * 1.5, abs=0.02)
+
+
+@pytest.mark.parametrize(
+    "vce", [{"q_main": 0.6, "q_aux": 0.9}, {"q_aux": 0.9, "q_main": 0.6}, {"q_aux": 0.6, "q_main": 0.9}]
+)
+def test_vce_min_stays_with_its_device(vce):
+    pa = RappPA(vce_min_v=vce)
+    pavail = pa.pavail_p1db_dbm - 15.0
+    time, signals = pa.waveforms(pavail)
+    level = measure_level(pavail, time, signals, FREQ)
+    assert level.vce_min_v == pytest.approx(pa.level(pavail).vce_min_v, abs=1e-3)
+    figures = sweep_figures([pa.level(p) for p in sweep_grid(pa.pavail_p1db_dbm)]).figures
+    for device, value in pa.level(pavail).vce_min_v.items():
+        assert figures[f"level0_vce_min_{device}_v"] == pytest.approx(value)
+
+
+def test_devices_must_match_across_levels():
+    pa = RappPA()
+    levels = [pa.level(pavail) for pavail in sweep_grid(pa.pavail_p1db_dbm)]
+    levels[4] = dataclasses.replace(levels[4], vcb_peak_v={"q_main": 2.0})
+    with pytest.raises(MeasureError, match="other devices"):
+        sweep_figures(levels)
+
+
+# One level from its waveforms
+
+@pytest.mark.parametrize("source_phase_deg", [50.0, -170.0])
+@pytest.mark.parametrize("lag_deg", [30.0, -30.0])
+def test_phase_is_output_against_source(source_phase_deg, lag_deg):
+    pa = RappPA()
+    pavail = pa.pavail_p1db_dbm - 10.0
+    time, signals = pa.waveforms(pavail, source_phase_deg=source_phase_deg)
+    wt = 2.0 * math.pi * FREQ * time
+    amplitude = math.sqrt(2.0 * 50.0 * pa.level(pavail).pout_w)
+    signals["v_out"] = amplitude * np.cos(wt + math.radians(source_phase_deg - lag_deg))
+    assert measure_level(pavail, time, signals, FREQ).phase_deg == pytest.approx(-lag_deg, abs=0.05)
+
+
+def test_level_from_waveforms():
+    pa = RappPA(ampm_deg_per_db=0.3)
+    pavail = pa.pavail_p1db_dbm - 0.5
+    time, signals = pa.waveforms(pavail)
+    expected = pa.level(pavail)
+    level = measure_level(pavail, time, signals, FREQ)
+
+    assert level.pout_w == pytest.approx(expected.pout_w, rel=1e-3)
+    assert level.phase_deg == pytest.approx(expected.phase_deg, abs=0.05)
+    assert level.idc_main_a == pytest.approx(expected.idc_main_a, rel=1e-4)
+    assert level.idc_aux_a == pytest.approx(expected.idc_aux_a, rel=1e-4)
+    assert level.vcoll_dc_v == pytest.approx(expected.vcoll_dc_v, rel=1e-4)
+    assert level.vcoll_min_v == pytest.approx(expected.vcoll_min_v, abs=2e-3)
+
+
+def test_dc_power_counts_supply_ripple_and_reference_currents():
+    pa = RappPA()
+    pavail = pa.pavail_p1db_dbm - 3.0
+    time, signals = pa.waveforms(pavail)
+    level = measure_level(pavail, time, signals, FREQ)
+    pout = pa.level(pavail).pout_w
+    supply = pa.vcc_v * pa.icc_a(pout) + 0.5 * pa.ripple_v * pa.ripple_a
+    references = pa.vcc_v * 2.0 * pa.iref_a
+    assert level.pdc_w == pytest.approx(supply + references, rel=1e-4)
+
+
+def test_load_resistance_scales_output_power():
+    pa = RappPA()
+    time, signals = pa.waveforms(pa.pavail_p1db_dbm)
+    at_50 = measure_level(pa.pavail_p1db_dbm, time, signals, FREQ).pout_w
+    at_100 = measure_level(pa.pavail_p1db_dbm, time, signals, FREQ, rload=100.0).pout_w
+    assert at_100 == pytest.approx(at_50 / 2.0)
+
+
+def test_level_needs_device_columns():
+    pa = RappPA()
+    time, signals = pa.waveforms(pa.pavail_p1db_dbm)
+    without = {name: values for name, values in signals.items() if not name.startswith("vcb_")}
+    with pytest.raises(MeasureError, match="no vcb_<device> columns"):
+        measure_level(pa.pavail_p1db_dbm, time, without, FREQ)
+
+
+def test_level_figure_names():
+    pa = RappPA()
+    figures = sweep(pa).figures
+    names = ["pin_dbm", "pout_dbm", "gain_db", "phase_deg", "idc_main_ma", "idc_aux_ma", "vcoll_dc_v", "vcoll_min_v"]
+    names += [f"vce_min_{device}_v" for device in pa.vce_min_v]
+    for k, offset in enumerate(SWEEP_OFFSETS_DB):
+        for name in names:
+            assert f"level{k}_{name}" in figures
+        assert figures[f"level{k}_pin_dbm"] == pytest.approx(pa.pavail_p1db_dbm + offset + TWO_INPUTS_DB)
+        gain = figures[f"level{k}_pout_dbm"] - figures[f"level{k}_pin_dbm"]
+        assert figures[f"level{k}_gain_db"] == pytest.approx(gain)
+    assert figures["level0_idc_main_ma"] == pytest.approx(1e3 * pa.level(pa.pavail_p1db_dbm - 15.0).idc_main_a)
+    assert "level8_pin_dbm" not in figures
