@@ -15,11 +15,11 @@ TONE_DECK = ROOT / "benches" / "tone.sp"
 PERIODS = 10
 
 # Pre-scan levels climb from the small-signal reference until the gain has dropped 1.5 dB.
-PRESCAN_REFERENCE_DBM = -30.0
-PRESCAN_START_DBM = -20.0
+PRESCAN_REFERENCE_DBM = -25.0
+PRESCAN_START_DBM = -15.0
 PRESCAN_STEP_DB = 3.0
 PRESCAN_TOP_DBM = 10.0
-PRESCAN_SETTLE = "10n"
+PRESCAN_SETTLE = "5n"
 
 # Each sweep level settles five thermal time constants before its window.
 SWEEP_SETTLE = "25n"

@@ -1,16 +1,28 @@
 * anistak: 28 GHz dual-input power amplifier, top level
-.param coil_track=0
+
+* frequency at which each coil's series resistance is wL/12
+.param coil_fq=28e9
 
 .subckt anistak in_main in_aux out vcc gnd iref_main iref_aux code3 code2 code1 code0
+xcore in_main in_aux out vcc gnd iref_main iref_aux code3 code2 code1 code0
++ bias_main bias_main bias_aux bias_aux cas_main cas_aux anistak_core
+.ends anistak
+
+* The core brings out each mirror's output apart from its cold end, and each cascode base, so
+* the loop and kick testbenches reach the very netlist of the top. The top joins each pair.
+.subckt anistak_core in_main in_aux out vcc gnd iref_main iref_aux code3 code2 code1 code0
++ bias_main cold_main bias_aux cold_aux cas_main cas_aux
 
 * bias
-xmirror_main iref_main bias_main bias_main vcc gnd bias_mirror
+xmirror_main iref_main bias_main cold_main vcc gnd bias_mirror
 xdac iref_aux iref_dac code3 code2 code1 code0 vcc gnd aux_dac
-xmirror_aux iref_dac bias_aux bias_aux vcc gnd bias_mirror
+xmirror_aux iref_dac bias_aux cold_aux vcc gnd bias_mirror_aux
 
-* input transformers
-xmatch_main in_main bias_main base_main gnd input_match cp_side=4.5u cs_side=1u
-xmatch_aux in_aux bias_aux base_aux gnd input_match cp_side=4.5u cs_side=1u
+* input transformers, the main one tuned 30 degrees behind the auxiliary one
+* This designed phase difference is the AM-PM knob: the auxiliary contribution grows with drive
+* and, leading the main one, holds up the output phase that the main branch loses near P1dB.
+xmatch_main in_main cold_main base_main gnd input_match cp_side=7u cs_side=9u fq={coil_fq}
+xmatch_aux in_aux cold_aux base_aux gnd input_match cp_side=4.5u cs_side=1u fq={coil_fq}
 
 * cascode bases, each capacitor joined to its branch by the estimated base wire
 xdivider vcc cas_cap_main cas_cap_aux gnd cascode_divider
@@ -22,7 +34,7 @@ xmain coll_main base_main cas_main gnd branch
 xaux coll_aux base_aux cas_aux gnd branch
 
 * combiner and supply
-xcombiner coll_main coll_aux vcc out gnd combiner
+xcombiner coll_main coll_aux vcc out gnd combiner fq={coil_fq}
 xdecap vcc gnd supply_decap
 
 * estimated wire loads on the RF nets, 0.1 fF/um
@@ -31,4 +43,4 @@ cwire_base_aux base_aux gnd 5f
 cwire_coll_main coll_main gnd 10f
 cwire_coll_aux coll_aux gnd 10f
 cwire_out out gnd 10f
-.ends anistak
+.ends anistak_core

@@ -47,4 +47,10 @@ xmsw0 s0 code0 gnd gnd sg13_lv_nmos w=2.5u l=0.13u as=0.75p ad=0.75p ps=5.6u pd=
 * 20/1 um: 0.25 V overdrive at 70 uA leaves the output 0.3 V of compliance at ss_cold
 xmfold sum sum vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41u pd=41u
 xmout iout sum vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41u pd=41u
+
+* gate held to vcc, 2 pF
+* The collectors' substrate capacitance otherwise holds the gate still while vcc moves,
+* and the mirror turns supply ripple into auxiliary bias current (38 dB at 89 MHz).
+* With 0.56 mS of gm it also puts a 3.6 ns pole in the auxiliary bias path.
+xcgate vcc sum cap_cmim w=36.5u l=36.5u
 .ends aux_dac

@@ -1,4 +1,4 @@
-* bias_mirror: beta-helper current mirror feeding a common-emitter base
+* bias_mirror: beta-helper current mirror for the main branch
 .subckt bias_mirror iref bias sense vcc gnd
 
 * reference filter, capacitor on the pin side so the loop sees a zero at 1/(R C)
@@ -6,11 +6,11 @@
 xcfilter iref gnd cap_cmim w=51u l=51u
 xrfilter iref ref gnd rppd w=2u l=1.4u
 
-* reference, three separate Nx=1 instances against the 36 emitters of a branch: ratio 12
+* reference, two separate Nx=1 instances against the 36 emitters of a branch: ratio 18
+* 7 mA at rest holds the main branch nearer class A, which halves its AM-PM against 5 mA.
 * Their bases sense the bias at the input transformer's cold end, so the feed drop is inside the loop.
 xqref1 ref sense gnd gnd npn13G2 Nx=1
 xqref2 ref sense gnd gnd npn13G2 Nx=1
-xqref3 ref sense gnd gnd npn13G2 Nx=1
 
 * beta helper
 xqhelper vcc ref bias gnd npn13G2 Nx=1

@@ -2,13 +2,24 @@
 .subckt branch out in cas gnd
 
 * common-emitter device, six separate Nx=6 instances so each draws its own mismatch
-* 36 emitters keep the 29 mA peak under a quarter of ICmax at 5 mA rest
-xce1 mid in gnd gnd npn13G2 Nx=6
-xce2 mid in gnd gnd npn13G2 Nx=6
-xce3 mid in gnd gnd npn13G2 Nx=6
-xce4 mid in gnd gnd npn13G2 Nx=6
-xce5 mid in gnd gnd npn13G2 Nx=6
-xce6 mid in gnd gnd npn13G2 Nx=6
+* 36 emitters keep the 35 mA peak under a third of ICmax
+xce1 mid base1 gnd gnd npn13G2 Nx=6
+xce2 mid base2 gnd gnd npn13G2 Nx=6
+xce3 mid base3 gnd gnd npn13G2 Nx=6
+xce4 mid base4 gnd gnd npn13G2 Nx=6
+xce5 mid base5 gnd gnd npn13G2 Nx=6
+xce6 mid base6 gnd gnd npn13G2 Nx=6
+
+* base ballast, 33 ohm an instance (5.5 ohm in all)
+* It lowers the Q of the 1.4 ohm base input, so the rising diffusion capacitance under drive
+* turns the phase less (AM-PM from 10 to 4 degrees for 5 dB of gain), and it ballasts each
+* instance thermally.
+xrballast1 in base1 gnd rppd w=6u l=0.5u
+xrballast2 in base2 gnd rppd w=6u l=0.5u
+xrballast3 in base3 gnd rppd w=6u l=0.5u
+xrballast4 in base4 gnd rppd w=6u l=0.5u
+xrballast5 in base5 gnd rppd w=6u l=0.5u
+xrballast6 in base6 gnd rppd w=6u l=0.5u
 
 * common-base device, same array as the common-emitter one
 xcb1 out base mid gnd npn13G2 Nx=6

@@ -1,10 +1,12 @@
-* cascode_divider: cascode base reference at 0.62 of vcc
+* cascode_divider: cascode base reference at 0.57 of vcc
 .subckt cascode_divider vcc cas_main cas_aux gnd
 
 * divider, 6.3 kohm for 0.4 mA
-* top 2.4 kohm, bottom 3.9 kohm gives 0.62 of vcc
-xrtop vcc tap gnd rppd w=1u l=9.1u
-xrbottom tap gnd gnd rppd w=1u l=14.9u
+* top 2.7 kohm, bottom 3.6 kohm gives 0.57 of vcc
+* Below 0.62 the main common-base device saturates later in the swing, which was most of the
+* AM-PM near P1dB; 0.57 still leaves the common-emitter device 0.4 V at ss_cold.
+xrtop vcc tap gnd rppd w=1u l=10.28u
+xrbottom tap gnd gnd rppd w=1u l=13.68u
 
 * one feed and one decoupling capacitor per branch
 * 500 ohm and 2 pF: 1 ns settling, 10 mV drop at 20 uA base current

@@ -246,11 +246,13 @@ def sweep_figures(levels):
     phase_deg = np.unwrap([level.phase_deg for level in levels], period=360.0)
 
     # Sweep validity
+    # A class AB branch expands before it compresses, so only a falling gain
+    # between the two lowest levels marks a bottom level out of the linear region.
     gain_ss = gain_db[0]
-    if abs(gain_db[1] - gain_ss) > LINEAR_LIMIT_DB:
+    if gain_ss - gain_db[1] > LINEAR_LIMIT_DB:
         raise MeasureError(
             f"the lowest level is not in the linear region: gain {gain_ss:.3f} dB there, "
-            f"{gain_db[1]:.3f} dB at the next level ({LINEAR_LIMIT_DB} dB allowed)"
+            f"{gain_db[1]:.3f} dB at the next level ({LINEAR_LIMIT_DB} dB of compression allowed)"
         )
     top_compression = gain_ss - gain_db[-1]
     if top_compression < TOP_COMPRESSION_MIN_DB:

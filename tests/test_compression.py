@@ -74,7 +74,6 @@ def compressed_sweep(compression_db):
     [
         ([0.0, 0.01, 0.05, 0.2, 0.4, 0.6, 0.9, 1.1], "top level is compressed 1.100 dB"),
         ([0.0, 0.25, 0.3, 0.4, 0.5, 0.7, 1.1, 1.6], "not in the linear region"),
-        ([0.0, -0.25, -0.3, 0.0, 0.3, 0.7, 1.1, 1.6], "not in the linear region"),
     ],
 )
 def test_sweep_limits_fail(compression_db, message):
@@ -84,7 +83,11 @@ def test_sweep_limits_fail(compression_db, message):
 
 @pytest.mark.parametrize(
     "compression_db",
-    [[0.0, 0.01, 0.05, 0.2, 0.4, 0.6, 0.9, 1.25], [0.0, 0.15, 0.3, 0.4, 0.5, 0.7, 1.1, 1.6]],
+    [
+        [0.0, 0.01, 0.05, 0.2, 0.4, 0.6, 0.9, 1.25],
+        [0.0, 0.15, 0.3, 0.4, 0.5, 0.7, 1.1, 1.6],
+        [0.0, -0.25, -0.3, 0.0, 0.3, 0.7, 1.1, 1.6],
+    ],
 )
 def test_sweep_limits_pass(compression_db):
     figures = sweep_figures(compressed_sweep(compression_db)).figures

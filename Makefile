@@ -1,0 +1,27 @@
+# Anistak build and test targets
+
+PYTHON ?= python3
+CONFIG := signoff/anistak.toml
+
+.PHONY: deps test tt signoff combiner-z
+
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+
+test: deps
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# whole PA at typical: one tone, then the 28 GHz compression sweep
+tt: deps
+	signoff sim $(CONFIG) tone --corner tt
+	signoff sim $(CONFIG) compression --corner tt --at freq=28e9
+
+signoff: deps
+	signoff run $(CONFIG)
+
+# combiner alone, Z matrix at 28 GHz against the current ratio (design record, not in CI)
+combiner-z:
+	mkdir -p build/combiner_z
+	cd build/combiner_z && sed 's#\.\./circuits/#$(CURDIR)/circuits/#' $(CURDIR)/benches/combiner_z.sp > deck.sp && \
+	  printf '%s\n' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ' > models.sp && \
+	  sed -i '1a .include models.sp' deck.sp && ngspice -b deck.sp | sed -n '/^r  Re/,/^0.6 /p'

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan of Anistak was reviewed once before any circuit was drawn. Three reviewers who
+had no part in the plan worked concrete cases through it from the kit's model cards, each
+hunting one kind of fault. A second review of the plan added two cases, and the first
+simulations of the whole PA added more of our own. The table keeps every case with its
+severity, the fix (or the reason for none) and the test or run of this project that
+covers it. Where the run has not been made yet, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The common-base array looks like a negative resistance from its base. With a 30 pH
+       base wire to a shared capacitor it rings near 190 GHz, which port K (to 60 GHz) and
+       C-only extraction cannot see.
+     - serious
+     - Each branch has its own cascode capacitor and feed rppd, a 20 ohm rppd sits in
+       series with the common-base bases inside ``branch``, and the top keeps the 30 pH
+       wire estimate. A 1 pF local base capacitor was added later (D1).
+     - ``cas_kick`` bench, project row ``cas_ring`` (20 dB or more within 200 ps, every
+       corner), and ``stability.k_min_hf`` (60 to 200 GHz) printed at every corner.
+   * - R2
+     - The CPU budget did not close: a compression level is about 34,000 steps, and the
+       quiescent and mismatch runs at 0.75 ps were not counted.
+     - serious
+     - Quiescent and mismatch runs use a coarse step with no RF. The compression bench
+       pre-scans on short levels (5 ns settling) and settles only the eight sweep levels
+       for 25 ns. The model bench is not built yet.
+     - CPU minutes of each bench at each corner, recorded in ``doc/cpu.md`` from the
+       whole sign-off run. The model bench stays on the pending list.
+   * - R3
+     - A main branch at 5 mA in class A cannot reach P1dB, so it self-biases into class AB,
+       and at exactly -90 degrees the combiner's AM-PM knob does nothing.
+     - serious
+     - The main branch is budgeted as class AB. A designed phase difference between the
+       branches sets the knob (see ``doc/design_notes.md`` for the value).
+     - ``compression`` prints DC current, gain and phase per level at every corner (rows
+       ``ampm``, ``ampm_1deg``). The phase-difference sweep run outside sign-off is in
+       ``doc/design_notes.md``.
+   * - R4
+     - Input P1dB moves by 6.6 dB across corners, so a grid placed on the typical P1dB
+       misses compression at ss_hot, and linear interpolation reads P1dB low.
+     - serious
+     - Each compression run pre-scans for its own 1 dB point, then runs eight levels from
+       15 dB below to 1.5 dB past it. It fails when the top level is compressed less than
+       1.2 dB or the bottom level is compressed by more than 0.2 dB against the next, and
+       interpolates P1dB with a quadratic through three levels around the crossing.
+     - ``tests/test_compression.py``: a Rapp curve on the standard grid and on grids
+       shifted by one level (within 0.05 dB), a curve whose P1dB lies past the top level
+       and a compressed bottom level, both of which must fail.
+   * - R5
+     - A 25:1 mirror needs one reference emitter for 25, and one reference instance gives a
+       ratio spread of 0.15 or more.
+     - major
+     - Separate reference instances against six separate common-emitter instances, and a
+       degenerated DAC.
+     - ``iq_ratio_spread`` (30 fixed-seed samples) in every sign-off run. The 300-sample
+       comparison with the formula has not been run.
+   * - R6
+     - A cascode base at 0.68 of vcc leaves the common-base device 0.29 V at the bottom of
+       the swing at ss_hot, and a fixed ratio does not follow Vbe over temperature.
+     - major
+     - Cascode base at 0.62 of vcc.
+     - ``compression`` prints ``vce_min`` of all four devices at every level and corner.
+       The slow-hot and slow-cold crossings have not been run.
+   * - R7
+     - One mirror cell at 400 uA and at 60 uA cannot both have 60 degrees of margin and
+       settle in 3 ns.
+     - major
+     - The filter capacitor sits on the pin side of the rppd, which gives the loop a zero.
+     - ``mirror_loop`` at codes 0, 8 and 15 (row ``mirror_pm`` and project rows
+       ``mirror_pm_code0`` and ``mirror_pm_code15``), printing the margin and the settling
+       time of each mirror.
+   * - R8
+     - The load equations left out the coupling k, which overstates the load modulation.
+     - minor
+     - Equations written with k.
+     - ``make combiner-z``: the combiner alone at 28 GHz, Z_main and Z_aux for r from 0 to
+       0.6. The modulation of this combiner is 0.59 of the k form (table in
+       ``doc/design_notes.md``).
+   * - R9
+     - The coils' series resistance is also their DC resistance, which takes 80 mV off the
+       collector at P1dB.
+     - minor
+     - The swing is budgeted from vcc less the coil drop.
+     - ``compression`` prints the main collector's DC level and minimum at every level.
+   * - R10
+     - Budget arithmetic: the summed-input gain is 3 dB under the main branch's, and PAE
+       was 16 % instead of 14.9 %. Quiescent power was not defined.
+     - minor
+     - Tables corrected. Quiescent power is vcc times the vcc pin current plus vcc times
+       both iref pin currents.
+     - ``quiescent.pq_mw``, and the PAE test in ``tests/test_compression.py`` (6 mW out,
+       0.5 mW in, 37 mW DC give 14.86 %).
+   * - S1
+     - Each coil's loss is wL/12 taken at 28 GHz, so its Q is 6 at 14 GHz. That extra loss
+       raises K and can hide a conditionally stable amplifier.
+     - major
+     - Every coil's series resistance is wL/12 at a parameter ``fq``. The stability bench
+       sweeps 1 to 28 GHz in 1 GHz bands, each with ``fq`` at the band's lower edge, so
+       every coil holds a Q of 12 or more where K is judged.
+     - ``stability`` bench (rows ``rollett_k`` and ``rollett_delta``). At typical the
+       first cut read a least K of 1.10 near 25.8 GHz with the fixed loss and 0.95 at
+       24.9 GHz with the tracked loss.
+   * - S2
+     - The model's P1dB would be compared with the same sweep that fills its tables, so an
+       error in that deck (for example in_aux ahead instead of behind) moves both and the
+       row still passes.
+     - major
+     - The reference P1dB for ``model_p1db`` must come from the compression bench's own
+       deck at the same corner, never from the characterisation sweep.
+     - Not built yet: the model and its bench stand on the pending list with this rule.
