@@ -27,13 +27,13 @@ let z22 = v(aux)
 let z11 = ac1.z11
 let z21 = ac1.z21
 
-* loads for Ia = r Im exp(j phi), phi = -90 degrees, k = 0.75, Z0 = 25 ohm, s = -1
+* loads for Ia = r Im exp(j phi), phi = -90 degrees, k = 0.75, Z0 = 35 ohm, s = -1
 let j = sqrt(-1)
 echo "r  Re(Zmain) Im(Zmain) Re(Zaux) Im(Zaux) Zmain(k form)"
 foreach r 0 0.1 0.2 0.3 0.4 0.5 0.6
   let ratio = $r * exp(-j*pi/2)
   let zmain = z11 + z12 * ratio
-  let zform = (50 - 0.75*25*$r) / 0.5625
+  let zform = (50 - 0.75*35*$r) / 0.5625
   if $r > 0
     let zaux = z22 + z21 / ratio
   else

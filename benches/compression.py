@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, print_figures  # noqa: E402
 from measure.compression import measure_sweep, p1db_prescan, read_level, sweep_grid  # noqa: E402
 TONE_DECK = ROOT / "benches" / "tone.sp"
 PERIODS = 10
@@ -83,8 +83,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in sweep.figures.items():
-        print(f"{name} = {value:.7g}")
+    print_figures(sweep.figures)
     print(f"* vcb_peak_device: {sweep.worst_device}")
     return 0
 

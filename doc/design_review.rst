@@ -68,7 +68,9 @@ covers it. Where the run has not been made yet, the row says so.
      - A cascode base at 0.68 of vcc leaves the common-base device 0.29 V at the bottom of
        the swing at ss_hot, and a fixed ratio does not follow Vbe over temperature.
      - major
-     - Cascode base at 0.62 of vcc.
+     - Cascode base at 0.62 of vcc at first, then 0.57 of vcc to keep the main
+       common-base device out of saturation near P1dB (D5). At ss_cold that leaves the
+       common-emitter device about 0.4 V.
      - ``compression`` prints ``vce_min`` of all four devices at every level and corner.
        The slow-hot and slow-cold crossings have not been run.
    * - R7
@@ -118,3 +120,46 @@ covers it. Where the run has not been made yet, the row says so.
      - The reference P1dB for ``model_p1db`` must come from the compression bench's own
        deck at the same corner, never from the characterisation sweep.
      - Not built yet: the model and its bench stand on the pending list with this rule.
+   * - D1
+     - First whole-PA AC run: the main input reflected more than it received (S11 of
+       +11 dB at 25 GHz). The 20 ohm base rppd of R1 makes the common-base input inductive,
+       and the common-emitter Miller capacitance turns that into negative input conductance.
+     - serious
+     - A 1 pF cap_cmim on the common-base bases inside ``branch``, after the rppd.
+     - ``stability`` at every corner (``rollett_k``, ``rollett_delta``).
+   * - D2
+     - With the coil loss held at Q 12 below 28 GHz (S1), K fell to 0.95 at 24.9 GHz on the
+       main input.
+     - serious
+     - The base ballast of D5 lowers the main input's Q. K is 1.49 or more at every corner.
+     - ``stability`` at every corner.
+   * - D3
+     - Supply ripple reached the auxiliary base attenuated by only 37.7 dB at 89 MHz,
+       through the DAC's PMOS output mirror, whose gate could not follow vcc.
+     - major
+     - A 2 pF cap_cmim from that gate to vcc. 44 dB or more at every corner.
+     - ``ripple`` at every corner.
+   * - D4
+     - The 2 pF of D3 puts a 3.6 ns pole in the auxiliary bias path, and the bias time
+       constant after a reference step is 9 ns at mid code against the 3 ns budget.
+     - minor
+     - None yet. A wider fold mirror with 1 pF gave 4.9 ns but left only 0.2 dB of ripple
+       margin.
+     - Project row ``bias_settle`` (``mirror_loop``), open in ``signoff/pending``.
+   * - D5
+     - First compression sweep at typical: 12.6 degrees of AM-PM. The main branch's rising
+       diffusion capacitance moved the phase of its high-Q base input, and the main
+       common-base device saturated before P1dB.
+     - serious
+     - A 33 ohm ballast in each common-emitter base, main quiescent current 7 mA (mirror
+       ratio 18), cascode base at 0.57 of vcc, inverter Z0 of 35 ohm, and the main input
+       network tuned 30 degrees behind the auxiliary one. 2.1 degrees at typical in short
+       runs, but the slow and fast corners pull apart (``doc/design_notes.md``).
+     - ``compression`` at every corner (rows ``ampm``, ``ampm_band``), open in
+       ``signoff/pending``.
+   * - D6
+     - One of 30 mismatch samples lost its DC operating point (singular matrix at the
+       auxiliary mirror's filter node).
+     - minor
+     - Every simulation runs with ``rshunt=1e10``.
+     - ``iq_ratio_spread``, 30 samples in every sign-off run.

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, print_figures
 from measure.tone import MIN_POINTS_PER_PERIOD, Window, wrap_phase_deg
 from measure.waveform import read_waveform
 
@@ -345,8 +345,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in sweep.figures.items():
-        print(f"{name} = {value:.7g}")
+    print_figures(sweep.figures)
     print(f"* vcb_peak_device: {sweep.worst_device}")
     return 0
 

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure import MeasureError
+from measure import MeasureError, print_figures
 from measure.compression import LOAD_OHM, parse_level_spec, read_level
 
 
@@ -33,8 +33,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
+    print_figures(figures)
     return 0
 
 

@@ -4,12 +4,11 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
-from measure.waveform import read_waveform
+from measure import MeasureError, print_figures
+from measure.waveform import read_table, read_waveform
 
 PROBE_COLUMNS = ("v_drive", "v_sense", "i_drive", "i_sense")
 MIN_POINTS = 10
@@ -22,58 +21,11 @@ class Margin:
 
 
 def read_sweep(path, columns=PROBE_COLUMNS, min_rows=MIN_POINTS):
-    """Frequency and complex columns of an ngspice wrdata file of an AC run.
-
-    With wr_singlescale and wr_vecnames, ngspice writes each complex vector as two columns,
-    real then imaginary, and names both after the vector.
-    """
-    path = Path(path)
-
-    # Read
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: sweep file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read sweep file: {error}") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: sweep file is empty")
-
-    # Header
-    header_number, names = lines[0]
-    if names[0] != "frequency":
-        raise MeasureError(f"{path}: first column on line {header_number} is '{names[0]}', expected 'frequency'")
-    pairs = names[1:]
-    if len(pairs) % 2 or any(real != imaginary for real, imaginary in zip(pairs[::2], pairs[1::2])):
-        raise MeasureError(f"{path}: header does not hold a real and an imaginary column for each vector")
-    vectors = pairs[::2]
-    missing = [name for name in columns if name not in vectors]
-    if missing:
-        raise MeasureError(f"{path}: missing vector(s) {', '.join(missing)}; the header has {' '.join(vectors)}")
-
-    # Values
-    rows = lines[1:]
-    if len(rows) < min_rows:
-        raise MeasureError(f"{path}: {len(rows)} data row(s), at least {min_rows} needed")
-    for number, fields in rows:
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} values, the header names {len(names)} columns")
-    try:
-        data = np.array([fields for _, fields in rows], dtype=float)
-    except ValueError:
-        number, field = next((number, field) for number, fields in rows for field in fields if not _is_number(field))
-        raise MeasureError(f"{path}: line {number}: '{field}' is not a number") from None
-    if not np.isfinite(data).all():
-        row, column = np.argwhere(~np.isfinite(data))[0]
-        raise MeasureError(f"{path}: line {rows[row][0]}: {names[column]} is {rows[row][1][column]}, not a finite number")
-
-    # Frequency
-    frequency = data[:, 0]
-    if frequency[0] <= 0 or (np.diff(frequency) <= 0).any():
-        raise MeasureError(f"{path}: frequency is not positive and increasing")
-
-    return frequency, {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(vectors)}
+    """Frequency and complex columns of an ngspice wrdata file of an AC run."""
+    frequency, vectors = read_table(path, "frequency", "sweep", columns, min_rows, complex_pairs=True)
+    if frequency[0] <= 0:
+        raise MeasureError(f"{path}: frequency is not positive")
+    return frequency, vectors
 
 
 def tian_loop_gain(voltage_run, current_run):
@@ -230,14 +182,6 @@ def segment(time, values, start, stop):
     return segment_time, np.interp(segment_time, time, values)
 
 
-def _is_number(field):
-    try:
-        float(field)
-    except ValueError:
-        return False
-    return True
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.loop", description=__doc__)
     parser.add_argument(
@@ -265,10 +209,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for note in notes:
-        print(f"* {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures, notes)
     return 0
 
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, print_figures
 from measure.loop import half_crossings, segment, worst
 from measure.waveform import read_waveform
 
@@ -96,10 +96,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for note in notes:
-        print(f"* {note}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures, notes)
     return 0
 
 

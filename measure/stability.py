@@ -3,11 +3,11 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, print_figures
+from measure.waveform import read_table
 
 INPUT_PORTS = {"main": 1, "aux": 2}
 OUTPUT_PORT = 3
@@ -37,67 +37,13 @@ def entry_columns():
 
 def read_sweep(path, span_hz):
     """Return the frequencies and the S-parameters by (row, column), from one wrdata file."""
-    path = Path(path)
-
-    # Read
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: S-parameter file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read S-parameter file: {error}") from None
-
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"{path}: S-parameter file is empty")
-
-    # Header
-    header_number, names = lines[0]
-    if _is_number(names[0]):
-        raise MeasureError(f"{path}: no header of vector names on line {header_number} (ngspice needs 'set wr_vecnames')")
-    if names[0] != "frequency":
-        raise MeasureError(f"{path}: first column is '{names[0]}', expected 'frequency' (ngspice needs 'set wr_singlescale')")
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise MeasureError(f"{path}: column names repeated in the header: {', '.join(repeated)}")
-    missing = [name for name in entry_columns() if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}; the header has {' '.join(names)}")
-
-    # Rows
-    rows = lines[1:]
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data row(s), at least 2 needed")
-    for number, fields in rows:
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} values, the header names {len(names)} columns")
-
-    # Values
-    try:
-        data = np.array([fields for _, fields in rows], dtype=float)
-    except ValueError:
-        number, field = next((number, field) for number, fields in rows for field in fields if not _is_number(field))
-        raise MeasureError(f"{path}: line {number}: '{field}' is not a number") from None
-    finite = np.isfinite(data)
-    if not finite.all():
-        row, column = np.argwhere(~finite)[0]
-        number, fields = rows[row]
-        raise MeasureError(f"{path}: line {number}: {names[column]} is {fields[column]}, not a finite number")
-
-    # Frequency
-    freq = data[:, 0]
-    steps = np.diff(freq)
-    if (steps <= 0).any():
-        row = int(np.argmax(steps <= 0)) + 1
-        raise MeasureError(f"{path}: line {rows[row][0]}: frequency {freq[row]:.9g} does not increase on the previous row")
+    freq, column = read_table(path, "frequency", "S-parameter", entry_columns())
     start, stop = span_hz
     if abs(freq[0] - start) > EDGE_TOLERANCE * start or abs(freq[-1] - stop) > EDGE_TOLERANCE * stop:
         raise MeasureError(
             f"{path}: sweep runs from {freq[0] / 1e9:.6g} to {freq[-1] / 1e9:.6g} GHz, "
             f"expected {start / 1e9:.6g} to {stop / 1e9:.6g} GHz"
         )
-
-    column = {name: data[:, index] for index, name in enumerate(names)}
     s = {(i, j): column[f"s_{i}_{j}_re"] + 1j * column[f"s_{i}_{j}_im"] for i, j in entries()}
     return freq, s
 
@@ -168,14 +114,6 @@ def hf_figures(pairs):
     return {"k_min_hf": value, "k_min_hf_freq_ghz": freq / 1e9}, {"k_min_hf_pair": worst.name}
 
 
-def _is_number(field):
-    try:
-        float(field)
-    except ValueError:
-        return False
-    return True
-
-
 def _span(text):
     start, stop = (float(value) for value in text.split(":"))
     if not 0 < start < stop:
@@ -200,8 +138,7 @@ def main(argv=None):
 
     figures.update(hf)
     notes.update(hf_notes)
-    for name, value in figures.items():
-        print(f"{name} = {value:.7g}")
+    print_figures(figures)
     for name, value in notes.items():
         print(f"* {name}: {value}")
     return 0

@@ -9,30 +9,46 @@ from measure import MeasureError
 
 def read_waveform(path, columns=(), min_rows=2):
     """Return the time array and a dict of every other column, by vector name."""
+    return read_table(path, "time", "waveform", columns, min_rows)
+
+
+def read_table(path, scale, what, columns=(), min_rows=2, complex_pairs=False):
+    """Return the scale column and a dict of the others, by vector name.
+
+    With complex_pairs, each vector is two columns under one name, real then imaginary, as
+    ngspice writes a complex vector, and it comes back complex.
+    """
     path = Path(path)
 
     # Read
     try:
         text = path.read_text()
     except FileNotFoundError:
-        raise MeasureError(f"{path}: waveform file not found") from None
+        raise MeasureError(f"{path}: {what} file not found") from None
     except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read waveform file: {error}") from None
+        raise MeasureError(f"{path}: cannot read {what} file: {error}") from None
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
-        raise MeasureError(f"{path}: waveform file is empty")
+        raise MeasureError(f"{path}: {what} file is empty")
 
     # Header
     header_number, names = lines[0]
     if _is_number(names[0]):
         raise MeasureError(f"{path}: no header of vector names on line {header_number} (ngspice needs 'set wr_vecnames')")
-    if names[0] != "time":
-        raise MeasureError(f"{path}: first column is '{names[0]}', expected 'time' (ngspice needs 'set wr_singlescale')")
-    repeated = sorted({name for name in names if names.count(name) > 1})
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is '{names[0]}', expected '{scale}' (ngspice needs 'set wr_singlescale')")
+    if complex_pairs:
+        parts = names[1:]
+        if len(parts) % 2 or any(real != imaginary for real, imaginary in zip(parts[::2], parts[1::2])):
+            raise MeasureError(f"{path}: header does not hold a real and an imaginary column for each vector")
+        vectors = parts[::2]
+    else:
+        vectors = names[1:]
+    repeated = sorted({name for name in vectors if vectors.count(name) > 1})
     if repeated:
         raise MeasureError(f"{path}: column names repeated in the header: {', '.join(repeated)}")
-    missing = [name for name in columns if name not in names]
+    missing = [name for name in columns if name not in vectors]
     if missing:
         raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}; the header has {' '.join(names)}")
 
@@ -56,14 +72,16 @@ def read_waveform(path, columns=(), min_rows=2):
         number, fields = rows[row]
         raise MeasureError(f"{path}: line {number}: {names[column]} is {fields[column]}, not a finite number")
 
-    # Time
-    time = data[:, 0]
-    steps = np.diff(time)
+    # Scale
+    values = data[:, 0]
+    steps = np.diff(values)
     if (steps <= 0).any():
         row = int(np.argmax(steps <= 0)) + 1
-        raise MeasureError(f"{path}: line {rows[row][0]}: time {time[row]:.9g} does not increase on the previous row")
+        raise MeasureError(f"{path}: line {rows[row][0]}: {scale} {values[row]:.9g} does not increase on the previous row")
 
-    return time, {name: data[:, column] for column, name in enumerate(names) if column > 0}
+    if complex_pairs:
+        return values, {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(vectors)}
+    return values, {name: data[:, column] for column, name in enumerate(names) if column > 0}
 
 
 def _is_number(field):

@@ -17,3 +17,59 @@ The first aux_dac had a separate 10 kohm rppd under each of 25 npn13G2 units. A 
 ## KLU and AC analysis
 
 With `klu` in the global options an AC sweep of the whole PA returned no data and printed nothing wrong. KLU is set in the transient decks only (`.option klu`), and AC, SP and noise runs use the default solver.
+
+## AM-PM of the first cut
+
+The first compression sweep at typical (28 GHz) gave 15.4 dB of gain, 14.4 dBm of output P1dB and 23 % PAE, but 12.6 degrees of AM-PM from 10 dB back-off to P1dB. Short runs (5 ns settling, six levels, through a scratch script outside the project) split it into two parts.
+
+1. Between 13 and 6 dB below P1dB the output phase fell by about 9 degrees while the aux branch was still small. The main branch's DC current rose from 6 to 19 mA, and its diffusion capacitance moved the phase of the 1.4 ohm, Q 14 base input. A 33 ohm rppd in each common-emitter base (5.5 ohm in all) lowers that Q and brought this part to about 1.5 degrees, for 7 dB of gain.
+2. Near P1dB the main common-base device saturated (Vce down to 0.1 V at 0 dBm a input), and the phase fell by another 4 to 5 degrees. No aux phase offset alone removed it.
+
+The attempts, each at typical with the ballast in place, with AM-PM from the short runs:
+
+| Attempt | Change | AM-PM, deg |
+|---|---|---|
+| 1 | ballast only | 10.1 |
+| 2 | aux input 40 degrees ahead (bench source), Z0 = 35 ohm | 4.8 |
+| 3 | as 2, main quiescent current 5 to 7 mA (bench reference 600 uA) | 3.3 |
+| 4 | as 3, cascode base at 0.57 of vcc | 2.8 |
+| 5 | as 4 in the circuit: main mirror ratio 18, main input network 40 degrees behind | 1.8 |
+| 6 | as 5, main input network 30 degrees behind | 2.1 |
+
+Attempt 5 held 1.8 degrees at typical but 4.8 at ss_hot and 5.0 at ss_cold, where the output phase now rose with drive. Attempt 6 (in the circuit now) reads 2.1, 3.4, 4.2 and 5.0 degrees at tt, ss_hot, ss_cold and ff_cold. The corners pull the knob in opposite directions: at the slow corners the aux contribution leads the fall of the main phase, and at ff_cold, where the gain is 7 dB higher, it lags. A single fixed phase difference can't hold all four, so the row stays open. Candidates for the next round are an aux bias that follows the main branch's gain over temperature, and a main load line that keeps the common-base device out of saturation up to P1dB.
+
+## Rollett K below 1 at 25 GHz
+
+With the coils' loss taken band by band (so each coil keeps a Q of 12), the first cut read K = 0.95 at 24.9 GHz on the main input to the output. With the fixed 28 GHz loss it read 1.10, so the fixed loss had hidden it. The base ballast of the AM-PM fix lowered the main input's Q as well, and K is now 2.4 at 25.9 GHz at typical.
+
+## Supply ripple into the auxiliary base
+
+The auxiliary base saw only 37.7 dB of attenuation from vcc at 89 MHz. Moving the supply of one part at a time to a clean source showed that the DAC's hv PMOS output mirror carried it: the collectors' substrate capacitance held its gate still while vcc moved. A 2 pF cap_cmim from the gate to vcc gives 46.7 dB. It also puts a 3.6 ns pole in the auxiliary bias path, so the auxiliary bias time constant after a reference step is 9.1 ns, against the 3 ns of the budget. A 1 pF capacitor with a wider mirror gave 4.9 ns but only 40.2 dB, too close to the limit, so the 2 pF version stays and the settling row is open.
+
+## A DC operating point lost in a mismatch sample
+
+One of the 30 mismatch samples of the quiescent bench failed its operating point (gmin stepping failed, then a singular matrix at the auxiliary mirror's filter node). Every simulation now runs with `rshunt=1e10`, which ties each node to ground through 10 Gohm, 0.25 nA at 2.5 V.
+
+## Conditional netlists and signoff
+
+A first coil model chose between a fixed and a frequency-tracking resistor with `.if` inside the subcircuit. In the cell netlists that signoff writes, both resistors of each pair stood outside the `.if`, so every coil ended up with two resistors in parallel and half its loss. The coils now take their loss frequency as a parameter, and the stability bench steps it with `alterparam`.
+
+## Sweep validity check and gain expansion
+
+The compression measurement first refused any sweep whose two lowest levels differed in gain by more than 0.2 dB. A class AB main branch expands before it compresses (0.5 dB between the two lowest levels of the first cut), so every sweep was refused. The check now refuses only a bottom level that is compressed, which is what it is for.
+
+## Combiner alone against the k form
+
+`make combiner-z` drives each collector node of the combiner alone with an AC current at 28 GHz, each branch's output capacitance standing in as 90 fF, the output in 50 ohm, and forms Z_main = Z11 + Z12 r e^(j phi) and Z_aux = Z22 + Z21 / (r e^(j phi)) at phi = -90 degrees. The k form is (R_L - k Z0 r) / k^2 with k = 0.75 and Z0 = 35 ohm. The table is from the schematic of the combiner (run of `make combiner-z` on the current circuit).
+
+| r | Z_main (ohm) | Z_aux (ohm) | k form (ohm) |
+|---|---|---|---|
+| 0 | 98.4 - j2.0 | open | 88.9 |
+| 0.1 | 95.7 - j3.3 | 275 + j94 | 84.2 |
+| 0.2 | 93.0 - j4.6 | 141 + j29 | 79.6 |
+| 0.3 | 90.3 - j5.9 | 96.2 + j6.8 | 74.9 |
+| 0.4 | 87.6 - j7.2 | 73.9 - j4.1 | 70.2 |
+| 0.5 | 84.9 - j8.5 | 60.5 - j10.6 | 65.6 |
+| 0.6 | 82.3 - j9.8 | 51.5 - j15.0 | 60.9 |
+
+The auxiliary branch sees a positive real load, so the T4 polarity is right. The main load falls by 16 ohm from r = 0 to 0.6, where the k form falls by 28 ohm: this combiner modulates at 0.57 of the k form, and it does not sit within 5 % of it. The k form assumes resonated windings that turn a current into the load current one for one. Here T3's primary is tuned by a shunt capacitor and its secondaries by one series capacitor, which gives 98 ohm at r = 0 instead of 89 and a weaker link from the auxiliary EMF to the main collector. The Z0 of 35 ohm was chosen by simulation of the whole PA (the AM-PM table above), not from the k form.
