@@ -69,8 +69,9 @@ covers it. Where the run has not been made yet, the row says so.
        the swing at ss_hot, and a fixed ratio does not follow Vbe over temperature.
      - major
      - Cascode base at 0.62 of vcc at first, then 0.57 of vcc to keep the main
-       common-base device out of saturation near P1dB (D5). At ss_cold that leaves the
-       common-emitter device about 0.4 V.
+       common-base device out of saturation near P1dB (D5). At rest that leaves the
+       common-emitter device 0.42 V at ss_cold. Near P1dB both main devices still
+       saturate at every corner (0.2 V or less), which stays open with the AM-PM rows.
      - ``compression`` prints ``vce_min`` of all four devices at every level and corner.
        The slow-hot and slow-cold crossings have not been run.
    * - R7

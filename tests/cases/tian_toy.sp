@@ -1,9 +1,6 @@
-* tian_toy: Tian probe on a two-stage loop of known gain, a check of the probe and measure.loop
+* tian_toy: Tian probe on a two-stage loop of known gain
 * T = 50/((1 + jf/1 MHz)(1 + jf/100 MHz)) with the probe's both sides loaded (500 ohm || 3.18 pF
 * driving 1 kohm), so the exact answer is a 45.50 MHz crossover and 66.79 degrees of margin.
-* Run by hand, not in CI:
-*   ngspice -b tian_toy.sp
-*   python3 -m measure.loop --loop toy toy_voltage.txt toy_current.txt
 .param gm1=10m r1=10k c1={1/(2*3.141592653589793*1e6*r1)}
 .param gm2=1m r2=1k rin=1k c2={1/(2*3.141592653589793*1e8*500)}
 

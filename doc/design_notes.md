@@ -36,7 +36,7 @@ The attempts, each at typical with the ballast in place, with AM-PM from the sho
 | 5 | as 4 in the circuit: main mirror ratio 18, main input network 40 degrees behind | 1.8 |
 | 6 | as 5, main input network 30 degrees behind | 2.1 |
 
-Attempt 5 held 1.8 degrees at typical but 4.8 at ss_hot and 5.0 at ss_cold, where the output phase now rose with drive. Attempt 6 (in the circuit now) reads 2.1, 3.4, 4.2 and 5.0 degrees at tt, ss_hot, ss_cold and ff_cold. The corners pull the knob in opposite directions: at the slow corners the aux contribution leads the fall of the main phase, and at ff_cold, where the gain is 7 dB higher, it lags. A single fixed phase difference can't hold all four, so the row stays open. Candidates for the next round are an aux bias that follows the main branch's gain over temperature, and a main load line that keeps the common-base device out of saturation up to P1dB.
+Attempt 5 held 1.8 degrees at typical but 4.8 at ss_hot and 5.0 at ss_cold, where the output phase now rose with drive. Attempt 6 is the circuit now. The whole sign-off run on the schematic (compression bench, 25 ns settling, eight levels) reads 2.17, 3.21, 4.00 and 5.36 degrees at tt, ss_hot, ss_cold and ff_cold at 28 GHz, and 5.56 and 2.99 degrees at 26.5 and 29.5 GHz at tt. The corners pull the knob in opposite directions: at the slow corners the aux contribution leads the fall of the main phase, and at ff_cold, where the gain is 7 dB higher, it lags. A single fixed phase difference can't hold all four, so the row stays open. The same run shows both main devices saturating near P1dB at every corner: the common-base device's Vce falls below 0.2 V three levels under the top, and the common-emitter device's to 0.19 V at the top levels (0.26 V at ss_cold already 3 dB under P1dB). Output P1dB is 12.6 to 13.2 dBm against the 5 dBm of the specification, so the main branch runs far harder than the specification needs. Candidates for the next round are a main load line or current that compresses by current rather than by saturation, and an aux bias that follows the main branch's gain over temperature.
 
 ## Rollett K below 1 at 25 GHz
 
