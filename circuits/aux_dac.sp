@@ -4,15 +4,14 @@
 * reference, four separate Nx=2 instances (8 emitters, 7.5 uA each at 60 uA)
 * One emitter resistor a group drops 150 mV, so group currents follow the resistors
 * (gm R = 5.8) and the switch resistance of each bit stays near 1 % of its resistor.
-xqref1 dref dbase eref gnd npn13G2 Nx=2
-xqref2 dref dbase eref gnd npn13G2 Nx=2
-xqref3 dref dbase eref gnd npn13G2 Nx=2
-xqref4 dref dbase eref gnd npn13G2 Nx=2
+xqref1 iref dbase eref gnd npn13G2 Nx=2
+xqref2 iref dbase eref gnd npn13G2 Nx=2
+xqref3 iref dbase eref gnd npn13G2 Nx=2
+xqref4 iref dbase eref gnd npn13G2 Nx=2
 xreref eref gnd gnd rppd w=1u l=9.5u
-xrin iref dref gnd rppd w=2u l=0.5u
 
 * reference beta helper and its 20 uA pull-down
-xqhelper vcc dref dbase gnd npn13G2 Nx=1
+xqhelper vcc iref dbase gnd npn13G2 Nx=1
 xrpulldown dbase gnd gnd rppd w=0.5u l=90u
 
 * always-on unit, so code 0 still gives one LSB and no device sits at zero current
@@ -27,7 +26,7 @@ xq3d sum dbase e3 gnd npn13G2 Nx=2
 xre3 e3 s3 gnd rppd w=1u l=9.5u
 xmsw3 s3 code3 gnd gnd sg13_lv_nmos w=20u l=0.13u ng=4 as=3p ad=3p ps=24u pd=24u
 
-* bit 2, two Nx=2 units behind 5 kohm
+* bit 2, two Nx=2 units behind 5 kohm, switch widths scale with the bit current
 xq2a sum dbase e2 gnd npn13G2 Nx=2
 xq2b sum dbase e2 gnd npn13G2 Nx=2
 xre2 e2 s2 gnd rppd w=1u l=19u

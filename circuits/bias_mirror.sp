@@ -2,12 +2,13 @@
 .subckt bias_mirror iref bias sense vcc gnd
 
 * reference filter, capacitor on the pin side so the loop sees a zero at 1/(R C)
-* 200 ohm drops 80 mV at 400 uA, 4 pF gives the zero at 200 MHz
+* 216 ohm drops 86 mV at 400 uA, 3.9 pF puts the zero at 190 MHz
 xcfilter iref gnd cap_cmim w=51u l=51u
 xrfilter iref ref gnd rppd w=2u l=1.4u
 
 * reference, two separate Nx=1 instances against the 36 emitters of a branch: ratio 18
-* 7 mA at rest holds the main branch nearer class A, which halves its AM-PM against 5 mA.
+* 7 mA at rest holds the main branch nearer class A (AM-PM from 4.8 to 3.3 degrees against
+* 5 mA, in short runs at typical).
 * Their bases sense the bias at the input transformer's cold end, so the feed drop is inside the loop.
 xqref1 ref sense gnd gnd npn13G2 Nx=1
 xqref2 ref sense gnd gnd npn13G2 Nx=1

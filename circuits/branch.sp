@@ -2,7 +2,8 @@
 .subckt branch out in cas gnd
 
 * common-emitter device, six separate Nx=6 instances so each draws its own mismatch
-* 36 emitters keep the 35 mA peak under a third of ICmax
+* 36 emitters: the 34 mA of DC current at the top sweep level (ff_cold) is 0.9 mA an emitter,
+* against an ICmax of 3.5 mA
 xce1 mid base1 gnd gnd npn13G2 Nx=6
 xce2 mid base2 gnd gnd npn13G2 Nx=6
 xce3 mid base3 gnd gnd npn13G2 Nx=6
@@ -12,8 +13,8 @@ xce6 mid base6 gnd gnd npn13G2 Nx=6
 
 * base ballast, 33 ohm an instance (5.5 ohm in all)
 * It lowers the Q of the 1.4 ohm base input, so the rising diffusion capacitance under drive
-* turns the phase less (AM-PM from 10 to 4 degrees for 5 dB of gain), and it ballasts each
-* instance thermally.
+* turns the phase less (in short runs at typical, about 9 degrees down to 1.5 between 13 and
+* 6 dB below P1dB, for about 6 dB of gain), and it ballasts each instance thermally.
 xrballast1 in base1 gnd rppd w=6u l=0.5u
 xrballast2 in base2 gnd rppd w=6u l=0.5u
 xrballast3 in base3 gnd rppd w=6u l=0.5u
@@ -30,7 +31,7 @@ xcb5 out base mid gnd npn13G2 Nx=6
 xcb6 out base mid gnd npn13G2 Nx=6
 
 * cascode base damping
-* 20 ohm: twice the Routh bound of the base-wire resonance at ff_cold
+* 20 ohm damps the 30 pH base wire (cas_kick: 51 dB of decay in 200 ps at ff_cold)
 xrbase cas base gnd rppd w=10u l=0.5u
 
 * local cascode base bypass, 1 pF against the array

@@ -2,6 +2,7 @@
 .subckt combiner main aux vcc out gnd fq=28e9
 
 * T3, main branch, 199 pH windings (35 ohm at 28 GHz), k = 0.75
+* 35 ohm of winding reactance passed the most collector power to the load for a 98 ohm collector load
 lt3p t3p vcc 199p
 lt3s t3s loop_mid 199p
 kt3 lt3p lt3s 0.75

@@ -1,12 +1,11 @@
 Design review
 =============
 
-The plan of Anistak was reviewed once before any circuit was drawn. Three reviewers who
-had no part in the plan worked concrete cases through it from the kit's model cards, each
-hunting one kind of fault. A second review of the plan added two cases, and the first
-simulations of the whole PA added more of our own. The table keeps every case with its
-severity, the fix (or the reason for none) and the test or run of this project that
-covers it. Where the run has not been made yet, the row says so.
+The plan of Anistak was reviewed before any circuit was drawn, by working concrete cases
+through it from the kit's model cards (R1 to R10). A second reading of the plan added two
+cases (S1, S2), and the first simulations of the whole PA added more (D1 to D6). The table
+keeps every case with its severity, the fix (or the reason for none) and the test or run of
+this project that covers it. Where that run has not been made yet, the row says so.
 
 .. list-table::
    :header-rows: 1

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure import MeasureError, print_figures
+from measure import MeasureError, report
 from measure.waveform import read_table, read_waveform
 
 PROBE_COLUMNS = ("v_drive", "v_sense", "i_drive", "i_sense")
@@ -203,14 +203,7 @@ def main(argv=None):
     names = [name for name, *_ in args.loop]
     if len(set(names)) != len(names):
         parser.error(f"loop names repeat: {' '.join(names)}")
-    try:
-        figures, notes = loop_figures(args.loop, args.settle, args.tolerance)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    print_figures(figures, notes)
-    return 0
+    return report(loop_figures, args.loop, args.settle, args.tolerance)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, print_figures
+from measure import MeasureError, report
 from measure.loop import half_crossings, segment, worst
 from measure.waveform import read_waveform
 
@@ -90,14 +90,7 @@ def main(argv=None):
 
     if len(set(args.names)) != len(args.names):
         parser.error(f"names repeat: {' '.join(args.names)}")
-    try:
-        figures, notes = kick_figures(args.file, args.names, args.window, args.tail)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-
-    print_figures(figures, notes)
-    return 0
+    return report(kick_figures, args.file, args.names, args.window, args.tail)
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 | cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.57 of vcc, one rppd feed and one cap_cmim for each branch |
 | input_match | rf bias base gnd | 1:1 transformer model (110 pH, k = 0.75, Q of 12) with cap_cmim tuning |
 | combiner | main aux vcc out gnd | T3 and T4 (199 pH, k = 0.75), the inverter (Z0 = 35 ohm) and tuning, all coils with Q of 12 |
-| supply_decap | vcc gnd | 30 pF of cap_cmim, half of it behind 14 ohm to damp the bond-wire resonance |
+| supply_decap | vcc gnd | 22.5 pF of cap_cmim, two thirds of it behind 12 ohm to damp the bond-wire resonance |
 
 `circuits/anistak.sp` is the top. It wraps `anistak_core`, which brings out each mirror's output apart from its cold end and each cascode base, so that the loop and kick testbenches probe the very netlist of the top.
 
@@ -66,7 +66,7 @@ The table is the `spec/table.md` that signoff wrote for the whole sign-off run o
 | EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 |  | % |  |  |  | not measured (stretch) |
 | Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 51.286 | dB | ff_cold | 51.286 | 57.01 | met on the schematic |
 | Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.972 | deg | ss_hot code=0 | 71.972 | 82.187 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 74.278 | deg | ss_hot code=15 | 74.278 | 83.397 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 74.278 | deg | ss_hot code=15 | 74.278 | 83.398 | met on the schematic |
 | Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 11.403 | ns | ss_hot | 7.0036 | 11.403 | missed on the schematic |
 
 ## Use
