@@ -50,24 +50,24 @@ The table is the `spec/table.md` that signoff wrote for the whole sign-off run o
 | Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 12.689 | dB | tt freq=28000000000.0 | 12.689 | 12.689 | met on the schematic |
 | Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 9.086 | dB | ss_hot freq=28000000000.0 | 9.086 | 16.73 | met on the schematic |
 | Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 9.1038 | dB | ss_hot freq=28000000000.0 | 9.1038 | 16.68 | met on the schematic |
-| Output P1dB at 28 GHz | at least 5 | 12.599 | dBm | ss_hot freq=28000000000.0 | 12.599 | 13.182 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 5.3583 | deg | ff_cold freq=28000000000.0 | 2.1719 | 5.3583 | missed on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 5.5591 | deg | tt freq=26500000000.0 | 2.9888 | 5.5591 | missed on the schematic |
+| Output P1dB at 28 GHz | at least 5 | 12.599 | dBm | ss_hot freq=28000000000.0 | 12.599 | 13.183 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 5.3601 | deg | ff_cold freq=28000000000.0 | 2.1744 | 5.3601 | missed on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 5.5597 | deg | tt freq=26500000000.0 | 2.992 | 5.5597 | missed on the schematic |
 | PAE at P1dB, 28 GHz, typical | at least 10 | 22.542 | % | tt freq=28000000000.0 | 22.542 | 22.542 | met on the schematic |
-| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 3.3379 | V | ff_cold freq=28000000000.0 | 2.7257 | 3.3379 | met on the schematic |
-| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 2.1719 | deg | tt freq=28000000000.0 | 2.1719 | 2.1719 | missed on the schematic (stretch) |
-| Quiescent power from VCC, reference currents included, typical | at most 25 | 21.492 | mW | tt | 21.492 | 21.492 | met on the schematic |
-| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.1311 |  | tt, sigma/mean of 30 samples | 0.1311 | 0.1311 | met on the schematic |
-| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.996 | dB | ss_hot | 43.996 | 47.373 | met on the schematic |
-| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 68.296 | deg | ss_hot | 68.296 | 81.477 | met on the schematic |
+| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 3.3377 | V | ff_cold freq=28000000000.0 | 2.726 | 3.3377 | met on the schematic |
+| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 2.1744 | deg | tt freq=28000000000.0 | 2.1744 | 2.1744 | missed on the schematic (stretch) |
+| Quiescent power from VCC, reference currents included, typical | at most 25 | 21.493 | mW | tt | 21.493 | 21.493 | met on the schematic |
+| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12434 |  | tt, sigma/mean of 30 samples | 0.12434 | 0.12434 | met on the schematic |
+| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.995 | dB | ss_hot | 43.995 | 47.373 | met on the schematic |
+| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 68.298 | deg | ss_hot | 68.298 | 81.479 | met on the schematic |
 | Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.4886 |  | ff_cold | 1.4886 | 3.4837 | met on the schematic |
 | Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value | at most 1 | 0.99769 |  | ff_cold | 0.99768 | 0.99769 | met on the schematic |
 | Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 |  | dB |  |  |  | not measured |
 | EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 |  | % |  |  |  | not measured (stretch) |
 | Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 51.286 | dB | ff_cold | 51.286 | 57.01 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.972 | deg | ss_hot code=0 | 71.972 | 82.187 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 74.278 | deg | ss_hot code=15 | 74.278 | 83.398 | met on the schematic |
-| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 11.403 | ns | ss_hot | 7.0036 | 11.403 | missed on the schematic |
+| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.969 | deg | ss_hot code=0 | 71.969 | 82.186 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 74.281 | deg | ss_hot code=15 | 74.281 | 83.398 | met on the schematic |
+| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 11.399 | ns | ss_hot | 7.0002 | 11.399 | missed on the schematic |
 
 ## Use
 
