@@ -137,7 +137,7 @@ this project that covers it. Where that run has not been made yet, the row says 
      - Supply ripple reached the auxiliary base attenuated by only 37.7 dB at 89 MHz,
        through the DAC's PMOS output mirror, whose gate could not follow vcc.
      - major
-     - A 2 pF cap_cmim from that gate to vcc. 44 dB or more at every corner.
+     - A 2 pF cap_cmim from that gate to vcc. 43.9 dB or more at every corner.
      - ``ripple`` at every corner.
    * - D4
      - The 2 pF of D3 puts a 3.6 ns pole in the auxiliary bias path, and the bias time
