@@ -4,11 +4,16 @@
 * reference, four separate Nx=2 instances (8 emitters, 7.5 uA each at 60 uA)
 * One emitter resistor a group drops 150 mV, so group currents follow the resistors
 * (gm R = 5.8) and the switch resistance of each bit stays near 1 % of its resistor.
-xqref1 iref dbase eref gnd npn13G2 Nx=2
-xqref2 iref dbase eref gnd npn13G2 Nx=2
-xqref3 iref dbase eref gnd npn13G2 Nx=2
-xqref4 iref dbase eref gnd npn13G2 Nx=2
+xqref1 dref dbase eref gnd npn13G2 Nx=2
+xqref2 dref dbase eref gnd npn13G2 Nx=2
+xqref3 dref dbase eref gnd npn13G2 Nx=2
+xqref4 dref dbase eref gnd npn13G2 Nx=2
 xreref eref gnd gnd rppd w=1u l=9.5u
+
+* cascode base drop, 3.7 kohm
+* The reference collectors sit 0.22 V below the pin and bias the cascode base, which splits the
+* headroom under the fold between the units and the cascode (both keep Vbc under 0.45 V forward).
+xrdrop iref dref gnd rppd w=1u l=14u
 
 * reference beta helper and its 20 uA pull-down
 xqhelper vcc iref dbase gnd npn13G2 Nx=1
@@ -43,13 +48,19 @@ xre0 e0 s0 gnd rppd w=0.5u l=38u
 xmsw0 s0 code0 gnd gnd sg13_lv_nmos w=2.5u l=0.13u as=0.75p ad=0.75p ps=5.6u pd=5.6u
 
 * output fold, hv PMOS 1:1 mirror on vcc
-* 20/1 um: 0.25 V overdrive at 70 uA leaves the output 0.3 V of compliance at ss_cold
-xmfold sum sum vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41u pd=41u
-xmout iout sum vcc vcc sg13_hv_pmos w=20u l=1u ng=2 as=6p ad=6p ps=41u pd=41u
+* 20/0.75 um: 0.37 V overdrive at 67 uA, and the output keeps 0.25 V over its saturation voltage
+* at code 15, ss_cold. A 0.5 um gate speeds the fold pole but its output conductance puts code 15
+* 0.62 LSB low at ss_cold.
+xmfold fold fold vcc vcc sg13_hv_pmos w=20u l=0.75u ng=2 as=6p ad=6p ps=41u pd=41u
+xmout iout fold vcc vcc sg13_hv_pmos w=20u l=0.75u ng=2 as=6p ad=6p ps=41u pd=41u
 
-* gate held to vcc, 2 pF
-* The collectors' substrate capacitance otherwise holds the gate still while vcc moves,
-* and the mirror turns supply ripple into auxiliary bias current (38 dB at 89 MHz).
-* With 0.56 mS of gm it also puts a 3.6 ns pole in the auxiliary bias path.
-xcgate vcc sum cap_cmim w=36.5u l=36.5u
+* cascode, so the fold gate sees one collector instead of all the units
+xqcascode fold dref sum gnd npn13G2 Nx=1
+
+* supply ripple cancellation, 30 fF
+* The output drain and the fold gate's load to ground push vcc ripple into iout (about 20 fF at
+* 100 MHz), and a PMOS reference generator adds about as much at the iref pin. This capacitor
+* feeds the units from vcc past the fold, which takes the same current back out of iout. 30 fF sits
+* between the two cases, so the auxiliary base keeps 50 dB with and without the generator's share.
+xccancel sum vcc cap_cmim w=4.5u l=4.5u
 .ends aux_dac
