@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anistak.toml
 
-.PHONY: deps test tt signoff combiner-z
+.PHONY: deps test tt signoff combiner-z crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -25,3 +25,8 @@ combiner-z:
 	cd build/combiner_z && sed 's#\.\./circuits/#$(CURDIR)/circuits/#' $(CURDIR)/benches/combiner_z.sp > deck.sp && \
 	  printf '%s\n' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ' > models.sp && \
 	  sed -i '1a .include models.sp' deck.sp && ngspice -b deck.sp | sed -n '/^r  Re/,/^0.6 /p'
+
+# each block's shortest bench at the crossing corners, once outside CI
+crossings:
+	"$${PYTHON_EXE:?must name a Python with the klayout module}" layout/draw.py build/gds
+	$(PYTHON) benches/crossings.py

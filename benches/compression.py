@@ -13,6 +13,7 @@ from measure import MeasureError, print_figures  # noqa: E402
 from measure.compression import measure_sweep, p1db_prescan, read_level, sweep_grid  # noqa: E402
 TONE_DECK = ROOT / "benches" / "tone.sp"
 PERIODS = 10
+DEVICES = ("main_ce", "main_cb", "aux_ce", "aux_cb")
 
 # Pre-scan levels climb from the small-signal reference until the gain has dropped 1.5 dB.
 PRESCAN_REFERENCE_DBM = -25.0
@@ -62,7 +63,7 @@ def prescan(work, freq):
     while True:
         record = run_level(work / f"prescan_{len(levels)}", pavail, PRESCAN_SETTLE)
         levels.append(pavail)
-        gains.append(read_level(pavail, record, freq, PERIODS).gain_db)
+        gains.append(read_level(pavail, record, freq, PERIODS, devices=DEVICES).gain_db)
         print(f"* prescan {pavail:.2f} dBm: gain {gains[-1]:.3f} dB", file=sys.stderr)
         if gains[0] - gains[-1] >= 1.5:
             return p1db_prescan(levels, gains)
@@ -78,7 +79,7 @@ def main():
         p1db_in = prescan(work, freq)
         specs = [(pavail, run_level(work / f"level_{index}", pavail, SWEEP_SETTLE))
                  for index, pavail in enumerate(sweep_grid(p1db_in))]
-        sweep = measure_sweep(specs, freq, PERIODS)
+        sweep = measure_sweep(specs, freq, PERIODS, devices=DEVICES)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

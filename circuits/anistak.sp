@@ -21,7 +21,7 @@ xmirror_aux iref_dac bias_aux cold_aux vcc gnd bias_mirror_aux
 * input transformers, the main one tuned 30 degrees behind the auxiliary one
 * This designed phase difference is the AM-PM knob: the auxiliary contribution grows with drive
 * and, leading the main one, holds up the output phase that the main branch loses near P1dB.
-xmatch_main in_main cold_main base_main gnd input_match cp_side=7u cs_side=9u fq={coil_fq}
+xmatch_main in_main cold_main base_main gnd input_match cp_side=7u cs_side=7u fq={coil_fq}
 xmatch_aux in_aux cold_aux base_aux gnd input_match cp_side=4.5u cs_side=1u fq={coil_fq}
 
 * cascode bases, each capacitor joined to its branch by the estimated base wire
@@ -31,7 +31,7 @@ lwire_cas_aux cas_cap_aux cas_aux 30p
 
 * branches
 xmain coll_main base_main cas_main gnd branch
-xaux coll_aux base_aux cas_aux gnd branch
+xaux coll_aux base_aux cas_aux gnd branch_aux
 
 * combiner and supply
 xcombiner coll_main coll_aux vcc out gnd combiner fq={coil_fq}

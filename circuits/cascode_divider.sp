@@ -1,15 +1,16 @@
-* cascode_divider: cascode base reference at 0.57 of vcc
+* cascode_divider: cascode base reference at 0.78 of vcc
 .subckt cascode_divider vcc cas_main cas_aux gnd
 
 * divider, 6.3 kohm for 0.4 mA
-* top 2.7 kohm, bottom 3.6 kohm gives 0.57 of vcc
-* Below 0.62 the main common-base device saturates later in the swing, which was most of the
-* AM-PM near P1dB; 0.57 still leaves the common-emitter device 0.42 V at rest at ss_cold.
-xrtop vcc tap gnd rppd w=1u l=10.28u
-xrbottom tap gnd gnd rppd w=1u l=13.68u
+* top 1.4 kohm, bottom 4.9 kohm gives 0.78 of vcc
+* The common-base bases now swing with the collector, so the high tap splits the swing between the
+* two devices of each stack. Stepping it from 0.66 to 0.78 took AM-PM at ss_hot and ss_cold from
+* 3.0 and 3.4 to 1.8 and 2.6 degrees with ff_cold unchanged (probe runs in the design notes).
+xrtop vcc tap gnd rppd w=1u l=5.28u
+xrbottom tap gnd gnd rppd w=1u l=18.67u
 
 * one feed and one decoupling capacitor per branch
-* 550 ohm and 2 pF: 1.1 ns, and 2.1 kohm behind each base with the divider (42 mV at 20 uA)
+* 550 ohm and 2 pF: 1.1 ns, and 1.6 kohm behind each base with the divider (33 mV at 20 uA)
 xrfeed_main tap cas_main gnd rppd w=1u l=1.85u
 xcdec_main cas_main gnd cap_cmim w=36u l=36u
 xrfeed_aux tap cas_aux gnd rppd w=1u l=1.85u

@@ -163,3 +163,46 @@ this project that covers it. Where that run has not been made yet, the row says 
      - minor
      - Every simulation runs with ``rshunt=1e10``.
      - ``iq_ratio_spread``, 30 samples in every sign-off run.
+   * - V1
+     - The auxiliary branch corrects in proportion to input drive, while the main branch's
+       phase error is set by how deeply its common-base device saturates, that is by output
+       power. A 7.6 dB gain spread over the corners moves the correction off the error, and
+       at 26.5 GHz the gain is 1 dB higher and the phase falls 5.8 degrees.
+     - serious
+     - Decomposed per corner (main alone, auxiliary alone) and worked in recorded attempts:
+       each branch gets its own cascode-base network (``branch`` 65 ohm and 0.72 pF,
+       ``branch_aux`` 20 ohm and 0.25 pF), the divider moves to 0.78 of vcc, and T3's
+       secondary to 400 pH for a lower, flatter collector load. On the schematic the probe
+       reached 1.9 to 2.7 degrees at the four corners, but the extracted branch cells move
+       it again, and the rows stay open with their figures (``doc/design_notes.md``).
+     - Rows ``ampm`` and ``ampm_band`` (``compression``), open in ``signoff/pending``. The
+       decomposition and every attempt are in ``doc/design_notes.md``.
+   * - V2
+     - The DAC cannot trim the miss: over codes 0 to 15 AM-PM changed by 0.2 degrees or
+       less between codes 8 and 15.
+     - major
+     - The per-corner code of least AM-PM is recorded once the untrimmed rows hold.
+     - Not run: the untrimmed rows do not hold yet, so no code table is recorded.
+   * - V3
+     - The auxiliary bias time constant was 7.0 to 11.4 ns against the 3 ns row, from the
+       3.6 ns pole of the 2 pF fold gate capacitor, and each sweep level settles 25 ns.
+     - minor
+     - The fold is cascoded by an npn13G2 and the gate capacitor is gone. A 30 fF cap_cmim
+       from vcc to the cascode emitter holds the ripple row.
+     - Project row ``bias_settle`` (``mirror_loop``) at every corner, and the top sweep
+       level at 25 ns and 60 ns of settling at ss_hot (``doc/design_notes.md``).
+   * - V4
+     - Margins that extraction can eat: ripple 4 dB, ratio spread 17 %, and |delta| at
+       1 GHz.
+     - minor
+     - The sign-off now simulates the extracted branch, mirror and DAC cells.
+     - Sign-off on the extracted netlists, and one 300-sample run of ``quiescent`` at tt:
+       0.113 against the formula's 0.119.
+   * - V5
+     - Only the collector-base voltage was printed per device.
+     - minor
+     - ``compression`` prints the peak Vcb, Vce and reverse Vbe of each of the four devices
+       at P1dB and at the top level.
+     - ``compression`` figures at every corner, and the tests in
+       ``tests/test_compression.py``.
+

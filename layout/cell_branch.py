@@ -1,4 +1,4 @@
-"""branch: six common-emitter npn13G2 under six common-base ones, ballasts and 1 pF base bypass."""
+"""branch: six common-emitter npn13G2 under six common-base ones, ballasts and the cascode-base network."""
 
 import klayout.db as db
 
@@ -7,10 +7,9 @@ INSTANCES = 6
 EMITTERS = 6
 BALLAST_W = 6.0
 BALLAST_L = 0.5
-BASE_RES_W = 10.0
+BASE_RES_W = 2.0
 BASE_RES_L = 0.5
-CAP_W = 26.0
-CAP_L = 26.0
+CAP_SIDE = 18.0
 
 # npn13G2 Nx=6 PCell, own coordinates
 NPN_CENTER_X = 4.625
@@ -143,12 +142,16 @@ def place(top, cell, x, y, rotation=0):
 
 
 def draw(layout):
-    top = layout.create_cell("branch")
+    return draw_branch(layout, "branch", CAP_SIDE, BASE_RES_W)
+
+
+def draw_branch(layout, name, cap_side, base_res_w):
+    top = layout.create_cell(name)
     npn = pcell(layout, "npn13G2", {"Nx": EMITTERS})
     ballast = pcell(layout, "rppd", {"w": f"{BALLAST_W}u", "l": f"{BALLAST_L}u", "b": "0"})
-    base_res = pcell(layout, "rppd", {"w": f"{BASE_RES_W}u", "l": f"{BASE_RES_L}u", "b": "0"})
+    base_res = pcell(layout, "rppd", {"w": f"{base_res_w}u", "l": f"{BASE_RES_L}u", "b": "0"})
     tap = pcell(layout, "ptap1", {"w": f"{TAP_W}u", "l": f"{TAP_L}u"})
-    cap = pcell(layout, "cmim", {"w": f"{CAP_W}u", "l": f"{CAP_L}u"})
+    cap = pcell(layout, "cmim", {"w": f"{cap_side}u", "l": f"{cap_side}u"})
 
     centers = [(index - (INSTANCES - 1) / 2) * PITCH for index in range(INSTANCES)]
     origins = [center - NPN_CENTER_X for center in centers]
@@ -245,19 +248,19 @@ def draw(layout):
     rect(top, "TopMetal1", bar_left, BASE_STRAP_BOTTOM, bar_right, BASE_STACK_TOP)
 
     # 1 pF bypass under the strap, its Metal5 plate on the ground strip below
-    cap_x = -CAP_W / 2
-    cap_y = CAP_TOP - CAP_L
+    cap_x = -cap_side / 2
+    cap_y = CAP_TOP - cap_side
     place(top, cap, cap_x, cap_y)
     # the PCell sets the top plate's inset by its Vmim grid, so it is read back
     plate = cap.dbbox_per_layer(layout.layer(*LAYERS["TopMetal1"]))
     rect(top, "TopMetal1", cap_x + plate.left, cap_y + plate.top, cap_x + plate.right, BASE_STRAP_BOTTOM)
-    cuts(top, "Via4", cap_x - CAP_RIM, GROUND_BOTTOM, cap_x + CAP_W + CAP_RIM, NPN_EMITTER_TOP)
+    cuts(top, "Via4", cap_x - CAP_RIM, GROUND_BOTTOM, cap_x + cap_side + CAP_RIM, NPN_EMITTER_TOP)
 
     # 20 ohm from the bar to cas, turned so its pins run along the row's end
     res_x = bar_left - RPPD_PIN_FAR - BASE_RES_GAP
-    res_y = (BASE_BAR_BOTTOM + base_top) / 2 - BASE_RES_W / 2
+    res_y = (BASE_BAR_BOTTOM + base_top) / 2 - base_res_w / 2
     place(top, base_res, res_x, res_y, rotation=1)
     rect(top, "Metal1", res_x + RPPD_PIN_NEAR, BASE_BAR_BOTTOM, bar_left, base_top)
     cas_x = res_x - BASE_RES_L - (RPPD_PIN_NEAR + RPPD_PIN_FAR) / 2
-    label(top, "Metal1", "cas", cas_x, res_y + BASE_RES_W / 2)
+    label(top, "Metal1", "cas", cas_x, res_y + base_res_w / 2)
     return top

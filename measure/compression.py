@@ -4,7 +4,7 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +31,7 @@ SIGNAL_COLUMNS = (
     "i_aux",
     "v_coll_main",
 )
+STRESS_PREFIXES = ("vcb_", "vce_", "vbe_")
 
 
 def dbm(power_w):
@@ -63,6 +64,8 @@ class LevelFigures:
     vcoll_min_v: float
     vce_min_v: dict
     vcb_peak_v: dict
+    vce_peak_v: dict = field(default_factory=dict)
+    vbe_reverse_peak_v: dict = field(default_factory=dict)
 
     @property
     def pin_w(self):
@@ -92,16 +95,26 @@ class SweepFigures:
 
 
 def measure_level(
-    pavail_dbm, time, signals, freq, periods=10, rload=LOAD_OHM, points_per_period=MIN_POINTS_PER_PERIOD
+    pavail_dbm,
+    time,
+    signals,
+    freq,
+    periods=10,
+    rload=LOAD_OHM,
+    points_per_period=MIN_POINTS_PER_PERIOD,
+    devices=None,
 ):
-    """Figures of one level from its waveforms, a dict of column name to samples on time."""
-    missing = [name for name in SIGNAL_COLUMNS if name not in signals]
+    """Figures of one level from its waveforms, a dict of column name to samples on time.
+
+    With devices, each of them needs its vcb_, vce_ and vbe_ column. Without, the devices are
+    those of the vcb_ and vce_ columns, and vbe_ columns, where there are any, must cover them.
+    """
+    missing = [name for name in SIGNAL_COLUMNS + required_columns(devices) if name not in signals]
     if missing:
         raise MeasureError(f"missing column(s) {', '.join(missing)}")
     if not rload > 0:
         raise MeasureError(f"load resistance {rload} ohm is not positive")
-    vcb = _device_columns(signals, "vcb_")
-    vce = _device_columns(signals, "vce_")
+    vcb, vce, vbe = _stress_columns(signals, devices)
     window = Window(time, freq, periods, points_per_period)
 
     # Output and phase
@@ -127,24 +140,51 @@ def measure_level(
         vcoll_min_v=window.minimum(signals["v_coll_main"]),
         vce_min_v={device: window.minimum(values) for device, values in vce.items()},
         vcb_peak_v={device: window.maximum(values) for device, values in vcb.items()},
+        vce_peak_v={device: window.maximum(values) for device, values in vce.items()},
+        vbe_reverse_peak_v={device: -window.minimum(values) for device, values in vbe.items()},
     )
 
 
-def read_level(pavail_dbm, path, freq, periods=10, rload=LOAD_OHM, points_per_period=MIN_POINTS_PER_PERIOD):
-    time, signals = read_waveform(path, SIGNAL_COLUMNS)
+def read_level(
+    pavail_dbm, path, freq, periods=10, rload=LOAD_OHM, points_per_period=MIN_POINTS_PER_PERIOD, devices=None
+):
+    time, signals = read_waveform(path, SIGNAL_COLUMNS + required_columns(devices))
     try:
-        return measure_level(pavail_dbm, time, signals, freq, periods, rload, points_per_period)
+        return measure_level(pavail_dbm, time, signals, freq, periods, rload, points_per_period, devices)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
 
-def _device_columns(signals, prefix):
-    devices = {name[len(prefix):]: values for name, values in signals.items() if name.startswith(prefix)}
-    if "" in devices:
+def required_columns(devices):
+    return tuple(prefix + device for device in devices or () for prefix in STRESS_PREFIXES)
+
+
+def _device_columns(signals, prefix, devices=None, required=True):
+    if devices is not None:
+        return {device: signals[prefix + device] for device in devices}
+    columns = {name[len(prefix):]: values for name, values in signals.items() if name.startswith(prefix)}
+    if "" in columns:
         raise MeasureError(f"column {prefix} names no device")
-    if not devices:
+    if required and not columns:
         raise MeasureError(f"no {prefix}<device> columns")
-    return devices
+    return columns
+
+
+def _stress_columns(signals, devices):
+    if devices is not None and not devices:
+        raise MeasureError("the device list is empty")
+    vcb = _device_columns(signals, "vcb_", devices)
+    vce = _device_columns(signals, "vce_", devices)
+    vbe = _device_columns(signals, "vbe_", devices, required=False)
+
+    # A record with base-emitter columns gets the stress table, so every device needs all three.
+    if vbe:
+        every = sorted(set(vcb) | set(vce) | set(vbe))
+        columns = dict(zip(STRESS_PREFIXES, (vcb, vce, vbe)))
+        missing = [prefix + device for device in every for prefix in STRESS_PREFIXES if device not in columns[prefix]]
+        if missing:
+            raise MeasureError(f"missing column(s) {', '.join(missing)}")
+    return vcb, vce, vbe
 
 
 def _crossing(pin_dbm, gains_db, reference_db):
@@ -235,9 +275,16 @@ def sweep_figures(levels):
     _, pin_dbm = _sorted_levels([level.pavail_dbm for level in levels], [level.pin_dbm for level in levels])
     vcb_devices = list(levels[0].vcb_peak_v)
     vce_devices = list(levels[0].vce_min_v)
+    stress_devices = list(levels[0].vbe_reverse_peak_v)
     for level in levels:
-        if set(level.vcb_peak_v) != set(vcb_devices) or set(level.vce_min_v) != set(vce_devices):
+        if (
+            set(level.vcb_peak_v) != set(vcb_devices)
+            or set(level.vce_min_v) != set(vce_devices)
+            or set(level.vbe_reverse_peak_v) != set(stress_devices)
+        ):
             raise MeasureError(f"the level at {level.pavail_dbm:g} dBm has other devices than the lowest level")
+        if not set(stress_devices) <= set(level.vcb_peak_v) & set(level.vce_peak_v):
+            raise MeasureError(f"the level at {level.pavail_dbm:g} dBm lacks a collector peak of a stress device")
     if not vcb_devices:
         raise MeasureError("no device collector-base voltage to judge")
 
@@ -282,6 +329,19 @@ def sweep_figures(levels):
         "vcb_peak_v": vcb_peak[worst_device],
     }
 
+    # Device stress at P1dB and at the top level
+    top = levels[-1]
+    for device in stress_devices:
+        figures[f"vcb_peak_{device}_v"] = vcb_peak[device]
+        figures[f"vce_peak_{device}_v"] = _between(below.vce_peak_v[device], above.vce_peak_v[device], fraction)
+        figures[f"vbe_reverse_peak_{device}_v"] = _between(
+            below.vbe_reverse_peak_v[device], above.vbe_reverse_peak_v[device], fraction
+        )
+    for device in stress_devices:
+        figures[f"top_vcb_peak_{device}_v"] = top.vcb_peak_v[device]
+        figures[f"top_vce_peak_{device}_v"] = top.vce_peak_v[device]
+        figures[f"top_vbe_reverse_peak_{device}_v"] = top.vbe_reverse_peak_v[device]
+
     # Levels
     for index, level in enumerate(levels):
         prefix = f"level{index}_"
@@ -303,9 +363,13 @@ def sweep_figures(levels):
     return SweepFigures(figures, worst_device)
 
 
-def measure_sweep(level_specs, freq, periods=10, rload=LOAD_OHM, points_per_period=MIN_POINTS_PER_PERIOD):
+def measure_sweep(
+    level_specs, freq, periods=10, rload=LOAD_OHM, points_per_period=MIN_POINTS_PER_PERIOD, devices=None
+):
     """Sweep figures from (available power per input in dBm, waveform file) pairs."""
-    levels = [read_level(pavail, path, freq, periods, rload, points_per_period) for pavail, path in level_specs]
+    levels = [
+        read_level(pavail, path, freq, periods, rload, points_per_period, devices) for pavail, path in level_specs
+    ]
     return sweep_figures(levels)
 
 

@@ -10,11 +10,12 @@ from measure.compression import (
     measure_level,
     p1db_prescan,
     pae_pct,
+    read_level,
     sweep_figures,
     sweep_grid,
     watts,
 )
-from synthetic import FREQ, RappPA
+from synthetic import FREQ, RappPA, write_wrdata
 
 TWO_INPUTS_DB = 10.0 * math.log10(2.0)
 
@@ -220,6 +221,81 @@ def test_devices_must_match_across_levels():
     levels[4] = dataclasses.replace(levels[4], vcb_peak_v={"q_main": 2.0})
     with pytest.raises(MeasureError, match="other devices"):
         sweep_figures(levels)
+
+
+# Device stress table
+
+def with_vbe(time, signals, reverse_peak_v):
+    """vbe_ columns swinging 1.2 V about 0.8 V, clipped on the reverse side at the given peak."""
+    wt = 2.0 * math.pi * FREQ * time
+    for device, peak in reverse_peak_v.items():
+        signals[f"vbe_{device}"] = np.maximum(0.8 - 1.2 * np.cos(wt), -peak)
+    return signals
+
+
+@pytest.mark.parametrize(
+    "reverse", [{"q_main": 0.3, "q_aux": 0.15}, {"q_aux": 0.15, "q_main": 0.3}, {"q_aux": 0.3, "q_main": 0.15}]
+)
+def test_reverse_vbe_peak_per_device(reverse):
+    # The forward peak is 2 V, so the wrong side or the magnitude would show
+    pa = RappPA()
+    time, signals = pa.waveforms(pa.pavail_p1db_dbm)
+    level = measure_level(pa.pavail_p1db_dbm, time, with_vbe(time, signals, reverse), FREQ, devices=("q_main", "q_aux"))
+    assert level.vbe_reverse_peak_v == pytest.approx(reverse, abs=1e-12)
+
+
+@pytest.mark.parametrize("devices", [("main_cb", "aux_ce"), ("aux_ce", "main_cb")])
+def test_stress_at_p1db_and_top_level(devices):
+    # Each peak linear in input power, so the value at P1dB is exact
+    lines = {
+        "main_cb": {"vcb": (0.10, 3.0), "vce": (0.03, 1.6), "vbe": (0.01, 0.2)},
+        "aux_ce": {"vcb": (0.05, 2.0), "vce": (0.04, 1.9), "vbe": (0.02, 0.4)},
+    }
+
+    def peaks(kind, pin_dbm):
+        return {device: lines[device][kind][0] * pin_dbm + lines[device][kind][1] for device in devices}
+
+    pa = RappPA(vcb_peak_v=dict.fromkeys(devices, 1.0), vce_min_v=dict.fromkeys(devices, 0.5))
+    levels = []
+    for pavail in sweep_grid(pa.pavail_p1db_dbm):
+        level = pa.level(pavail)
+        levels.append(
+            dataclasses.replace(
+                level,
+                vcb_peak_v=peaks("vcb", level.pin_dbm),
+                vce_peak_v=peaks("vce", level.pin_dbm),
+                vbe_reverse_peak_v=peaks("vbe", level.pin_dbm),
+            )
+        )
+    result = sweep_figures(levels)
+    figures = result.figures
+    pin_p1db = figures["ip1db_dbm"] + TWO_INPUTS_DB
+    pin_top = levels[-1].pin_dbm
+
+    assert result.worst_device == "main_cb"
+    assert figures["vcb_peak_v"] == pytest.approx(peaks("vcb", pin_p1db)["main_cb"], abs=1e-9)
+    for kind, name in [("vcb", "vcb_peak"), ("vce", "vce_peak"), ("vbe", "vbe_reverse_peak")]:
+        for device in devices:
+            assert figures[f"{name}_{device}_v"] == pytest.approx(peaks(kind, pin_p1db)[device], abs=1e-9)
+            assert figures[f"top_{name}_{device}_v"] == pytest.approx(peaks(kind, pin_top)[device], abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "reverse, devices",
+    [({"q_main": 0.3}, None), ({"q_main": 0.3}, ("q_main", "q_aux")), ({}, ("q_main", "q_aux"))],
+)
+def test_missing_vbe_column_fails(reverse, devices):
+    pa = RappPA()
+    time, signals = pa.waveforms(pa.pavail_p1db_dbm)
+    with pytest.raises(MeasureError, match="missing column.*vbe_q_aux"):
+        measure_level(pa.pavail_p1db_dbm, time, with_vbe(time, signals, reverse), FREQ, devices=devices)
+
+
+def test_bench_record_without_vbe_column_fails(tmp_path):
+    pa = RappPA()
+    write_wrdata(tmp_path / "tone.txt", *pa.waveforms(pa.pavail_p1db_dbm))
+    with pytest.raises(MeasureError, match="tone.txt: missing column.*vbe_q_main"):
+        read_level(pa.pavail_p1db_dbm, tmp_path / "tone.txt", FREQ, devices=("q_main", "q_aux"))
 
 
 # One level from its waveforms

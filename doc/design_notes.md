@@ -38,6 +38,19 @@ The attempts, each at typical with the ballast in place, with AM-PM from the sho
 
 Attempt 5 held 1.8 degrees at typical but 4.8 at ss_hot and 5.0 at ss_cold, where the output phase now rose with drive. Attempt 6 is the circuit now. The whole sign-off run on the schematic (compression bench, 25 ns settling, eight levels) reads 2.17, 3.21, 4.00 and 5.36 degrees at tt, ss_hot, ss_cold and ff_cold at 28 GHz, and 5.56 and 2.99 degrees at 26.5 and 29.5 GHz at tt. The corners pull the knob in opposite directions: at the slow corners the aux contribution leads the fall of the main phase, and at ff_cold, where the gain is 7 dB higher, it lags. A single fixed phase difference can't hold all four, so the row stays open. The same run shows both main devices saturating near P1dB at every corner: the common-base device's Vce falls below 0.2 V three levels under the top, and the common-emitter device's to 0.19 V at the top levels (0.26 V at ss_cold already 3 dB under P1dB). Output P1dB is 12.6 to 13.2 dBm against the 5 dBm of the specification, so the main branch runs far harder than the specification needs. Candidates for the next round are a main load line or current that compresses by current rather than by saturation, and an aux bias that follows the main branch's gain over temperature.
 
+## AM-PM over the corners: what each branch does
+
+The first circuit met AM-PM at tt only. To see why, we split the whole PA at each corner into its two paths, with short runs of a probe script kept outside the project: one transient of 15 levels, 20 ns of settling before the first level and 5 ns before each later one, a DFT over the last ten periods of each level, mid code, 28 GHz. "Main alone" drives in_main only, with in_aux in its 50 ohm source and the auxiliary branch biased at mid code. "Aux alone" drives in_aux only. Gain is taken against the power of the inputs that are driven, and phase is the output against the main source's phase. The probe reads 2.38, 3.24, 4.04 and 5.67 degrees on the first circuit, against 2.17, 3.21, 4.00 and 5.36 degrees from the sign-off run, so its figures are compared with each other and not with the limit.
+
+| Corner | Both: gain, output P1dB, AM-PM | Main alone: gain, output P1dB, AM-PM | Main alone, phase at the combined P1dB drive against small signal | Aux alone at that drive: gain, phase turn from small signal | Combined phase at P1dB against small signal | Aux share (combined less main alone) |
+|---|---|---|---|---|---|---|
+| tt | 12.66 dB, 13.19 dBm, 2.38 deg | 15.45 dB, 12.03 dBm, 5.83 deg | -6.3 deg | -1.7 dB, +34 deg | -0.3 deg | +6.0 deg |
+| ss_hot | 9.09 dB, 12.59 dBm, 3.24 deg | 11.89 dB, 11.23 dBm, 3.06 deg | -3.0 deg | -5.1 dB, +39 deg | +4.0 deg | +7.0 deg |
+| ss_cold | 11.70 dB, 12.70 dBm, 4.04 deg | 14.44 dB, 11.35 dBm, 2.15 deg | -1.9 deg | -1.9 dB, +29 deg | +5.1 deg | +6.9 deg |
+| ff_cold | 16.67 dB, 13.09 dBm, 5.67 deg | 19.44 dB, 11.93 dBm, 6.76 deg | -9.2 deg | +0.6 dB, +27 deg | -4.8 deg | +4.4 deg |
+
+The main branch's own error is set by how deeply its common-base device saturates before the combined P1dB (Vce of 0.2 V or less over the top 3 dB at every corner, 0.06 V at ff_cold), and it runs from 1.9 degrees at ss_cold to 9.2 degrees at ff_cold. The auxiliary share is much flatter, 4.4 to 7.0 degrees, because the auxiliary branch turns on with input drive, and at the slow corners it arrives early, in the back-off range, where the main branch has no error yet. The auxiliary branch's own phase turns by 27 to 39 degrees as it turns on. Small-signal AC runs of the same circuit show the two paths' phase difference at the output moving by 15 degrees between the corners (-7.4, -2.6, +9.3 and -6.0 degrees at tt, ss_hot, ss_cold and ff_cold) and by 40 degrees from 26.5 to 29.5 GHz, even with the two input networks and base networks made alike, because the auxiliary branch at 1 mA runs at a low current density where its phase follows Cje and temperature.
+
 ## Rollett K below 1 at 25 GHz
 
 With the coils' loss taken band by band (so each coil keeps a Q of 12), the first cut read K = 0.95 at 24.9 GHz on the main input to the output. With the fixed 28 GHz loss it read 1.10, so the fixed loss had hidden it. The base ballast of the AM-PM fix lowered the main input's Q as well, and K is now 2.4 at 25.9 GHz at typical.
