@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anistak.toml
 
-.PHONY: deps test tt signoff combiner-z crossings
+.PHONY: deps test tt signoff combiner-z layout layout-pictures crossings
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -30,3 +30,14 @@ combiner-z:
 crossings:
 	"$${PYTHON_EXE:?must name a Python with the klayout module}" layout/draw.py build/gds
 	$(PYTHON) benches/crossings.py
+
+# drawn cells into build/gds, and the pictures committed under doc/
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(PYTHON_KLAYOUT) layout/draw.py build/gds
+
+layout-pictures: layout
+	$(PYTHON_KLAYOUT) layout/picture.py build/gds/branch.gds doc/layout_branch.png 1200 500
+	$(PYTHON_KLAYOUT) layout/picture.py build/gds/bias_mirror.gds doc/layout_bias_mirror.png 800 800
+	$(PYTHON_KLAYOUT) layout/picture.py build/gds/bias_mirror_aux.gds doc/layout_bias_mirror_aux.png 800 800
+	$(PYTHON_KLAYOUT) layout/picture.py build/gds/aux_dac.gds doc/layout_aux_dac.png 1600 400

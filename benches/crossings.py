@@ -20,7 +20,6 @@ WORKERS = 2
 # configuration, bench, block, extra arguments
 RUNS = [
     ("branch", "cell", "branch", []),
-    ("branch_aux", "cell", "branch_aux", []),
     ("bias_mirror", "bias_mirror_cell", "bias_mirror", []),
     ("bias_mirror_aux", "bias_mirror_aux_cell", "bias_mirror_aux", []),
     ("aux_dac", "aux_dac_cell", "aux_dac", []),

@@ -31,7 +31,7 @@ lwire_cas_aux cas_cap_aux cas_aux 30p
 
 * branches
 xmain coll_main base_main cas_main gnd branch
-xaux coll_aux base_aux cas_aux gnd branch_aux
+xaux coll_aux base_aux cas_aux gnd branch
 
 * combiner and supply
 xcombiner coll_main coll_aux vcc out gnd combiner fq={coil_fq}

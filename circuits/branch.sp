@@ -1,4 +1,4 @@
-* branch: main npn13G2 cascode, common-emitter under common-base
+* branch: npn13G2 cascode, common-emitter under common-base
 .subckt branch out in cas gnd
 
 * common-emitter device, six separate Nx=6 instances so each draws its own mismatch
@@ -33,8 +33,8 @@ xcb6 out base mid gnd npn13G2 Nx=6
 * cascode base network
 * 100 ohm and 0.49 pF let the common-base base follow the collector swing, so the device shares
 * the swing with the common-emitter one, as the upper device of a stacked amplifier does, and
-* saturates later near P1dB. The resistor also damps the 30 pH base wire. With 20 ohm and
-* 0.72 pF, K fell to 0.81 at 24 GHz (ff_cold); 100 ohm and 0.49 pF give 1.17.
+* the main branch saturates later near P1dB. The resistor also damps the 30 pH base wire. With
+* 20 ohm and 0.72 pF, K fell to 0.81 at 24 GHz (ff_cold); 100 ohm and 0.49 pF give 1.17.
 xrbase cas base gnd rppd w=2u l=0.5u
 
 * local cascode base bypass, 0.49 pF

@@ -11,7 +11,7 @@ KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "p
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python"), str(Path(__file__).parent)]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
-CELLS = ["branch", "branch_aux", "bias_mirror", "bias_mirror_aux", "aux_dac"]
+CELLS = ["branch", "bias_mirror", "bias_mirror_aux", "aux_dac"]
 
 
 def main(argv):

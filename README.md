@@ -15,17 +15,17 @@ Anistak is a 28 GHz dual-input power amplifier hard macro in IHP SG13G2, one per
 
 ## Blocks
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with the reason for each size beside the device.
+Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with the reason for each size beside the device. The four drawn cells come from one KLayout script, `layout/draw.py`, which places the kit's PCells (one module a cell in `layout/`).
 
 | Cell | Ports | Contents |
 |---|---|---|
-| branch | out in cas gnd | npn13G2 common-emitter under common-base, six separate Nx=6 instances each, a 33 ohm rppd ballast in each common-emitter base, a 20 ohm rppd and a 1 pF cap_cmim at the common-base bases |
-| bias_mirror | iref bias sense vcc gnd | Main beta-helper mirror, two reference instances (ratio 18), rppd and cap_cmim filter with the capacitor on the pin side |
-| bias_mirror_aux | iref bias sense vcc gnd | Auxiliary beta-helper mirror, three reference instances (ratio 12), a faster filter |
-| aux_dac | iref iout code3 code2 code1 code0 vcc gnd | Four-bit binary-weighted npn13G2 current DAC with one always-on LSB, folded to the auxiliary mirror by an hv PMOS mirror |
-| cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.57 of vcc, one rppd feed and one cap_cmim for each branch |
+| branch | out in cas gnd | npn13G2 common-emitter under common-base, six separate Nx=6 instances each, a 33 ohm rppd ballast in each common-emitter base, a 100 ohm rppd and a 0.49 pF cap_cmim at the common-base bases, so the common-base base swings with the collector. Main and auxiliary use this cell. Drawn |
+| bias_mirror | iref bias sense vcc gnd | Main beta-helper mirror, two reference instances (ratio 18) between end dummies, rppd and cap_cmim filter with the capacitor on the pin side. Drawn |
+| bias_mirror_aux | iref bias sense vcc gnd | Auxiliary beta-helper mirror, three reference instances (ratio 12) between end dummies, a faster filter. Drawn |
+| aux_dac | iref iout code3 code2 code1 code0 vcc gnd | Four-bit binary-weighted npn13G2 current DAC with one always-on LSB in a common-centroid row, folded to the auxiliary mirror by an npn13G2 cascode and an hv PMOS mirror. Drawn |
+| cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.78 of vcc, one rppd feed and one cap_cmim for each branch |
 | input_match | rf bias base gnd | 1:1 transformer model (110 pH, k = 0.75, Q of 12) with cap_cmim tuning |
-| combiner | main aux vcc out gnd | T3 and T4 (199 pH, k = 0.75), the inverter (Z0 = 35 ohm) and tuning, all coils with Q of 12 |
+| combiner | main aux vcc out gnd | T3 (199 pH primary, 400 pH secondary) and T4 (199 pH), k = 0.75, the inverter (Z0 = 35 ohm) and tuning, all coils with Q of 12 |
 | supply_decap | vcc gnd | 22.5 pF of cap_cmim, two thirds of it behind 12 ohm to damp the bond-wire resonance |
 
 `circuits/anistak.sp` is the top. It wraps `anistak_core`, which brings out each mirror's output apart from its cold end and each cascode base, so that the loop and kick testbenches probe the very netlist of the top.
