@@ -23,10 +23,10 @@ xce4 mid base4 0 0 npn13G2 Nx=6
 xce5 mid base5 0 0 npn13G2 Nx=6
 xce6 mid base6 0 0 npn13G2 Nx=6
 
-* collectors at a quarter of vdd
-* The quiescent bench puts the cascode's mid node at 0.48 to 0.66 V over the corners, so the
+* collectors at 0.42 of vdd
+* With the cascode base at 0.78 of vcc the mid node sits 0.93 to 1.33 V over the corners, so the
 * Early effect of the load is the one it sees in the PA.
-vcollector mid 0 dc {0.25*vdd}
+vcollector mid 0 dc {0.42*vdd}
 
 * self-heating settles in about 5 ns, so the currents are averaged over the last 20 ns
 .tran 0.5n 100n

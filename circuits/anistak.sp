@@ -18,9 +18,10 @@ xmirror_main iref_main bias_main cold_main vcc gnd bias_mirror
 xdac iref_aux iref_dac code3 code2 code1 code0 vcc gnd aux_dac
 xmirror_aux iref_dac bias_aux cold_aux vcc gnd bias_mirror_aux
 
-* input transformers, the main one tuned 30 degrees behind the auxiliary one
-* This designed phase difference is the AM-PM knob: the auxiliary contribution grows with drive
-* and, leading the main one, holds up the output phase that the main branch loses near P1dB.
+* input transformers, tuned apart
+* The main one sits nearer its resonance with the branch's input than the auxiliary one. The phase
+* difference this sets between the branches is the AM-PM knob: the auxiliary contribution grows
+* with drive and, leading the main one, holds up the output phase that the main branch loses near P1dB.
 xmatch_main in_main cold_main base_main gnd input_match cp_side=7u cs_side=7u fq={coil_fq}
 xmatch_aux in_aux cold_aux base_aux gnd input_match cp_side=4.5u cs_side=1u fq={coil_fq}
 

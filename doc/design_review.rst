@@ -3,7 +3,11 @@ Design review
 
 The plan of Anistak was reviewed before any circuit was drawn, by working concrete cases
 through it from the kit's model cards (R1 to R10). A second reading of the plan added two
-cases (S1, S2), and the first simulations of the whole PA added more (D1 to D6). The table
+cases (S1, S2), and the first simulations of the whole PA added more (D1 to D6). The review
+of the first circuit gave V1 to V5. The change to the branch's base network, the divider,
+T3 and the DAC fold was then handed to one fresh reviewer with the specification (C1 to C9);
+that review read an intermediate version (65 ohm and 0.72 pF on the main branch, 0.25 pF on
+a separate auxiliary cell), and the rows say where the kept circuit differs. The table
 keeps every case with its severity, the fix (or the reason for none) and the test or run of
 this project that covers it. Where that run has not been made yet, the row says so.
 
@@ -169,12 +173,12 @@ this project that covers it. Where that run has not been made yet, the row says 
        power. A 7.6 dB gain spread over the corners moves the correction off the error, and
        at 26.5 GHz the gain is 1 dB higher and the phase falls 5.8 degrees.
      - serious
-     - Decomposed per corner (main alone, auxiliary alone) and worked in recorded attempts:
-       each branch gets its own cascode-base network (``branch`` 65 ohm and 0.72 pF,
-       ``branch_aux`` 20 ohm and 0.25 pF), the divider moves to 0.78 of vcc, and T3's
-       secondary to 400 pH for a lower, flatter collector load. On the schematic the probe
-       reached 1.9 to 2.7 degrees at the four corners, but the extracted branch cells move
-       it again, and the rows stay open with their figures (``doc/design_notes.md``).
+     - Decomposed per corner (main alone, auxiliary alone) and worked in three recorded
+       attempts and many short probes. T3's secondary moves to 400 pH for a lower, flatter
+       collector load, the divider to 0.78 of vcc, and the common-base bases of both
+       branches get 100 ohm and 0.49 pF, so the common-base device swings with the
+       collector as a stacked stage and the main branch saturates later. The drawn
+       branch's collector wiring replaces the main collector's tuning capacitor.
      - Rows ``ampm`` and ``ampm_band`` (``compression``), open in ``signoff/pending``. The
        decomposition and every attempt are in ``doc/design_notes.md``.
    * - V2
@@ -205,4 +209,78 @@ this project that covers it. Where that run has not been made yet, the row says 
        at P1dB and at the top level.
      - ``compression`` figures at every corner, and the tests in
        ``tests/test_compression.py``.
+   * - C1
+     - Stepped-drive runs of the intermediate version on the extracted cells read 5.2, 2.8,
+       3.5 and 5.1 degrees at tt, ss_hot, ss_cold and ff_cold, worse than the first circuit
+       at tt, with the main common-base device still saturated (0.11 to 0.17 V) 4 to 6 dB
+       below P1dB and its base swinging only 13 % of the collector's swing.
+     - serious
+     - The intermediate version was not kept. One cell with 100 ohm and 0.49 pF for both
+       branches, and the inverter's input capacitor cut for the drawn collector wiring
+       (attempt 3 in ``doc/design_notes.md``).
+     - Rows ``ampm`` and ``ampm_band`` (``compression``) on the extracted cells, figures in
+       the README's results table.
+   * - C2
+     - With the divider at 0.78 of vcc the common-emitter device rests at 1.15 V (ff_cold)
+       and peaks at 1.34 V at P1dB, and at ff, 2.625 V and 85 C it peaks at 1.41 to 1.45 V,
+       above the 1.4 V BVceo.
+     - major
+     - Not changed. BVceo is the open-base rating, and the common-emitter base is driven
+       from the beta helper through the transformer secondary, a low impedance, so the
+       device's breakdown lies well above it, toward BVcbo (3.8 V). The peak Vce of each
+       device is printed for the datasheet.
+     - ``compression`` prints ``vce_peak_*`` of the four devices at P1dB and at the top
+       level at every corner (V5).
+   * - C3
+     - The common-base base sits behind 1.64 kohm (divider and feed), so its base current
+       under drive pulls it down by 0.11 V (ff_cold) to 0.36 V (ss_hot) at P1dB, and the
+       feed's time constant is 3.3 ns, above the plan's 3 ns.
+     - major
+     - Not changed: a stiffer tap costs quiescent power (22 of 25 mW). The sag is inside
+       the simulated circuit, so every compression figure includes it, and the 25 ns of
+       settling before each sweep level is 7.6 time constants.
+     - ``compression`` prints ``vce_min`` of each device at every level; the divider's
+       comment gives the figures.
+   * - C4
+     - The auxiliary branch loses stability margin as its bias rises: with 0.25 pF, K at
+       ff_cold is 3.05 at code 8, 1.18 at code 15, 0.17 at a static 3 mA and below zero at
+       7 mA. The stability row checks the quiescent point at mid code only.
+     - major
+     - The 0.25 pF was not kept; both branches now have the main branch's 100 ohm and
+       0.49 pF. A driven transient at ff_cold (intermediate version) showed nothing above
+       -72 dBc from 14 to 17 GHz. K at the branches' driven currents is not run.
+     - ``stability`` at the quiescent point, every corner. Not covered at driven currents.
+   * - C5
+     - The 30 fF ripple cancellation is sized at mid code with the bench's generator. At
+       code 0 the auxiliary base gets 38.3 to 39.2 dB (the first circuit had 38.4 to
+       39.1 dB), and with a generator four times wider 37.1 dB at ss_hot.
+     - major
+     - Not changed. The binding ripple row is at mid code and holds there. The code 0 and
+       generator cases are recorded as open in ``doc/design_notes.md``.
+     - ``ripple`` at mid code, every corner. Codes 0 and 15 are not a row.
+   * - C6
+     - After extraction the auxiliary collector also carries 41 fF more, which moves the
+       inverter, and the combiner's table in the design notes is of the first circuit.
+     - major
+     - The inverter's input capacitor was cut from 72 to 31 fF. The combiner table is kept
+       as the record of the first circuit, and says so.
+     - Rows ``ampm`` and ``gain_ss`` on the extracted cells.
+   * - C7
+     - Margins after extraction: K 1.13 at ff_cold, ripple 43.85 dB at ss_hot (3.85 dB
+       against the 6 dB asked in V4), ratio spread 0.122 (30 samples).
+     - minor
+     - Recorded, not restored. The 300-sample run gives 0.113, 25 % under the limit.
+     - ``rollett_k``, ``ripple``, ``iq_ratio_spread`` in every sign-off run.
+   * - C8
+     - At code 0 the auxiliary bias takes 7.0 to 9.95 ns, and a 25 ns level leaves about
+       8 % of a bias step.
+     - minor
+     - Recorded. The binding rows are at mid code.
+     - ``mirror_loop`` prints ``settle_ns`` at code 0 (no row), and ``doc/crossings.md``.
+   * - C9
+     - Stale comments: the divider's time constant and base current, the mirror benches'
+       collector voltage, the branch layout's capacitor and resistor values.
+     - minor
+     - Corrected.
+     - Read in the files.
 

@@ -46,7 +46,7 @@ OUT_PAD_TOP = 3.6
 OUT_RAIL_BOTTOM = 2.2
 OUT_RAIL_TOP = 3.9
 
-# cascode base bar, strap, capacitor and 20 ohm
+# cascode base bar, strap, capacitor and base resistor
 BASE_BAR_BOTTOM = 4.1
 BASE_STACK_TOP = 5.8
 BASE_STRAP_BOTTOM = 3.6  # 0.7 above the MIM (MIM.e)
@@ -247,7 +247,7 @@ def draw_branch(layout, name, cap_side, base_res_w):
         stack(top, "Metal1", "TopMetal1", left + STACK_INSET, BASE_BAR_BOTTOM, right - STACK_INSET, BASE_STACK_TOP)
     rect(top, "TopMetal1", bar_left, BASE_STRAP_BOTTOM, bar_right, BASE_STACK_TOP)
 
-    # 1 pF bypass under the strap, its Metal5 plate on the ground strip below
+    # base bypass under the strap, its Metal5 plate on the ground strip below
     cap_x = -cap_side / 2
     cap_y = CAP_TOP - cap_side
     place(top, cap, cap_x, cap_y)
@@ -256,7 +256,7 @@ def draw_branch(layout, name, cap_side, base_res_w):
     rect(top, "TopMetal1", cap_x + plate.left, cap_y + plate.top, cap_x + plate.right, BASE_STRAP_BOTTOM)
     cuts(top, "Via4", cap_x - CAP_RIM, GROUND_BOTTOM, cap_x + cap_side + CAP_RIM, NPN_EMITTER_TOP)
 
-    # 20 ohm from the bar to cas, turned so its pins run along the row's end
+    # base resistor from the bar to cas, turned so its pins run along the row's end
     res_x = bar_left - RPPD_PIN_FAR - BASE_RES_GAP
     res_y = (BASE_BAR_BOTTOM + base_top) / 2 - base_res_w / 2
     place(top, base_res, res_x, res_y, rotation=1)

@@ -76,17 +76,34 @@ Two commands do all the set-up and runs on a fresh machine, from the project's r
     make tt      # the whole PA at typical: one tone, then the 28 GHz compression sweep
     make test    # the measurement code's tests
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio.
+`make signoff` runs the sign-off of the whole PA. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners and writes `doc/crossings.md`, and `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio.
 
 The project needs the sign-off command `signoff` installed on the machine, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
+
+## Drawn cells
+
+The branch, both mirrors and the DAC are drawn with the kit's PCells by `layout/draw.py`, and CI draws them from source before the sign-off. Each has its own configuration of kind analog (`signoff/branch.toml`, `bias_mirror.toml`, `bias_mirror_aux.toml`, `aux_dac.toml`) with zero DRC errors, an LVS match and one row simulated on its extracted netlist at the four corners, and the sign-off of the whole PA simulates the same extracted netlists. The transformers, coils, divider, input networks and decoupling stay on the schematic. The layout fault (`tests/faults/bias_mirror_base_via.patch`, a Via1 row left out on the main mirror's reference bases) is caught by LVS.
+
+| Cell | Size (um) | Area (um2) | Row of its own configuration |
+|---|---|---|---|
+| branch | 100.7 x 37.0 | 3722 | operating power gain at 28 GHz into the combiner's collector load, at least 11.5 dB |
+| bias_mirror | 56.7 x 62.5 | 3542 | output over reference current, 16.2 to 19.8 |
+| bias_mirror_aux | 47.3 x 50.3 | 2380 | output over reference current, 10.8 to 13.2 |
+| aux_dac | 148.5 x 34.8 | 5174 | output error against (code + 1)/8 of the reference at codes 0, 8 and 15, at most 0.5 LSB |
+
+![branch](doc/layout_branch.png)
+![bias_mirror](doc/layout_bias_mirror.png)
+![bias_mirror_aux](doc/layout_bias_mirror_aux.png)
+![aux_dac](doc/layout_aux_dac.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | the subcircuits and the top |
+| layout/ | the KLayout script that draws the four cells, and the picture script |
 | benches/ | ngspice testbenches, the shared fixture, and the compression sweep script |
 | measure/ | Python measurement code (DFT phase and amplitude, compression figures, loop gain, K and delta, ringing) |
-| tests/ | pytest tests of measure/, inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes and CPU record |
+| tests/ | pytest tests of measure/, inputs in tests/cases/, the planted layout fault in tests/faults/ |
+| signoff/ | the configurations of the whole PA and of each drawn cell, their shared corners and the crossing corners in signoff/include/, the locked limits and the pending list |
+| doc/ | design review, design notes, crossing runs, CPU record and the layout pictures |

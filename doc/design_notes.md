@@ -51,13 +51,78 @@ The first circuit met AM-PM at tt only. To see why, we split the whole PA at eac
 
 The main branch's own error is set by how deeply its common-base device saturates before the combined P1dB (Vce of 0.2 V or less over the top 3 dB at every corner, 0.06 V at ff_cold), and it runs from 1.9 degrees at ss_cold to 9.2 degrees at ff_cold. The auxiliary share is much flatter, 4.4 to 7.0 degrees, because the auxiliary branch turns on with input drive, and at the slow corners it arrives early, in the back-off range, where the main branch has no error yet. The auxiliary branch's own phase turns by 27 to 39 degrees as it turns on. Small-signal AC runs of the same circuit show the two paths' phase difference at the output moving by 15 degrees between the corners (-7.4, -2.6, +9.3 and -6.0 degrees at tt, ss_hot, ss_cold and ff_cold) and by 40 degrees from 26.5 to 29.5 GHz, even with the two input networks and base networks made alike, because the auxiliary branch at 1 mA runs at a low current density where its phase follows Cje and temperature.
 
+## AM-PM attempts over the corners and band edges
+
+Every figure in this section comes from the probe script described above (15 levels in one transient, 5 ns steps), at mid code, 28 GHz unless a frequency is given, so the figures compare attempts with each other. A dash means the case was not run. The first three attempts are on the schematic, the later ones on the extracted branch cells (Magic, capacitance only) with every other block on the schematic. The whole sign-off run of the circuit that was kept is in the results table of the README.
+
+| Run | Change | tt | ss_hot | ss_cold | ff_cold | tt 26.5 GHz | tt 29.5 GHz |
+|---|---|---|---|---|---|---|---|
+| first circuit | as signed off before (probe) | 2.38 | 3.24 | 4.04 | 5.67 | - | - |
+| Attempt 1 | main common-base base capacitor 0.72 pF, auxiliary 0.51 pF, divider 0.66 of vcc, main input secondary 7 um | 2.37 | 2.09 | 3.40 | 3.41 | 5.72 | 2.87 |
+| probe | attempt 1 with iref_aux halved in the bench (to learn the lever) | - | - | 3.26 | 3.74 | - | - |
+| probe | attempt 1, auxiliary input secondary 7 um | - | - | 2.89 | 4.16 | - | - |
+| probe | attempt 1, main base capacitor 0.6 pF | - | - | 4.88 | 2.03 | - | - |
+| probe | attempt 1, T3 secondary 400 pH, loop capacitor 65 fF | 1.70 | 3.54 | 3.70 | 2.36 | - | - |
+| probe | as above, T3 primary 150 pH | no 1 dB compression in the probe's range | | | | | |
+| probe | as above (400 pH), auxiliary base capacitor 0.38 pF | - | 3.01 | 3.36 | 2.46 | - | - |
+| probe | as above, divider 0.61 | - | 4.01 | 4.00 | 2.39 | - | - |
+| probe | 0.38 pF, auxiliary base capacitor 0.25 pF | 1.69 | 2.25 | 3.07 | 2.97 | - | - |
+| probe | 0.38 pF, divider 0.70 | 1.49 | 2.76 | 3.20 | 2.48 | - | - |
+| Attempt 2 | 400 pH, auxiliary base 0.25 pF, divider 0.70 | 1.80 | 2.05 | 2.94 | 2.88 | 4.09 | no 1 dB compression in range |
+| probe | attempt 2, divider 0.74 | 1.87 | 1.95 | 2.80 | 2.81 | - | - |
+| probe | attempt 2, divider 0.74, auxiliary base 0.18 pF | 2.14 | 1.80 | 2.59 | 2.96 | - | - |
+| probe | attempt 2, divider 0.78 (schematic) | 1.86 | 1.78 | 2.59 | 2.70 | - | - |
+| probe | attempt 2 with divider 0.78, extracted branch cells, main base resistor 65 ohm for K (below), main collector tuning capacitor removed, main input secondary 4 um | 4.91 | 2.75 | 3.51 | 5.00 | - | - |
+| probe | as above, main input secondary 7 um | 4.14 | - | - | 4.64 | - | - |
+| probe | as above, auxiliary input primary 3 um or 6 um | 4.87 or 4.84 | - | - | 4.82 or 5.28 | - | - |
+| probe | as above, main input 7 um, inverter input capacitor 72 to 31 fF (the drawn auxiliary collector wiring adds 41 fF) | 3.91 | - | 2.68 | 4.37 | - | - |
+| probe | as above, auxiliary base capacitor 0.49 pF | 2.86 | - | 1.99 | 3.59 | - | - |
+| probe | as above, main base 100 ohm and 0.49 pF, auxiliary base 20 ohm and 0.49 pF, probe range 2.5 dB higher | 1.27 | 2.28 | 2.45 | 2.22 | 3.01 | the transient stopped (timestep too small) at 3.5 dBm a input, before 1 dB of compression |
+| Attempt 3 | one branch cell for both: 100 ohm and 0.49 pF at the common-base bases | 1.54 | - | 2.71 | 1.37 | 2.69 | - |
+| Attempt 3, sign-off | the same circuit in the whole sign-off run of `.ci/run` (compression bench, extracted branch, mirror and DAC cells) | 1.34 | 2.84 | 2.52 | 1.22 | 2.43 | 2.64 |
+
+Three things decided the path. The corners pull the auxiliary correction in opposite directions, so every lever that helped ss_cold hurt ff_cold by about as much, until the load line changed: T3's 400 pH secondary reflects about 70 ohm with a Q near 1.3 into the main collector (98 ohm and 2.5 before), and the main branch saturates later. The divider then moved the slow corners with little effect at ff_cold. Extraction moved everything again (next note). The base networks that were kept make the common-base device a stacked stage whose base follows the collector, as the upper devices of a stacked amplifier do (A Simplified Broadband Output Matching Technique for CMOS Stacked Power Amplifiers, section 2), and the output phase then stays within 1.4 degrees to P1dB at tt and ff_cold in the sign-off run. Attempt 3 meets both AM-PM rows in the sign-off run, with 0.16 degrees of margin at ss_hot, its worst case. Output P1dB rose to 13.5 to 15.0 dBm and the small-signal gain fell to 7.7 to 13.8 dB, a spread of 6.1 dB against 7.6 before.
+
+## Extraction moves the tuning and AM-PM
+
+The drawn branch adds about 41 fF to its collector (a TopMetal1 rail carrying 34 mA), 31 fF to its input and 3 fF to each common-emitter base. Before any retuning, the extracted branch lowered the operating gain of the branch bench by 0.5 dB and the whole PA's small-signal gain at 28 GHz by 2 dB, because both tanks moved down. The main collector's 50 fF tuning capacitor is gone, since the drawn wiring now does its work, and the inverter's input capacitor fell from 72 to 31 fF for the same reason on the auxiliary collector. Even retuned, the extracted cells read 4.91 degrees at tt where the schematic had read 1.86 (probe runs above), so the attempts after that point were made on the extracted cells.
+
+## Rollett K with a swinging cascode base
+
+With the common-base capacitor cut to 0.72 pF and 20 ohm in front of it, K fell to 0.81 at 23.9 GHz at ff_cold (stability bench, schematic). Lowering the resistor made it worse (0.41 at 10 ohm), and raising it helped: 1.02 at 28 ohm, 1.18 at 50 ohm, 1.25 at 65 ohm. The kept 100 ohm and 0.49 pF give 1.17 at ff_cold on the extracted cells, with the kick still decaying by 50 dB or more in 200 ps.
+
+## Settling of the auxiliary bias
+
+The 2 pF gate capacitor of the DAC's fold held the ripple row but put a 3.6 ns pole in the auxiliary bias path, and the bias time constant was 7.0 to 11.4 ns. An npn13G2 cascode between the units and the PMOS diode now keeps the units' substrate capacitance off the gate, and its base is biased by a 3.7 kohm drop in the reference collectors, inside the block. Without any capacitor the auxiliary base saw only 38.6 to 43.1 dB of ripple attenuation, because the output drain and the gate's load to ground still turn vcc ripple into output current. A 30 fF cap_cmim from vcc to the cascode emitter feeds the units the same current from vcc and cancels most of it. The attempts, on the schematic at tt, ss_hot, ss_cold and ff_cold:
+
+| Change | Bias time constant, ns | Auxiliary ripple, dB |
+|---|---|---|
+| 2 pF gate capacitor (before) | 9.07, 11.40, 9.17, 7.00 | 46.7, 45.4, 48.9, 48.5 |
+| capacitor removed | 2.37, 3.03, 2.34, 1.80 | 35.2, 33.2, 37.2, 38.1 |
+| cascode, base on the iref pin | 2.14, 2.75, 2.09, 1.63 | 40.7, 38.9, 42.9, 43.5 |
+| 3.7 kohm drop, 20/0.75 um fold, 30 fF (kept) | 2.06, 2.68, 2.03, 1.54 | 52.8, 52.0, 52.9, 54.1 |
+
+The 30 fF is sized between the bench's PMOS reference generator, which injects ripple at the iref pin too, and an ideal one. Without the generator's share the auxiliary base keeps 53 to 59 dB (schematic). The time constant left at ss_hot is mostly the auxiliary mirror's own loop driving the cold end's 2.2 pF. At code 0 the auxiliary loop takes 6.9 to 7.6 ns at the crossing corners (``doc/crossings.md``), which the 25 ns of settling before each sweep level covers.
+
+## Ripple at the ends of the code range
+
+The 30 fF cancellation in the DAC is sized at mid code, where the binding ripple row runs. At code 0 the auxiliary base gets 38.3 to 39.2 dB over the corners, under the 40 dB of the specification (the first circuit had 38.4 to 39.1 dB), and with a bench generator four times wider 37.1 dB at ss_hot at mid code. These figures come from the fresh review's runs of the intermediate version (C5 in the design review). The binding rows are at mid code, so this is not a row, and it stays open until the fold is made immune to supply ripple at every code.
+
+## Mismatch, 300 samples
+
+One run of the quiescent bench at tt with 300 fixed-seed samples (`signoff sim signoff/anistak.toml quiescent --corner tt --samples 300`, schematic) gave a main-to-auxiliary ratio of 8.55 nominal and a spread (sigma/mean) of 0.113, against 0.124 from the 30 samples of the sign-off run. The architecture's formula, 0.1 sqrt(1/k_m + 1/m + 1/k_a + 1/m + 1/d + 1/u) with k_m = 2 and k_a = 3 reference instances, m = 6 common-emitter instances, d = 4 DAC reference instances and u = 5 mid-code units, gives 0.119. The spread is 25 % under the 0.15 of the specification. Quiescent power over the samples ran from 18.4 to 25.1 mW (sigma 1.26 mW); the row holds it at the nominal tt only.
+
+## Device-side base nets lost in extraction
+
+The compression bench first read the common-emitter junction's reverse voltage at the device side of the first ballast (``xmain.base1``). In the extracted branch the six ballast-to-device nets are interchangeable, so Magic names them itself and ``base1`` no longer exists, and ngspice's wrdata then writes no file at all. The bench now reads the common-emitter base at the ballasts' input, which reads the reverse peak a little high, since a reverse-biased junction draws almost no current through its ballast.
+
 ## Rollett K below 1 at 25 GHz
 
 With the coils' loss taken band by band (so each coil keeps a Q of 12), the first cut read K = 0.95 at 24.9 GHz on the main input to the output. With the fixed 28 GHz loss it read 1.10, so the fixed loss had hidden it. The base ballast of the AM-PM fix lowered the main input's Q as well, and K is now 2.4 at 25.9 GHz at typical.
 
 ## Supply ripple into the auxiliary base
 
-The auxiliary base saw only 37.7 dB of attenuation from vcc at 89 MHz. Moving the supply of one part at a time to a clean source showed that the DAC's hv PMOS output mirror carried it: the collectors' substrate capacitance held its gate still while vcc moved. A 2 pF cap_cmim from the gate to vcc gives 46.7 dB. It also puts a 3.6 ns pole in the auxiliary bias path, so the auxiliary bias time constant after a reference step is 9.1 ns, against the 3 ns of the budget. A 1 pF capacitor with a wider mirror gave 4.9 ns but only 40.2 dB, too close to the limit, so the 2 pF version stays and the settling row is open.
+The auxiliary base saw only 37.7 dB of attenuation from vcc at 89 MHz. Moving the supply of one part at a time to a clean source showed that the DAC's hv PMOS output mirror carried it: the collectors' substrate capacitance held its gate still while vcc moved. A 2 pF cap_cmim from the gate to vcc gives 46.7 dB. It also puts a 3.6 ns pole in the auxiliary bias path, so the auxiliary bias time constant after a reference step is 9.1 ns, against the 3 ns of the budget. A 1 pF capacitor with a wider mirror gave 4.9 ns but only 40.2 dB, too close to the limit, so the 2 pF version stayed at first. The cascoded fold described under "Settling of the auxiliary bias" has since replaced it.
 
 ## A DC operating point lost in a mismatch sample
 
@@ -72,6 +137,8 @@ A first coil model chose between a fixed and a frequency-tracking resistor with 
 The compression measurement first refused any sweep whose two lowest levels differed in gain by more than 0.2 dB. A class AB main branch expands before it compresses (0.5 dB between the two lowest levels of the first cut), so every sweep was refused. The check now refuses only a bottom level that is compressed, which is what it is for.
 
 ## Combiner alone against the k form
+
+This table is the record of the first circuit's combiner (T3 at 1:1 and the 50 fF collector capacitor). The combiner was changed since (T3's 400 pH secondary, the tuning moved to the drawn wiring) and `make combiner-z` was not run again on it.
 
 `make combiner-z` drives each collector node of the combiner alone with an AC current at 28 GHz, each branch's output capacitance standing in as 90 fF, the output in 50 ohm, and forms Z_main = Z11 + Z12 r e^(j phi) and Z_aux = Z22 + Z21 / (r e^(j phi)) at phi = -90 degrees. The k form is (R_L - k Z0 r) / k^2 with k = 0.75 and Z0 = 35 ohm. The table is from the schematic of the combiner (run of `make combiner-z` on the current circuit).
 
