@@ -193,8 +193,9 @@ this project that covers it. Where that run has not been made yet, the row says 
      - minor
      - The fold is cascoded by an npn13G2 and the gate capacitor is gone. A 30 fF cap_cmim
        from vcc to the cascode emitter holds the ripple row.
-     - Project row ``bias_settle`` (``mirror_loop``) at every corner, and the top sweep
-       level at 25 ns and 60 ns of settling at ss_hot (``doc/design_notes.md``).
+     - Project row ``bias_settle`` (``mirror_loop``) at every corner, 2.7 ns or less. The
+       top sweep level at ss_hot with 25 ns and 60 ns of settling: gain within 0.001 dB,
+       phase within 0.001 degrees (``doc/design_notes.md``).
    * - V4
      - Margins that extraction can eat: ripple 4 dB, ratio spread 17 %, and |delta| at
        1 GHz.

@@ -102,7 +102,7 @@ The 2 pF gate capacitor of the DAC's fold held the ripple row but put a 3.6 ns p
 | cascode, base on the iref pin | 2.14, 2.75, 2.09, 1.63 | 40.7, 38.9, 42.9, 43.5 |
 | 3.7 kohm drop, 20/0.75 um fold, 30 fF (kept) | 2.06, 2.68, 2.03, 1.54 | 52.8, 52.0, 52.9, 54.1 |
 
-The 30 fF is sized between the bench's PMOS reference generator, which injects ripple at the iref pin too, and an ideal one. Without the generator's share the auxiliary base keeps 53 to 59 dB (schematic). The time constant left at ss_hot is mostly the auxiliary mirror's own loop driving the cold end's 2.2 pF. At code 0 the auxiliary loop takes 6.9 to 7.6 ns at the crossing corners (``doc/crossings.md``), which the 25 ns of settling before each sweep level covers.
+The 30 fF is sized between the bench's PMOS reference generator, which injects ripple at the iref pin too, and an ideal one. Without the generator's share the auxiliary base keeps 53 to 59 dB (schematic). The time constant left at ss_hot is mostly the auxiliary mirror's own loop driving the cold end's 2.2 pF. The top sweep level of the ss_hot compression run of the sign-off (6.78 dBm a input, 28 GHz, extracted cells) was run again with 60 ns of settling in place of 25 ns, from the same deck: gain 5.363 against 5.362 dB and phase 117.870 against 117.869 degrees, so 25 ns settles the sweep. At code 0 the auxiliary loop takes 6.9 to 7.6 ns at the crossing corners (``doc/crossings.md``), which the 25 ns of settling before each sweep level covers.
 
 ## Ripple at the ends of the code range
 
