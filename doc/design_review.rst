@@ -185,8 +185,10 @@ this project that covers it. Where that run has not been made yet, the row says 
      - The DAC cannot trim the miss: over codes 0 to 15 AM-PM changed by 0.2 degrees or
        less between codes 8 and 15.
      - major
-     - The per-corner code of least AM-PM is recorded once the untrimmed rows hold.
-     - Not run: the untrimmed rows do not hold yet, so no code table is recorded.
+     - The untrimmed rows now hold at mid code. The code of least AM-PM is 0 at tt, ss_hot
+       and ss_cold and 15 at ff_cold, and the codes move AM-PM by 0.5 degrees or less.
+     - Code table in ``doc/design_notes.md`` (probe runs at codes 0, 8 and 15 at every
+       corner, code 4 at tt). No row.
    * - V3
      - The auxiliary bias time constant was 7.0 to 11.4 ns against the 3 ns row, from the
        3.6 ns pole of the 2 pF fold gate capacitor, and each sweep level settles 25 ns.

@@ -43,31 +43,33 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 
 ## Results
 
-The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone on 2026-12-20 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. Every figure comes from the schematic (transistors, kit resistors and capacitors, lumped coil models), since no block is drawn yet, and none from the model, which is not built yet. The verdict of that run was SIGNOFF OPEN: the AM-PM rows, the auxiliary bias settling and the model rows are missed or not built, and they stand in `signoff/pending` with their figures.
+The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit 6a5e72e on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. No figure comes from the model, which is not built yet. The verdict of that run was SIGNOFF OPEN: only the model's rows are not built, and they stand in `signoff/pending`. The four cell configurations ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 12.689 | dB | tt freq=28000000000.0 | 12.689 | 12.689 | met on the schematic |
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 9.086 | dB | ss_hot freq=28000000000.0 | 9.086 | 16.73 | met on the schematic |
-| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 9.1038 | dB | ss_hot freq=28000000000.0 | 9.1038 | 16.68 | met on the schematic |
-| Output P1dB at 28 GHz | at least 5 | 12.599 | dBm | ss_hot freq=28000000000.0 | 12.599 | 13.183 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 5.3601 | deg | ff_cold freq=28000000000.0 | 2.1744 | 5.3601 | missed on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 5.5597 | deg | tt freq=26500000000.0 | 2.992 | 5.5597 | missed on the schematic |
-| PAE at P1dB, 28 GHz, typical | at least 10 | 22.542 | % | tt freq=28000000000.0 | 22.542 | 22.542 | met on the schematic |
-| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 3.3377 | V | ff_cold freq=28000000000.0 | 2.726 | 3.3377 | met on the schematic |
-| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 2.1744 | deg | tt freq=28000000000.0 | 2.1744 | 2.1744 | missed on the schematic (stretch) |
-| Quiescent power from VCC, reference currents included, typical | at most 25 | 21.493 | mW | tt | 21.493 | 21.493 | met on the schematic |
-| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12434 |  | tt, sigma/mean of 30 samples | 0.12434 | 0.12434 | met on the schematic |
-| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.995 | dB | ss_hot | 43.995 | 47.373 | met on the schematic |
-| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 68.298 | deg | ss_hot | 68.298 | 81.479 | met on the schematic |
-| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.4886 |  | ff_cold | 1.4886 | 3.4837 | met on the schematic |
-| Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value | at most 1 | 0.99769 |  | ff_cold | 0.99768 | 0.99769 | met on the schematic |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.555 | dB | tt freq=28000000000.0 | 10.555 | 10.555 | met on the schematic |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.5411 | dB | ss_hot freq=28000000000.0 | 7.5411 | 13.815 | met on the schematic |
+| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.7112 | dB | ss_hot freq=28000000000.0 | 7.7112 | 13.777 | met on the schematic |
+| Output P1dB at 28 GHz | at least 5 | 13.497 | dBm | ff_cold freq=28000000000.0 | 13.497 | 14.983 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.8363 | deg | ss_hot freq=28000000000.0 | 1.2203 | 2.8363 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.6381 | deg | tt freq=29500000000.0 | 2.4304 | 2.6381 | met on the schematic |
+| PAE at P1dB, 28 GHz, typical | at least 10 | 21.798 | % | tt freq=28000000000.0 | 21.798 | 21.798 | met on the schematic |
+| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.6854 | V | tt freq=28000000000.0 | 2.2944 | 2.6854 | met on the schematic |
+| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.3361 | deg | tt freq=28000000000.0 | 1.3361 | 1.3361 | missed on the schematic (stretch) |
+| Quiescent power from VCC, reference currents included, typical | at most 25 | 22.11 | mW | tt | 22.11 | 22.11 | met on the schematic |
+| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12206 |  | tt, sigma/mean of 30 samples | 0.12206 | 0.12206 | met on the schematic |
+| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.808 | dB | ss_hot | 43.808 | 47.083 | met on the schematic |
+| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 67.688 | deg | ss_hot | 67.688 | 80.575 | met on the schematic |
+| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.1899 |  | ff_cold | 1.1899 | 2.4874 | met on the schematic |
+| Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value | at most 1 | 0.99769 |  | ff_cold | 0.99769 | 0.99769 | met on the schematic |
 | Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 |  | dB |  |  |  | not measured |
 | EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 |  | % |  |  |  | not measured (stretch) |
-| Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 51.286 | dB | ff_cold | 51.286 | 57.01 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.969 | deg | ss_hot code=0 | 71.969 | 82.186 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 74.281 | deg | ss_hot code=15 | 74.281 | 83.398 | met on the schematic |
-| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 11.399 | ns | ss_hot | 7.0002 | 11.399 | missed on the schematic |
+| Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 53.06 | dB | ff_cold | 53.06 | 54.869 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.72 | deg | ss_hot code=0 | 71.72 | 81.792 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 73.504 | deg | ss_hot code=15 | 73.504 | 82.155 | met on the schematic |
+| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.6729 | ns | ss_hot | 1.5201 | 2.6729 | met on the schematic |
+
+The stretch row ampm_1deg (1.34 degrees at tt) gates nothing. The crossing corners (fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
 
 ## Use
 
@@ -78,7 +80,7 @@ Two commands do all the set-up and runs on a fresh machine, from the project's r
 
 `make signoff` runs the sign-off of the whole PA. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners and writes `doc/crossings.md`, and `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio.
 
-The project needs the sign-off command `signoff` installed on the machine, with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
+The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
 
 ## Drawn cells
 
