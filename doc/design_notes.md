@@ -125,6 +125,19 @@ The 30 fF cancellation in the DAC is sized at mid code, where the binding ripple
 
 One run of the quiescent bench at tt with 300 fixed-seed samples (`signoff sim signoff/anistak.toml quiescent --corner tt --samples 300`, schematic) gave a main-to-auxiliary ratio of 8.55 nominal and a spread (sigma/mean) of 0.113, against 0.124 from the 30 samples of the sign-off run. The architecture's formula, 0.1 sqrt(1/k_m + 1/m + 1/k_a + 1/m + 1/d + 1/u) with k_m = 2 and k_a = 3 reference instances, m = 6 common-emitter instances, d = 4 DAC reference instances and u = 5 mid-code units, gives 0.119. The spread is 25 % under the 0.15 of the specification. Quiescent power over the samples ran from 18.4 to 25.1 mW (sigma 1.26 mW); the row holds it at the nominal tt only.
 
+## Peak device voltages
+
+The compression bench prints the peak collector-base and collector-emitter voltage and the peak reverse base-emitter voltage of each of the four devices, at P1dB and at the top sweep level. From the sign-off run of `.ci/run` (commit 6a5e72e, extracted cells, 28 GHz), at P1dB and, after the slash, at the top level, in volts:
+
+| Corner | main CE Vcb / Vce | main CB Vcb / Vce | aux CE Vcb / Vce | aux CB Vcb / Vce |
+|---|---|---|---|---|
+| tt | 0.53 / 1.23, 0.58 / 1.26 | 2.69 / 3.37, 2.91 / 3.57 | 0.61 / 1.20, 0.67 / 1.25 | 1.99 / 2.82, 2.26 / 3.12 |
+| ss_hot | 0.49 / 1.11, 0.56 / 1.15 | 2.39 / 3.04, 2.55 / 3.21 | 0.62 / 1.11, 0.71 / 1.15 | 1.86 / 2.68, 2.06 / 2.90 |
+| ss_cold | 0.32 / 1.08, 0.36 / 1.10 | 2.29 / 3.06, 2.46 / 3.21 | 0.38 / 1.06, 0.44 / 1.09 | 1.78 / 2.70, 1.97 / 2.90 |
+| ff_cold | 0.62 / 1.40, 0.62 / 1.40 | 2.44 / 3.21, 2.73 / 3.48 | 0.62 / 1.33, 0.63 / 1.33 | 1.66 / 2.49, 1.93 / 2.78 |
+
+No base-emitter junction is reverse biased at any level: the largest reverse voltage printed is negative at every corner (the least forward bias is 0.13 V, on the auxiliary common-emitter device at the top level at ss_hot). Every Vcb stays under the 3.8 V BVcbo of the process specification (section 3.1), the row that the specification binds. The common-base devices see 2.5 to 3.6 V collector to emitter and the main common-emitter device up to 1.40 V at ff_cold, against a BVceo of 1.4 V, which is an open-base rating. Neither base is open here: the common-emitter bases sit on the beta helper through the transformer secondary, and the common-base bases on 100 ohm to a 2 pF decoupled tap, so the breakdown that applies lies between BVceo and BVcbo (C2 in the design review).
+
 ## Device-side base nets lost in extraction
 
 The compression bench first read the common-emitter junction's reverse voltage at the device side of the first ballast (``xmain.base1``). In the extracted branch the six ballast-to-device nets are interchangeable, so Magic names them itself and ``base1`` no longer exists, and ngspice's wrdata then writes no file at all. The bench now reads the common-emitter base at the ballasts' input, which reads the reverse peak a little high, since a reverse-biased junction draws almost no current through its ballast.
