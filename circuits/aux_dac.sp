@@ -61,6 +61,7 @@ xqcascode fold dref sum gnd npn13G2 Nx=1
 * The output drain and the fold gate's load to ground push vcc ripple into iout (about 20 fF at
 * 100 MHz), and a PMOS reference generator adds about as much at the iref pin. This capacitor
 * feeds the units from vcc past the fold, which takes the same current back out of iout. 30 fF sits
-* between the two cases, so the auxiliary base keeps 50 dB with and without the generator's share.
+* between the two cases, so at mid code the auxiliary base keeps 50 dB with and without the
+* generator's share (at code 0 it gets 38 to 39 dB, see the design notes).
 xccancel sum vcc cap_cmim w=4.5u l=4.5u
 .ends aux_dac
