@@ -103,8 +103,11 @@ def measure_level(
     rload=LOAD_OHM,
     points_per_period=MIN_POINTS_PER_PERIOD,
     devices=None,
+    end=None,
 ):
     """Figures of one level from its waveforms, a dict of column name to samples on time.
+
+    The level's window is the last whole periods before end, or before the record's end.
 
     With devices, each of them needs its vcb_, vce_ and vbe_ column. Without, the devices are
     those of the vcb_ and vce_ columns, and vbe_ columns, where there are any, must cover them.
@@ -115,7 +118,7 @@ def measure_level(
     if not rload > 0:
         raise MeasureError(f"load resistance {rload} ohm is not positive")
     vcb, vce, vbe = _stress_columns(signals, devices)
-    window = Window(time, freq, periods, points_per_period)
+    window = Window(time, freq, periods, points_per_period, end)
 
     # Output and phase
     out = window.phasor(signals["v_out"])
@@ -155,6 +158,22 @@ def read_level(
         raise MeasureError(f"{path}: {error}") from None
 
 
+def read_levels(
+    path, levels, freq, periods=10, rload=LOAD_OHM, points_per_period=MIN_POINTS_PER_PERIOD, devices=None
+):
+    """Figures of each (available power per input, window end) level of one stepped record."""
+    time, signals = read_waveform(path, SIGNAL_COLUMNS + required_columns(devices))
+    figures = []
+    for pavail_dbm, end in levels:
+        try:
+            figures.append(
+                measure_level(pavail_dbm, time, signals, freq, periods, rload, points_per_period, devices, end)
+            )
+        except MeasureError as error:
+            raise MeasureError(f"{path}, level at {pavail_dbm:g} dBm: {error}") from None
+    return figures
+
+
 def required_columns(devices):
     return tuple(prefix + device for device in devices or () for prefix in STRESS_PREFIXES)
 
@@ -187,7 +206,7 @@ def _stress_columns(signals, devices):
     return vcb, vce, vbe
 
 
-def _crossing(pin_dbm, gains_db, reference_db):
+def compression_crossing(pin_dbm, gains_db, reference_db):
     """First level compressed 1 dB or more, and the input power of exactly 1 dB compression."""
     compression = reference_db - gains_db
     compressed = np.flatnonzero(compression >= 1.0)
@@ -237,7 +256,7 @@ def _sorted_levels(pavail_dbm, values):
 def p1db_prescan(pavail_dbm, gains_db):
     """Available power per input at 1 dB compression, against the gain of the lowest level."""
     pavail_dbm, gains_db = _sorted_levels(pavail_dbm, gains_db)
-    return float(_crossing(pavail_dbm, gains_db, gains_db[0])[1])
+    return float(compression_crossing(pavail_dbm, gains_db, gains_db[0])[1])
 
 
 def sweep_grid(p1db_in_dbm):
@@ -249,7 +268,8 @@ def _between(lower, upper, fraction):
     return lower + fraction * (upper - lower)
 
 
-def _ampm_deg(pout_dbm, phase_deg, op1db_dbm):
+def ampm_deg(pout_dbm, phase_deg, op1db_dbm):
+    """Peak-to-peak phase from 10 dB below the output P1dB up to it, levels in ascending drive."""
     low, high = op1db_dbm - AMPM_SPAN_DB, op1db_dbm
 
     # Phase is interpolated in output power, so use only the levels where it still rises.
@@ -308,7 +328,7 @@ def sweep_figures(levels):
         )
 
     # P1dB
-    k, pin_p1db = _crossing(pin_dbm, gain_db, gain_ss)
+    k, pin_p1db = compression_crossing(pin_dbm, gain_db, gain_ss)
     op1db = pin_p1db + gain_ss - 1.0
     fraction = (pin_p1db - pin_dbm[k - 1]) / (pin_dbm[k] - pin_dbm[k - 1])
 
@@ -324,7 +344,7 @@ def sweep_figures(levels):
         "gain_ss_db": gain_ss,
         "op1db_dbm": op1db,
         "ip1db_dbm": pin_p1db - TWO_INPUTS_DB,
-        "ampm_deg": _ampm_deg(pout_dbm, phase_deg, op1db),
+        "ampm_deg": ampm_deg(pout_dbm, phase_deg, op1db),
         "pae_pct": pae,
         "vcb_peak_v": vcb_peak[worst_device],
     }

@@ -22,9 +22,9 @@ class Tone:
 
 
 class Window:
-    """The last whole periods of a record ending at its last sample, on a uniform grid."""
+    """Whole periods of a record ending at its last sample, or at end, on a uniform grid."""
 
-    def __init__(self, time, freq, periods=10, points_per_period=MIN_POINTS_PER_PERIOD):
+    def __init__(self, time, freq, periods=10, points_per_period=MIN_POINTS_PER_PERIOD, end=None):
         if not freq > 0:
             raise MeasureError(f"frequency {freq} Hz is not positive")
         if int(periods) != periods or periods < 1:
@@ -39,12 +39,18 @@ class Window:
 
         # Window
         span = self.periods / self.freq
-        end = self.time[-1]
+        last = self.time[-1]
+        if end is None:
+            end = last
+        elif not self.time[0] < end <= last + 1e-6 * span:
+            raise MeasureError(f"window end {end:.6g} s lies outside the record, {self.time[0]:.6g} to {last:.6g} s")
         self.start = end - span
+        self.end = min(end, last)
         if self.start < self.time[0] - 1e-9 * span:
             record = (end - self.time[0]) * self.freq
             raise MeasureError(
-                f"record covers {record:.3g} periods of {self.freq:.6g} Hz, the last {self.periods} are needed"
+                f"record covers {record:.3g} periods of {self.freq:.6g} Hz before {end:.6g} s, "
+                f"{self.periods} are needed"
             )
 
         # Grid and DFT kernel
@@ -53,7 +59,7 @@ class Window:
         self.grid = self.start + np.arange(count) * (span / count)
         cycles = self.periods * np.arange(count) / count
         self._kernel = (2.0 / count) * np.exp(-2j * np.pi * (cycles + self.freq * self.start))
-        self._inside = self.time > self.start
+        self._inside = (self.time > self.start) & (self.time < self.end)
 
     def resample(self, values):
         return np.interp(self.grid, self.time, self._checked(values))
@@ -66,10 +72,10 @@ class Window:
         return float(self.resample(values).mean())
 
     def samples(self, values):
-        """Raw samples in the window, with the value at its start interpolated."""
+        """Raw samples in the window, with the values at its ends interpolated."""
         values = self._checked(values)
-        first = np.interp(self.start, self.time, values)
-        return np.concatenate(([first], values[self._inside]))
+        first, last = np.interp([self.start, self.end], self.time, values)
+        return np.concatenate(([first], values[self._inside], [last]))
 
     def minimum(self, values):
         return float(self.samples(values).min())
