@@ -1,91 +1,65 @@
 """Compression sweep of the whole PA: a pre-scan for the 1 dB point, then eight levels around it."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from benches.staircase import Schedule, Step, corner_params, drive, run  # noqa: E402
 from measure import MeasureError, print_figures  # noqa: E402
-from measure.compression import measure_sweep, p1db_prescan, read_level, sweep_grid  # noqa: E402
-TONE_DECK = ROOT / "benches" / "tone.sp"
+from measure.compression import p1db_prescan, read_levels, sweep_figures, sweep_grid  # noqa: E402
+
+DECK = ROOT / "benches" / "sweep.sp"
+RECORD = "tone.txt"
 PERIODS = 10
 DEVICES = ("main_ce", "main_cb", "aux_ce", "aux_cb")
 
-# Pre-scan levels climb from the small-signal reference until the gain has dropped 1.5 dB.
-PRESCAN_REFERENCE_DBM = -25.0
-PRESCAN_START_DBM = -15.0
-PRESCAN_STEP_DB = 3.0
-PRESCAN_TOP_DBM = 10.0
-PRESCAN_SETTLE = "5n"
+# Pre-scan: the small-signal reference, then 3 dB steps up past any corner's 1 dB point
+PRESCAN_LEVELS_DBM = (-25.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
+PRESCAN_FIRST_SETTLE = 5e-9
+PRESCAN_SETTLE = 1.5e-9
 
-# Each sweep level settles five thermal time constants before its window.
-SWEEP_SETTLE = "25n"
-
-
-def level_deck(pavail_dbm, settle):
-    """The tone testbench at another drive level and settling time, with this run's corner and cells."""
-    body = TONE_DECK.read_text()
-    body = re.sub(r"^\.include .*$", "", body, flags=re.MULTILINE)
-    title, _, rest = body.partition("\n")
-    includes = [
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".include {ROOT / 'circuits' / 'anistak.sp'}",
-        f".include {ROOT / 'benches' / 'fixture.sp'}",
-    ]
-    rest = rest.replace(".end\n", "")
-
-    # The last .param wins, so the corner's own values go in after the deck's defaults.
-    corner = [f".param pavail_dbm={pavail_dbm:.4f} settle={settle}"]
-    for name in ("vdd", "vdig", "freq"):
-        corner.append(f".param {name}={os.environ['SIGNOFF_' + name.upper()]}")
-    return "\n".join([title] + includes + [rest] + corner + [".end", ""])
+# Sweep: each level starts from the one below, so only the first settles from rest.
+SWEEP_FIRST_SETTLE = 10e-9
+SWEEP_SETTLE = 3e-9
 
 
-def run_level(folder, pavail_dbm, settle):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "level.sp").write_text(level_deck(pavail_dbm, settle))
-    with open(folder / "level.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "level.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    record = folder / "tone.txt"
-    if result.returncode != 0 or not record.exists():
-        raise MeasureError(f"ngspice failed at {pavail_dbm:.2f} dBm, see {folder / 'level.log'}")
-    return record
+def staircase(folder, levels, first_settle, settle, freq, params):
+    """Figures of each level of one stepped run of the sweep deck."""
+    steps = [Step(pavail, first_settle if index == 0 else settle) for index, pavail in enumerate(levels)]
+    schedule = Schedule(steps, freq, PERIODS)
+    record = run(folder, DECK, params, schedule, [("vdrive", "drive", drive)], RECORD)
+    return read_levels(record, list(zip(levels, schedule.ends)), freq, PERIODS, devices=DEVICES)
 
 
-def prescan(work, freq):
-    levels, gains = [], []
-    pavail = PRESCAN_REFERENCE_DBM
-    while True:
-        record = run_level(work / f"prescan_{len(levels)}", pavail, PRESCAN_SETTLE)
-        levels.append(pavail)
-        gains.append(read_level(pavail, record, freq, PERIODS, devices=DEVICES).gain_db)
-        print(f"* prescan {pavail:.2f} dBm: gain {gains[-1]:.3f} dB", file=sys.stderr)
-        if gains[0] - gains[-1] >= 1.5:
-            return p1db_prescan(levels, gains)
-        if pavail >= PRESCAN_TOP_DBM:
-            raise MeasureError(f"no 1 dB compression up to {PRESCAN_TOP_DBM} dBm a input")
-        pavail = PRESCAN_START_DBM if len(levels) == 1 else pavail + PRESCAN_STEP_DB
+def prescan(work, freq, params):
+    """Available power per input at 1 dB compression, roughly."""
+    levels = staircase(work / "prescan", PRESCAN_LEVELS_DBM, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq, params)
+    for level in levels:
+        print(f"* prescan {level.pavail_dbm:.2f} dBm: gain {level.gain_db:.3f} dB", file=sys.stderr)
+    return p1db_prescan(PRESCAN_LEVELS_DBM, [level.gain_db for level in levels])
+
+
+def sweep(work, p1db_in, freq, params):
+    """The eight-level sweep around the pre-scan's 1 dB point."""
+    levels = staircase(work / "sweep", sweep_grid(p1db_in), SWEEP_FIRST_SETTLE, SWEEP_SETTLE, freq, params)
+    return sweep_figures(levels)
 
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    freq = float(os.environ["SIGNOFF_FREQ"])
+    params = corner_params("vdd", "vdig", "freq")
+    freq = float(params["freq"])
     try:
-        p1db_in = prescan(work, freq)
-        specs = [(pavail, run_level(work / f"level_{index}", pavail, SWEEP_SETTLE))
-                 for index, pavail in enumerate(sweep_grid(p1db_in))]
-        sweep = measure_sweep(specs, freq, PERIODS, devices=DEVICES)
+        figures = sweep(work, prescan(work, freq, params), freq, params)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print_figures(sweep.figures)
-    print(f"* vcb_peak_device: {sweep.worst_device}")
+    print_figures(figures.figures)
+    print(f"* vcb_peak_device: {figures.worst_device}")
     return 0
 
 

@@ -22,43 +22,5 @@ xpa in_main in_aux out vcc 0 iref_main iref_aux code3 code2 code1 code0 anistak
 
 * the saved record starts a tenth of a period early, so it holds ten whole periods
 .tran 0.25p {settle+window} {settle-0.1/freq} 0.75p
-.control
-set wr_singlescale
-set wr_vecnames
-save v(out) v(src_main) v(vcc) i(v.xharness.vmeas_vcc) i(v.xharness.vmeas_iref_main) i(v.xharness.vmeas_iref_aux)
-+ i(l.xpa.xcore.xcombiner.lt3p) i(l.xpa.xcore.xcombiner.lt4p) v(xpa.xcore.coll_main) v(xpa.xcore.coll_aux)
-+ v(xpa.xcore.base_main) v(xpa.xcore.base_aux) v(xpa.xcore.xmain.mid) v(xpa.xcore.xaux.mid) v(xpa.xcore.xmain.base) v(xpa.xcore.xaux.base)
-run
-
-* level record
-let v_out = v(out)
-let v_src = v(src_main)
-let v_vcc = v(vcc)
-let i_vcc = i(v.xharness.vmeas_vcc)
-let i_iref_main = i(v.xharness.vmeas_iref_main)
-let i_iref_aux = i(v.xharness.vmeas_iref_aux)
-let i_main = -i(l.xpa.xcore.xcombiner.lt3p)
-let i_aux = -i(l.xpa.xcore.xcombiner.lt4p)
-let v_coll_main = v(xpa.xcore.coll_main)
-let vcb_main_ce = v(xpa.xcore.xmain.mid) - v(xpa.xcore.base_main)
-let vce_main_ce = v(xpa.xcore.xmain.mid)
-let vcb_main_cb = v(xpa.xcore.coll_main) - v(xpa.xcore.xmain.base)
-let vce_main_cb = v(xpa.xcore.coll_main) - v(xpa.xcore.xmain.mid)
-let vcb_aux_ce = v(xpa.xcore.xaux.mid) - v(xpa.xcore.base_aux)
-let vce_aux_ce = v(xpa.xcore.xaux.mid)
-let vcb_aux_cb = v(xpa.xcore.coll_aux) - v(xpa.xcore.xaux.base)
-let vce_aux_cb = v(xpa.xcore.coll_aux) - v(xpa.xcore.xaux.mid)
-
-* base-emitter voltages
-* The common-emitter base is read at the ballasts' input, because the six device-side nets are
-* interchangeable in the extracted branch and keep no name there. A reverse-biased junction draws
-* almost no current through its ballast, so this reads the reverse peak a little high.
-let vbe_main_ce = v(xpa.xcore.base_main)
-let vbe_main_cb = v(xpa.xcore.xmain.base) - v(xpa.xcore.xmain.mid)
-let vbe_aux_ce = v(xpa.xcore.base_aux)
-let vbe_aux_cb = v(xpa.xcore.xaux.base) - v(xpa.xcore.xaux.mid)
-
-wrdata tone.txt v_out v_src v_vcc i_vcc i_iref_main i_iref_aux i_main i_aux v_coll_main vcb_main_ce vce_main_ce vcb_main_cb vce_main_cb vcb_aux_ce vce_aux_ce vcb_aux_cb vce_aux_cb
-+ vbe_main_ce vbe_main_cb vbe_aux_ce vbe_aux_cb
-.endc
+.include record.sp
 .end

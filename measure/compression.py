@@ -369,6 +369,7 @@ def sweep_figures(levels):
         figures[prefix + "pout_dbm"] = pout_dbm[index]
         figures[prefix + "gain_db"] = gain_db[index]
         figures[prefix + "phase_deg"] = phase_deg[index]
+        figures[prefix + "pae_pct"] = level.pae_pct
         figures[prefix + "idc_main_ma"] = 1e3 * level.idc_main_a
         figures[prefix + "idc_aux_ma"] = 1e3 * level.idc_aux_a
         figures[prefix + "vcoll_dc_v"] = level.vcoll_dc_v

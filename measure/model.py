@@ -12,8 +12,10 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.compression import TWO_INPUTS_DB, ampm_deg, compression_crossing
+from measure.compression import LOAD_OHM, TWO_INPUTS_DB, ampm_deg, compression_crossing, dbm
 from measure.envelope import read_envelope, write_envelope
+from measure.tone import Window, wrap_phase_deg
+from measure.waveform import read_waveform
 
 MODEL = Path(__file__).resolve().parents[1] / "model"
 SOURCES = (MODEL / "anistak.sv", MODEL / "anistak_tb.sv")
@@ -347,3 +349,92 @@ def sweep_figures(sweep):
         "ip1db_dbm": float(pin_p1db - TWO_INPUTS_DB),
         "ampm_deg": ampm_deg(sweep.pout_dbm, sweep.phase_deg, op1db),
     }
+
+
+# Characterisation
+
+@dataclass(frozen=True)
+class Point:
+    """One settled window of the characterisation run, ending at end."""
+
+    pavail_dbm: float
+    offset_deg: float
+    supply_offset_v: float
+    end: float
+
+
+def read_points(path, points, freq, periods=10, rload=LOAD_OHM):
+    """Gain (output over both available input powers, dB) and output phase against the main source
+    (deg) of each point of one characterisation record."""
+    time, signals = read_waveform(path, ("v_out", "v_src"))
+    gains, phases = [], []
+    for point in points:
+        try:
+            window = Window(time, freq, periods, end=point.end)
+            out = window.phasor(signals["v_out"])
+            source = window.phasor(signals["v_src"])
+            if source == 0:
+                raise MeasureError("v_src carries no tone, so the output phase has no reference")
+            gains.append(dbm(abs(out) ** 2 / (2.0 * rload)) - point.pavail_dbm - TWO_INPUTS_DB)
+        except MeasureError as error:
+            raise MeasureError(f"{path}, point at {point.pavail_dbm:g} dBm, {point.offset_deg:g} deg: {error}") from None
+        phases.append(wrap_phase_deg(np.degrees(np.angle(out / source))))
+    return np.array(gains), np.array(phases)
+
+
+def tables_from_points(points, gains_db, phases_deg, vcc_nominal):
+    """Model tables from characterised points.
+
+    Points at the nominal supply must cover every drive and offset once. Each point with a supply
+    step gives the pushing at its drive, against the nominal point of the same drive and offset.
+    """
+    if not len(points) == len(gains_db) == len(phases_deg):
+        raise MeasureError(f"{len(points)} points against {len(gains_db)} gains and {len(phases_deg)} phases")
+
+    # Phases near the first one, so no table entry wraps
+    reference = phases_deg[0]
+    phases_deg = [reference + wrap_phase_deg(phase - reference) for phase in phases_deg]
+
+    # AM-AM and AM-PM grid
+    nominal = {}
+    for point, gain, phase in zip(points, gains_db, phases_deg):
+        if point.supply_offset_v == 0.0:
+            key = (point.pavail_dbm, point.offset_deg)
+            if key in nominal:
+                raise MeasureError(f"two points at {key[0]:g} dBm and {key[1]:g} deg")
+            nominal[key] = (gain, phase)
+    drives = sorted({drive for drive, _ in nominal})
+    offsets = sorted({offset for _, offset in nominal})
+    missing = [(drive, offset) for drive in drives for offset in offsets if (drive, offset) not in nominal]
+    if missing:
+        raise MeasureError(f"no point at {missing[0][0]:g} dBm and {missing[0][1]:g} deg")
+    gain = [[nominal[drive, offset][0] for offset in offsets] for drive in drives]
+    phase = [[nominal[drive, offset][1] for offset in offsets] for drive in drives]
+
+    # Pushing
+    pushing = {}
+    for point, step_gain, step_phase in zip(points, gains_db, phases_deg):
+        if point.supply_offset_v == 0.0:
+            continue
+        key = (point.pavail_dbm, point.offset_deg)
+        if key not in nominal:
+            raise MeasureError(f"supply step at {key[0]:g} dBm and {key[1]:g} deg has no nominal point")
+        if point.pavail_dbm in pushing:
+            raise MeasureError(f"two supply steps at {point.pavail_dbm:g} dBm")
+        base_gain, base_phase = nominal[key]
+        pushing[point.pavail_dbm] = (
+            (step_gain - base_gain) / point.supply_offset_v,
+            (step_phase - base_phase) / point.supply_offset_v,
+        )
+    push_drives = sorted(pushing)
+
+    return Tables(
+        drive_dbm=drives,
+        offset_deg=offsets,
+        gain_db=gain,
+        phase_deg=phase,
+        vcc_nominal=vcc_nominal,
+        push_drive_dbm=push_drives,
+        push_gain_db_per_v=[pushing[drive][0] for drive in push_drives],
+        push_phase_deg_per_v=[pushing[drive][1] for drive in push_drives],
+    )

@@ -1,0 +1,37 @@
+* characterise: tone levels at {freq} with the auxiliary phase and the supply stepped inside each, for the model's tables
+.include ../circuits/anistak.sp
+.include fixture.sp
+.param freq=28e9 vdd=2.5 vdig=1.2 code=8
+.option klu
+
+* schedule
+* schedule.sp is written into the run folder by the model bench. It holds vdrive (peak source
+* voltage on node drive), vphase (auxiliary phase in degrees on node phase), vpush (supply step in
+* volts on node push) and the params record_start and stop.
+.include schedule.sp
+
+* supply, bias and code
+vsupply supply_dc 0 dc {vdd}
+epush supply supply_dc push 0 1
+xharness supply vcc iref_main iref_aux code3 code2 code1 code0 harness level={vdig} code={code}
+
+* RF ports
+bsrc_main src_main 0 v=v(drive)*sin(2*pi*freq*time)
+rsrc_main src_main in_main 50
+bsrc_aux src_aux 0 v=v(drive)*sin(2*pi*freq*time+v(phase)*pi/180)
+rsrc_aux src_aux in_aux 50
+rload out 0 50
+
+xpa in_main in_aux out vcc 0 iref_main iref_aux code3 code2 code1 code0 anistak
+
+.tran 0.25p {stop} {record_start} 0.75p
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) v(src_main)
+run
+let v_out = v(out)
+let v_src = v(src_main)
+wrdata characterise.txt v_out v_src
+.endc
+.end

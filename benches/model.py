@@ -1,0 +1,143 @@
+"""Model bench: characterise the PA, build its real-number model, and hold the model against the compression deck."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import compression  # noqa: E402
+from benches.staircase import Schedule, Step, corner_params, drive, run  # noqa: E402
+from measure import MeasureError, print_figures  # noqa: E402
+from measure import model, ofdm  # noqa: E402
+from measure.compression import sweep_grid  # noqa: E402
+
+DECK = ROOT / "benches" / "characterise.sp"
+RECORD = "characterise.txt"
+FREQ = 28e9
+PERIODS = 10
+
+# Tables: the sweep's eight levels, three auxiliary phases inside each, nominal phase first
+OFFSETS_DEG = (-90.0, -80.0, -100.0)
+FIRST_SETTLE = 10e-9
+LEVEL_SETTLE = 3e-9
+PHASE_SETTLE = 1e-9
+
+# Pushing at the lowest level, 3 dB under P1dB and the top level
+PUSH_LEVELS = (0, 3, 7)
+PUSH_STEP_V = 0.1
+PUSH_SETTLE = 3e-9
+SUPPLY_MAX_V = 2.625
+
+# OFDM record at -3 dBm average output
+OFDM_OUTPUT_DBM = -3.0
+OFDM_SEED = 1
+OFDM_SYMBOLS = 4
+OFDM_SCALE_TOLERANCE_DB = 0.01
+
+
+def push_step(vdd):
+    """Supply step for the pushing term, up unless that leaves the supply range."""
+    return PUSH_STEP_V if vdd + PUSH_STEP_V <= SUPPLY_MAX_V + 1e-9 else -PUSH_STEP_V
+
+
+def characterisation_steps(levels, vdd):
+    steps = []
+    for index, pavail in enumerate(levels):
+        settle = FIRST_SETTLE if index == 0 else LEVEL_SETTLE
+        steps.append(Step(pavail, settle, OFFSETS_DEG[0]))
+        steps += [Step(pavail, PHASE_SETTLE, offset) for offset in OFFSETS_DEG[1:]]
+        if index in PUSH_LEVELS:
+            steps.append(Step(pavail, PUSH_SETTLE, OFFSETS_DEG[0], push_step(vdd)))
+    return steps
+
+
+def characterise(work, levels, params):
+    """Model tables from one stepped run of the characterisation deck."""
+    vdd = float(params["vdd"])
+    schedule = Schedule(characterisation_steps(levels, vdd), FREQ, PERIODS)
+    sources = [
+        ("vdrive", "drive", drive),
+        ("vphase", "phase", lambda step: step.phase_deg),
+        ("vpush", "push", lambda step: step.supply_offset_v),
+    ]
+    record = run(work / "characterise", DECK, params, schedule, sources, RECORD)
+    points = [
+        model.Point(step.pavail_dbm, step.phase_deg, step.supply_offset_v, end)
+        for step, end in zip(schedule.steps, schedule.ends)
+    ]
+    gains, phases = model.read_points(record, points, FREQ, PERIODS)
+    return model.tables_from_points(points, gains, phases, vdd)
+
+
+def ofdm_through_model(folder, record):
+    """The OFDM record through the model, scaled to the target average output; output and its level."""
+    gain_db = float(model.read_tables(folder / model.TABLES_FILE).gain_db[0][0])
+    scale_db = OFDM_OUTPUT_DBM - gain_db - 10.0 * math.log10(2.0)
+    for _ in range(5):
+        main = record.samples * math.sqrt(1e-3 * 10.0 ** (scale_db / 10.0))
+        aux = main * np.exp(1j * math.radians(OFFSETS_DEG[0]))
+        out = model.run(folder, {"main": main, "aux": aux})
+        output_dbm = 10.0 * math.log10(np.mean(np.abs(out) ** 2) / 1e-3)
+        if abs(output_dbm - OFDM_OUTPUT_DBM) < OFDM_SCALE_TOLERANCE_DB:
+            return out, output_dbm, scale_db
+        scale_db += OFDM_OUTPUT_DBM - output_dbm
+    raise MeasureError(f"the OFDM record does not settle at {OFDM_OUTPUT_DBM} dBm average output")
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    params = dict(corner_params("vdd", "vdig"), freq=repr(FREQ))
+    folder = work / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        # Reference from the compression deck, never from the tables' own run
+        p1db_in = compression.prescan(work, FREQ, params)
+        reference = compression.sweep(work, p1db_in, FREQ, params).figures
+
+        # Tables and model
+        tables = characterise(work, sweep_grid(p1db_in), params)
+        model.write_tables(folder / model.TABLES_FILE, tables, f"benches/model.py at corner {corner}")
+        model.build(folder)
+        figures = model.sweep_figures(model.tone_sweep(folder, model.sweep_grid(tables)))
+
+        # OFDM
+        record = ofdm.make_record(seed=OFDM_SEED, symbols=OFDM_SYMBOLS)
+        out, output_dbm, scale_db = ofdm_through_model(folder, record)
+        evm = ofdm.evm_pct(record, out)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print_figures(
+        {
+            "p1db_error_db": abs(figures["op1db_dbm"] - reference["op1db_dbm"]),
+            "op1db_dbm": figures["op1db_dbm"],
+            "gain_ss_db": figures["gain_ss_db"],
+            "ampm_deg": figures["ampm_deg"],
+            "reference_op1db_dbm": reference["op1db_dbm"],
+            "reference_gain_ss_db": reference["gain_ss_db"],
+            "reference_ampm_deg": reference["ampm_deg"],
+            "push_gain_db_per_v": tables.push_gain_db_per_v[-1],
+            "push_phase_deg_per_v": tables.push_phase_deg_per_v[-1],
+            "evm_pct": evm,
+            "ofdm_output_dbm": output_dbm,
+            "ofdm_input_dbm": scale_db,
+            "ofdm_papr_db": record.papr_db,
+            "ofdm_clipping_evm_pct": ofdm.clipping_evm_pct(record),
+        },
+        notes=[
+            "figures without the reference_ prefix come from the model; reference_ figures come from "
+            "the compression deck's own run at this corner",
+        ],
+    )
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+* sweep: tone levels stepped in one transient at {freq}, both inputs from 50 ohm, the auxiliary 90 degrees behind
+.include ../circuits/anistak.sp
+.include fixture.sp
+.param freq=28e9 vdd=2.5 vdig=1.2 code=8
+.option klu
+
+* drive schedule
+* schedule.sp is written into the run folder by the compression and model benches. It holds vdrive (peak
+* source voltage on node drive, stepped level by level) and the params record_start and stop.
+.include schedule.sp
+
+* supply, bias and code
+vsupply supply 0 dc {vdd}
+xharness supply vcc iref_main iref_aux code3 code2 code1 code0 harness level={vdig} code={code}
+
+* RF ports
+bsrc_main src_main 0 v=v(drive)*sin(2*pi*freq*time)
+rsrc_main src_main in_main 50
+bsrc_aux src_aux 0 v=v(drive)*sin(2*pi*freq*time-pi/2)
+rsrc_aux src_aux in_aux 50
+rload out 0 50
+
+xpa in_main in_aux out vcc 0 iref_main iref_aux code3 code2 code1 code0 anistak
+
+.tran 0.25p {stop} {record_start} 0.75p
+.include record.sp
+.end
