@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anistak.toml
 
-.PHONY: deps test tt signoff combiner-z layout layout-pictures crossings
+.PHONY: deps test tt model signoff combiner-z layout layout-pictures crossings band evm-long datasheet
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -16,8 +16,27 @@ tt: deps
 	signoff sim $(CONFIG) tone --corner tt
 	signoff sim $(CONFIG) compression --corner tt --at freq=28e9
 
+# the model bench at typical: tables, model P1dB against the compression deck, EVM
+model: deps
+	signoff sim $(CONFIG) model --corner tt
+
 signoff: deps
 	signoff run $(CONFIG)
+
+# gain and AM-PM across n257 at typical, seven compression runs side by side (datasheet, not in CI)
+BAND_RUN ?= build/band
+band: deps
+	signoff sim $(CONFIG) compression --corner tt --at freq=26.5e9,27e9,27.5e9,28e9,28.5e9,29e9,29.5e9 -j 7 --out $(BAND_RUN)
+
+# EVM of a 56-symbol OFDM record through the model that a sign-off run characterised at typical
+RUN ?= build/signoff/anistak
+evm-long: deps
+	$(PYTHON) benches/evm_long.py $(RUN)/spec/model/tt/model 56
+
+# datasheet plots from a sign-off run and a band run
+datasheet: deps layout-pictures
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	$(PYTHON) doc/plots.py --run $(RUN) --band $(BAND_RUN) --out doc
 
 # combiner alone, Z matrix at 28 GHz against the current ratio (design record, not in CI)
 combiner-z:

@@ -28,10 +28,12 @@ xpa in_main in_aux out vcc 0 iref_main iref_aux code3 code2 code1 code0 anistak
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(src_main)
+save v(out) v(src_main) v(src_aux) v(supply)
 run
 let v_out = v(out)
 let v_src = v(src_main)
-wrdata characterise.txt v_out v_src
+let v_src_aux = v(src_aux)
+let v_supply = v(supply)
+wrdata characterise.txt v_out v_src v_src_aux v_supply
 .endc
 .end

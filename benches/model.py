@@ -21,23 +21,32 @@ RECORD = "characterise.txt"
 FREQ = 28e9
 PERIODS = 10
 
-# Tables: the sweep's eight levels, three auxiliary phases inside each, nominal phase first
+# Tables: eight levels from the OFDM record's range up past P1dB, three auxiliary phases
+# inside each, nominal phase first and 10 degrees either side
+TABLE_OFFSETS_DB = (-30.0, -20.0, -12.0, -6.0, -3.0, -1.0, 0.0, 1.5)
 OFFSETS_DEG = (-90.0, -80.0, -100.0)
-FIRST_SETTLE = 10e-9
+FIRST_SETTLE = 5e-9
 LEVEL_SETTLE = 3e-9
-PHASE_SETTLE = 1e-9
+PHASE_SETTLES = (1e-9, 2e-9)
 
 # Pushing at the lowest level, 3 dB under P1dB and the top level
-PUSH_LEVELS = (0, 3, 7)
+# The output rings for about 2 ns after the supply step and its phase creeps for longer, so
+# these points get the longest settling of the run.
+PUSH_LEVELS = (0, 4, 7)
 PUSH_STEP_V = 0.1
-PUSH_SETTLE = 3e-9
+PUSH_SETTLE = 6e-9
 SUPPLY_MAX_V = 2.625
+
+# Model tone sweep from the compression sweep's lowest level, as the bench defines gain_ss
+SWEEP_STEP_DB = 0.1
+SWEEP_BEYOND_DB = 1.5
 
 # OFDM record at -3 dBm average output
 OFDM_OUTPUT_DBM = -3.0
 OFDM_SEED = 1
 OFDM_SYMBOLS = 4
 OFDM_SCALE_TOLERANCE_DB = 0.01
+OFDM_POWER_BELOW_TABLE_MAX_PCT = 1.0
 
 
 def push_step(vdd):
@@ -50,15 +59,16 @@ def characterisation_steps(levels, vdd):
     for index, pavail in enumerate(levels):
         settle = FIRST_SETTLE if index == 0 else LEVEL_SETTLE
         steps.append(Step(pavail, settle, OFFSETS_DEG[0]))
-        steps += [Step(pavail, PHASE_SETTLE, offset) for offset in OFFSETS_DEG[1:]]
+        steps += [Step(pavail, phase_settle, offset) for offset, phase_settle in zip(OFFSETS_DEG[1:], PHASE_SETTLES)]
         if index in PUSH_LEVELS:
             steps.append(Step(pavail, PUSH_SETTLE, OFFSETS_DEG[0], push_step(vdd)))
     return steps
 
 
-def characterise(work, levels, params):
+def characterise(work, p1db_in, params):
     """Model tables from one stepped run of the characterisation deck."""
     vdd = float(params["vdd"])
+    levels = [p1db_in + offset for offset in TABLE_OFFSETS_DB]
     schedule = Schedule(characterisation_steps(levels, vdd), FREQ, PERIODS)
     sources = [
         ("vdrive", "drive", drive),
@@ -70,13 +80,29 @@ def characterise(work, levels, params):
         model.Point(step.pavail_dbm, step.phase_deg, step.supply_offset_v, end)
         for step, end in zip(schedule.steps, schedule.ends)
     ]
-    gains, phases = model.read_points(record, points, FREQ, PERIODS)
+    gains, phases = model.read_points(record, points, FREQ, vdd, PERIODS)
     return model.tables_from_points(points, gains, phases, vdd)
+
+
+def model_sweep(folder, tables, p1db_in):
+    """The model's tone sweep from the compression sweep's lowest level to past the table's top."""
+    low = sweep_grid(p1db_in)[0]
+    high = tables.drive_dbm[-1] + SWEEP_BEYOND_DB
+    drive_dbm = low + SWEEP_STEP_DB * np.arange(int((high - low) / SWEEP_STEP_DB + 1e-9) + 1)
+    return model.sweep_figures(model.tone_sweep(folder, drive_dbm, OFFSETS_DEG[0]))
+
+
+def power_below_table_pct(record, scale_db, tables):
+    """Share of the record's input power carried by samples under the table's lowest drive."""
+    drive_w = np.abs(record.samples) ** 2 * 1e-3 * 10.0 ** (scale_db / 10.0)
+    below = drive_w < 1e-3 * 10.0 ** (tables.drive_dbm[0] / 10.0)
+    return 100.0 * drive_w[below].sum() / drive_w.sum()
 
 
 def ofdm_through_model(folder, record):
     """The OFDM record through the model, scaled to the target average output; output and its level."""
-    gain_db = float(model.read_tables(folder / model.TABLES_FILE).gain_db[0][0])
+    tables = model.read_tables(folder / model.TABLES_FILE)
+    gain_db = float(np.interp(OFFSETS_DEG[0], tables.offset_deg, tables.gain_db[0]))
     scale_db = OFDM_OUTPUT_DBM - gain_db - 10.0 * math.log10(2.0)
     for _ in range(5):
         main = record.samples * math.sqrt(1e-3 * 10.0 ** (scale_db / 10.0))
@@ -101,14 +127,17 @@ def main():
         reference = compression.sweep(work, p1db_in, FREQ, params).figures
 
         # Tables and model
-        tables = characterise(work, sweep_grid(p1db_in), params)
+        tables = characterise(work, p1db_in, params)
         model.write_tables(folder / model.TABLES_FILE, tables, f"benches/model.py at corner {corner}")
         model.build(folder)
-        figures = model.sweep_figures(model.tone_sweep(folder, model.sweep_grid(tables)))
+        figures = model_sweep(folder, tables, p1db_in)
 
         # OFDM
         record = ofdm.make_record(seed=OFDM_SEED, symbols=OFDM_SYMBOLS)
         out, output_dbm, scale_db = ofdm_through_model(folder, record)
+        below_pct = power_below_table_pct(record, scale_db, tables)
+        if below_pct > OFDM_POWER_BELOW_TABLE_MAX_PCT:
+            raise MeasureError(f"{below_pct:.2f} % of the OFDM record's power lies under the table's lowest drive")
         evm = ofdm.evm_pct(record, out)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
@@ -120,20 +149,23 @@ def main():
             "op1db_dbm": figures["op1db_dbm"],
             "gain_ss_db": figures["gain_ss_db"],
             "ampm_deg": figures["ampm_deg"],
-            "reference_op1db_dbm": reference["op1db_dbm"],
-            "reference_gain_ss_db": reference["gain_ss_db"],
-            "reference_ampm_deg": reference["ampm_deg"],
             "push_gain_db_per_v": tables.push_gain_db_per_v[-1],
             "push_phase_deg_per_v": tables.push_phase_deg_per_v[-1],
             "evm_pct": evm,
             "ofdm_output_dbm": output_dbm,
-            "ofdm_input_dbm": scale_db,
-            "ofdm_papr_db": record.papr_db,
-            "ofdm_clipping_evm_pct": ofdm.clipping_evm_pct(record),
+            "reference_op1db_dbm": reference["op1db_dbm"],
+            "reference_gain_ss_db": reference["gain_ss_db"],
+            "reference_ampm_deg": reference["ampm_deg"],
+            "record_drive_dbm": scale_db,
+            "record_power_below_table_pct": below_pct,
+            "record_papr_db": record.papr_db,
+            "record_clipping_evm_pct": ofdm.clipping_evm_pct(record),
         },
         notes=[
-            "figures without the reference_ prefix come from the model; reference_ figures come from "
-            "the compression deck's own run at this corner",
+            "p1db_error_db to ofdm_output_dbm come from the model, built from this run's characterisation",
+            "reference_ figures come from the compression deck's own run on this run's cells",
+            "record_ figures describe the OFDM record: average drive per input, share of its power under "
+            "the table, PAPR and the clipping's own EVM against the ideal symbols",
         ],
     )
     return 0

@@ -7,7 +7,9 @@ cases (S1, S2), and the first simulations of the whole PA added more (D1 to D6).
 of the first circuit gave V1 to V5. The change to the branch's base network, the divider,
 T3 and the DAC fold was then handed to one fresh reviewer with the specification (C1 to C9);
 that review read an intermediate version (65 ohm and 0.72 pF on the main branch, 0.25 pF on
-a separate auxiliary cell), and the rows say where the kept circuit differs. The table
+a separate auxiliary cell), and the rows say where the kept circuit differs. The model bench,
+the real-number model and the stepped compression sweep went to another fresh reviewer
+(M1 to M9), who read the first committed version and one model run at typical. The table
 keeps every case with its severity, the fix (or the reason for none) and the test or run of
 this project that covers it. Where that run has not been made yet, the row says so.
 
@@ -35,10 +37,14 @@ this project that covers it. Where that run has not been made yet, the row says 
        quiescent and mismatch runs at 0.75 ps were not counted.
      - serious
      - Quiescent and mismatch runs use a coarse step with no RF. The compression bench
-       pre-scans on short levels (5 ns settling) and settles only the eight sweep levels
-       for 25 ns. The model bench is not built yet.
+       runs its pre-scan and its eight sweep levels as two stepped transients, each level
+       starting from the one below (10 ns of settling for the first sweep level, 3 ns for
+       each later one). The model bench steps the auxiliary phase and the supply inside
+       each settled level of one more stepped transient, and the model-moving fault reruns
+       its row at tt only.
      - CPU minutes of each bench at each corner, recorded in ``doc/cpu.md`` from the
-       whole sign-off run. The model bench stays on the pending list.
+       whole sign-off run. The model bench was timed at ss_cold before it was added to
+       the sign-off (``doc/cpu.md``).
    * - R3
      - A main branch at 5 mA in class A cannot reach P1dB, so it self-biases into class AB,
        and at exactly -90 degrees the combiner's AM-PM knob does nothing.
@@ -123,7 +129,10 @@ this project that covers it. Where that run has not been made yet, the row says 
      - major
      - The reference P1dB for ``model_p1db`` must come from the compression bench's own
        deck at the same corner, never from the characterisation sweep.
-     - Not built yet: the model and its bench stand on the pending list with this rule.
+     - ``model`` bench: the reference is the compression bench's own pre-scan and sweep
+       (``benches/sweep.sp``, same settling) run inside the model bench, and the tables
+       come from ``benches/characterise.sp``, a separate deck whose every window is
+       checked against its drive, phase and supply (M3).
    * - D1
      - First whole-PA AC run: the main input reflected more than it received (S11 of
        +11 dB at 25 GHz). The 20 ohm base rppd of R1 makes the common-base input inductive,
@@ -191,13 +200,13 @@ this project that covers it. Where that run has not been made yet, the row says 
        corner, code 4 at tt). No row.
    * - V3
      - The auxiliary bias time constant was 7.0 to 11.4 ns against the 3 ns row, from the
-       3.6 ns pole of the 2 pF fold gate capacitor, and each sweep level settles 25 ns.
+       3.6 ns pole of the 2 pF fold gate capacitor.
      - minor
      - The fold is cascoded by an npn13G2 and the gate capacitor is gone. A 30 fF cap_cmim
        from vcc to the cascode emitter holds the ripple row.
      - Project row ``bias_settle`` (``mirror_loop``) at every corner, 2.7 ns or less. The
-       top sweep level at ss_hot with 25 ns and 60 ns of settling: gain within 0.001 dB,
-       phase within 0.001 degrees (``doc/design_notes.md``).
+       stepped compression sweep against the earlier separate 25 ns levels at every corner
+       (``doc/design_notes.md``).
    * - V4
      - Margins that extraction can eat: ripple 4 dB, ratio spread 17 %, and |delta| at
        1 GHz.
@@ -241,8 +250,11 @@ this project that covers it. Where that run has not been made yet, the row says 
        feed's time constant is 3.3 ns, above the plan's 3 ns.
      - major
      - Not changed: a stiffer tap costs quiescent power (22 of 25 mW). The sag is inside
-       the simulated circuit, so every compression figure includes it, and the 25 ns of
-       settling before each sweep level is 7.6 time constants.
+       the simulated circuit, so every compression figure includes it. Each stepped sweep
+       level settles 3 ns from the level below, less than one feed time constant, but it
+       only has to follow the change from that level; the stepped sweep agrees with
+       separate 25 ns levels (7.6 time constants from rest) within 0.03 degrees of AM-PM at
+       every corner (``doc/design_notes.md``).
      - ``compression`` prints ``vce_min`` of each device at every level; the divider's
        comment gives the figures.
    * - C4
@@ -277,9 +289,10 @@ this project that covers it. Where that run has not been made yet, the row says 
      - ``rollett_k``, ``ripple``, ``iq_ratio_spread`` in every sign-off run.
    * - C8
      - At code 0 the auxiliary bias takes 7.0 to 9.95 ns, and a 25 ns level leaves about
-       8 % of a bias step.
+       8 % of a bias step. The stepped sweep gives each level only 3 ns.
      - minor
-     - Recorded. The binding rows are at mid code.
+     - Recorded. The binding rows are at mid code, where the bias settles in 2.7 ns or
+       less. A compression sweep at code 0 would need longer levels.
      - ``mirror_loop`` prints ``settle_ns`` at code 0 (no row), and ``doc/crossings.md``.
    * - C9
      - Stale comments: the divider's time constant and base current, the mirror benches'
@@ -288,3 +301,72 @@ this project that covers it. Where that run has not been made yet, the row says 
      - Corrected.
      - Read in the files.
 
+   * - M1
+     - The pending list still held ``model_p1db`` and the model's cell and fault rows after
+       the model bench met them at typical, and signoff fails a pending row under which
+       nothing fails.
+     - major
+     - The rows were removed once the whole sign-off run met them.
+     - ``signoff/pending`` against the sign-off run's verdict.
+   * - M2
+     - The OFDM record at -3 dBm average output drives each input at -16.7 dBm on average,
+       and 93 % of its samples lay under the lowest table level (P1dB - 15 dB), where the
+       model held that level's gain and phase. The pre-scan shows 0.17 dB and 0.6 degrees
+       of change there, so EVM read low (0.61 % at tt).
+     - major
+     - The eight table levels now run from P1dB - 30 dB (-30, -20, -12, -6, -3, -1, 0
+       and +1.5 dB) and the model's tone sweep starts at the compression sweep's lowest
+       level, so gain_ss keeps its definition. The bench fails when more than 1 % of the
+       record's power lies under the lowest level.
+     - ``model.record_power_below_table_pct`` printed at every corner (0.13 to 0.32 % in
+       scratch runs at tt, ss_cold and ff_cold, where EVM at tt now reads 1.00 %).
+   * - M3
+     - The characterisation deck saved only the output and the main source, so a reversed
+       supply step (the pushing term's sign) or an auxiliary phase off by up to about 8
+       degrees moved the model's P1dB by under 0.5 dB and passed both model rows.
+     - major
+     - The deck saves the auxiliary source and the supply, and every window must show
+       its scheduled drive (within 0.05 dB), auxiliary phase (0.2 degrees) and supply
+       (1 mV), else the bench fails.
+     - ``tests/test_characterise.py`` (records with a wrong offset, supply and drive).
+   * - M4
+     - The phase pushing at the top level came from a 0.018 degree difference 3 ns after
+       the supply step, while the output still rang; its sign flipped with the window.
+     - minor
+     - The supply steps settle 6 ns. The pushing phase stays a small term and the design
+       notes give its resolution.
+     - ``model.push_phase_deg_per_v``; design notes, model section.
+   * - M5
+     - The pushing test accepted a halved phase slope (tolerance 1 deg/V).
+     - minor
+     - Tolerance 0.01 in gain and phase slope.
+     - ``tests/test_characterise.py``.
+   * - M6
+     - The model clamps a phase offset outside its table without a word, so an OFDM or
+       tone drive with the auxiliary input ahead (+90 degrees) would read the -80 degree
+       column and pass.
+     - minor
+     - The runner refuses any sample whose offset leaves the table, and the tone sweep
+       takes the bench's nominal offset explicitly.
+     - ``tests/test_model.py`` (offsets of -130, +150 and +90 degrees refused).
+   * - M7
+     - The -100 degree entries were taken 1 ns after a 20 degree phase step, while the
+       output still moved by about 0.02 dB.
+     - minor
+     - That step settles 2 ns. No sign-off figure uses the offset columns; they shape the
+       model only away from the nominal offset.
+     - Design notes, model section.
+   * - M8
+     - The bench's note called every unprefixed figure a model figure, though three of them
+       describe the OFDM record.
+     - minor
+     - Record figures carry the ``record_`` prefix and the notes say where each group
+       comes from.
+     - ``model`` bench output.
+   * - M9
+     - Rows R2, S2, V3, C3 and C8 and ``doc/cpu.md`` still described 25 ns levels and an
+       unbuilt model.
+     - minor
+     - Rewritten for the stepped sweep and the model bench, with the stepped sweep set
+       against the earlier sweep at every corner.
+     - Read in the files.

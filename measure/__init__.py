@@ -1,10 +1,22 @@
 """Product measurements on Anistak simulation waveforms."""
 
 import sys
+from pathlib import Path
 
 
 class MeasureError(Exception):
     """A figure that cannot be measured from its inputs."""
+
+
+def read_text(path, what):
+    """The text of a file, or a MeasureError that names the file and what it should have been."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: {what} file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read {what} file: {error}") from None
 
 
 def print_figures(figures, notes=()):

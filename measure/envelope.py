@@ -1,12 +1,12 @@
 """Envelope files of the model testbench: a '#' header of column names, the sample count, then the rows."""
 
-import math
 import re
 from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, read_text
+from measure.waveform import parse_rows
 
 
 def write_envelope(path, columns):
@@ -45,12 +45,7 @@ def read_envelope(path, names):
     names = list(names)
 
     # Read
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: envelope file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read envelope file: {error}") from None
+    text = read_text(path, "envelope")
     lines = text.splitlines()
     if not text.strip():
         raise MeasureError(f"{path}: envelope file is empty")
@@ -74,26 +69,6 @@ def read_envelope(path, names):
         raise MeasureError(f"{path}: truncated, {len(rows)} of {count} rows")
     if len(rows) > count:
         raise MeasureError(f"{path}: {len(rows)} rows, the count says {count}")
-    for number, fields in rows:
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} values, the header names {len(names)} columns")
-
-    # Values
-    try:
-        data = np.array([fields for _, fields in rows], dtype=float)
-    except ValueError:
-        data = None
-    if data is None or not np.isfinite(data).all():
-        for number, fields in rows:
-            for name, field in zip(names, fields):
-                if not _is_finite(field):
-                    raise MeasureError(f"{path}: line {number}: {name} is '{field}', not a finite number")
+    data = parse_rows(path, rows, names)
 
     return {name: data[:, column] for column, name in enumerate(names)}
-
-
-def _is_finite(field):
-    try:
-        return math.isfinite(float(field))
-    except ValueError:
-        return False

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, read_text
 from measure.compression import LOAD_OHM, TWO_INPUTS_DB, ampm_deg, compression_crossing, dbm
 from measure.envelope import read_envelope, write_envelope
 from measure.tone import Window, wrap_phase_deg
@@ -139,12 +139,7 @@ def write_tables(path, tables, source):
 def read_tables(path):
     """Tables back from an include file that write_tables wrote."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: tables file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read tables file: {error}") from None
+    text = read_text(path, "tables")
     text = re.sub(r"//[^\n]*", "", text)
     found = dict(re.findall(r"localparam\s+(?:int|real)\s+(\w+)[^=]*=\s*([^;]*);", text))
 
@@ -185,6 +180,24 @@ def _tail(text, lines=LOG_TAIL_LINES):
     return "\n".join(text.strip().splitlines()[-lines:])
 
 
+def _run(command, folder, timeout, what, environment=None):
+    """One command in folder with its output captured; a MeasureError if it cannot start or finish."""
+    try:
+        return subprocess.run(
+            command,
+            cwd=folder,
+            env=environment,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{what} took more than {timeout} s") from None
+    except OSError as error:
+        raise MeasureError(f"cannot start the {what}: {error}") from None
+
+
 def _build_environment():
     # gcc 12.2 miscompiles the model under -march=native on some hosts, so that flag is dropped
     # from any compiler flags the caller's environment hands down to the Verilator makefile.
@@ -217,20 +230,7 @@ def build(folder):
         *map(str, SOURCES),
     ]
     log = folder / "build.log"
-    try:
-        result = subprocess.run(
-            command,
-            cwd=folder,
-            env=_build_environment(),
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=BUILD_TIMEOUT_S,
-        )
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"model build took more than {BUILD_TIMEOUT_S} s") from None
-    except OSError as error:
-        raise MeasureError(f"cannot start verilator: {error}") from None
+    result = _run(command, folder, BUILD_TIMEOUT_S, "model build", _build_environment())
     log.write_text(" ".join(command) + "\n" + result.stdout)
 
     executable = folder / BUILD_DIR / EXECUTABLE
@@ -262,9 +262,20 @@ def run(folder, stimulus):
     aux = np.asarray(stimulus["aux"], dtype=complex).reshape(-1)
     if main.size != aux.size or main.size == 0:
         raise MeasureError(f"main and aux hold {main.size} and {aux.size} samples, the same non-zero count is needed")
+    tables = read_tables(folder / TABLES_FILE)
+
+    # The model clamps an offset outside its table, so such a drive is refused here instead.
+    driven = (main != 0) & (aux != 0)
+    offsets = np.degrees(np.angle(aux[driven] * np.conj(main[driven])))
+    if offsets.size and (offsets.min() < tables.offset_deg[0] - 1e-6 or offsets.max() > tables.offset_deg[-1] + 1e-6):
+        raise MeasureError(
+            f"phase offsets from {offsets.min():.2f} to {offsets.max():.2f} deg leave the table's "
+            f"{tables.offset_deg[0]:g} to {tables.offset_deg[-1]:g} deg"
+        )
+
     vcc = stimulus.get("vcc")
     if vcc is None:
-        vcc = read_tables(folder / TABLES_FILE).vcc_nominal
+        vcc = tables.vcc_nominal
     vcc = np.asarray(vcc, dtype=float)
     if vcc.size not in (1, main.size):
         raise MeasureError(f"vcc holds {vcc.size} values for {main.size} samples")
@@ -275,17 +286,8 @@ def run(folder, stimulus):
         stimulus_path = Path(work) / "stimulus.txt"
         response_path = Path(work) / "response.txt"
         write_envelope(stimulus_path, columns)
-        try:
-            result = subprocess.run(
-                [str(executable), f"+stimulus={stimulus_path}", f"+response={response_path}"],
-                cwd=work,
-                stdout=subprocess.PIPE,
-                stderr=subprocess.STDOUT,
-                text=True,
-                timeout=RUN_TIMEOUT_S,
-            )
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"model run took more than {RUN_TIMEOUT_S} s") from None
+        command = [str(executable), f"+stimulus={stimulus_path}", f"+response={response_path}"]
+        result = _run(command, work, RUN_TIMEOUT_S, "model run")
         if result.returncode != 0:
             raise MeasureError(f"model run failed with exit status {result.returncode}:\n{_tail(result.stdout)}")
         response = read_envelope(response_path, RESPONSE_COLUMNS)
@@ -353,6 +355,12 @@ def sweep_figures(sweep):
 
 # Characterisation
 
+CHARACTERISATION_COLUMNS = ("v_out", "v_src", "v_src_aux", "v_supply")
+SOURCE_OHM = 50.0
+DRIVE_TOLERANCE_DB = 0.05
+OFFSET_TOLERANCE_DEG = 0.2
+SUPPLY_TOLERANCE_V = 1e-3
+
 @dataclass(frozen=True)
 class Point:
     """One settled window of the characterisation run, ending at end."""
@@ -363,21 +371,41 @@ class Point:
     end: float
 
 
-def read_points(path, points, freq, periods=10, rload=LOAD_OHM):
+def read_points(path, points, freq, vcc_nominal, periods=10, rload=LOAD_OHM):
     """Gain (output over both available input powers, dB) and output phase against the main source
-    (deg) of each point of one characterisation record."""
-    time, signals = read_waveform(path, ("v_out", "v_src"))
+    (deg) of each point of one characterisation record.
+
+    Each window must also show the drive, auxiliary phase and supply that its point names, so a
+    slip in the schedule or the deck fails here instead of filing a figure under the wrong entry.
+    """
+    time, signals = read_waveform(path, CHARACTERISATION_COLUMNS)
     gains, phases = [], []
     for point in points:
         try:
             window = Window(time, freq, periods, end=point.end)
             out = window.phasor(signals["v_out"])
             source = window.phasor(signals["v_src"])
+            source_aux = window.phasor(signals["v_src_aux"])
             if source == 0:
                 raise MeasureError("v_src carries no tone, so the output phase has no reference")
+
+            # Conditions of the window
+            drive_dbm = dbm(abs(source) ** 2 / (8.0 * SOURCE_OHM))
+            if abs(drive_dbm - point.pavail_dbm) > DRIVE_TOLERANCE_DB:
+                raise MeasureError(f"the main source makes {drive_dbm:.3f} dBm available")
+            offset = wrap_phase_deg(np.degrees(np.angle(source_aux / source)))
+            if abs(wrap_phase_deg(offset - point.offset_deg)) > OFFSET_TOLERANCE_DEG:
+                raise MeasureError(f"the auxiliary source sits at {offset:.2f} deg from the main one")
+            supply = window.mean(signals["v_supply"])
+            if abs(supply - vcc_nominal - point.supply_offset_v) > SUPPLY_TOLERANCE_V:
+                raise MeasureError(f"the supply is {supply:.4f} V")
+
             gains.append(dbm(abs(out) ** 2 / (2.0 * rload)) - point.pavail_dbm - TWO_INPUTS_DB)
         except MeasureError as error:
-            raise MeasureError(f"{path}, point at {point.pavail_dbm:g} dBm, {point.offset_deg:g} deg: {error}") from None
+            raise MeasureError(
+                f"{path}, point at {point.pavail_dbm:g} dBm, {point.offset_deg:g} deg, "
+                f"{point.supply_offset_v:+g} V: {error}"
+            ) from None
         phases.append(wrap_phase_deg(np.degrees(np.angle(out / source))))
     return np.array(gains), np.array(phases)
 

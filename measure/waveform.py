@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, read_text
 
 
 def read_waveform(path, columns=(), min_rows=2):
@@ -21,12 +21,7 @@ def read_table(path, scale, what, columns=(), min_rows=2, complex_pairs=False):
     path = Path(path)
 
     # Read
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: {what} file not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read {what} file: {error}") from None
+    text = read_text(path, what)
 
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
@@ -56,21 +51,7 @@ def read_table(path, scale, what, columns=(), min_rows=2, complex_pairs=False):
     rows = lines[1:]
     if len(rows) < min_rows:
         raise MeasureError(f"{path}: {len(rows)} data row(s), at least {min_rows} needed")
-    for number, fields in rows:
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}: line {number} has {len(fields)} values, the header names {len(names)} columns")
-
-    # Values
-    try:
-        data = np.array([fields for _, fields in rows], dtype=float)
-    except ValueError:
-        number, field = next((number, field) for number, fields in rows for field in fields if not _is_number(field))
-        raise MeasureError(f"{path}: line {number}: '{field}' is not a number") from None
-    finite = np.isfinite(data)
-    if not finite.all():
-        row, column = np.argwhere(~finite)[0]
-        number, fields = rows[row]
-        raise MeasureError(f"{path}: line {number}: {names[column]} is {fields[column]}, not a finite number")
+    data = parse_rows(path, rows, names)
 
     # Scale
     values = data[:, 0]
@@ -90,4 +71,28 @@ def _is_number(field):
     except ValueError:
         return False
     return True
+
+
+def parse_rows(path, rows, names):
+    """Array of the (line number, fields) rows, one finite number for each of names in every row."""
+    for number, fields in rows:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} values, the header names {len(names)} columns")
+    try:
+        data = np.array([fields for _, fields in rows], dtype=float)
+    except ValueError:
+        data = None
+    if data is None or not np.isfinite(data).all():
+        for number, fields in rows:
+            for name, field in zip(names, fields):
+                if not _is_finite(field):
+                    raise MeasureError(f"{path}: line {number}: {name} is '{field}', not a finite number")
+    return data
+
+
+def _is_finite(field):
+    try:
+        return np.isfinite(float(field))
+    except ValueError:
+        return False
 

@@ -11,18 +11,25 @@ from synthetic import FREQ, write_wrdata
 SETTLE = 40 / FREQ
 WINDOW = 10 / FREQ
 STEP = 1.0 / (FREQ * 80)
+VCC = 2.5
 
 
-def staircase_record(path, points_truth):
+def staircase_record(path, points_truth, offset_error_deg=0.0, supply_error_v=0.0):
     """A record whose windows each hold a tone of known gain and phase; the points with their ends."""
     ends = (SETTLE + WINDOW) * np.arange(1, len(points_truth) + 1)
     time = np.linspace(0.0, ends[-1], int(round(ends[-1] / STEP)) + 1)
     segment = np.minimum(np.searchsorted(ends, time), len(points_truth) - 1)
-    pavail, _, _, gain_db, phase_deg = (np.array(column)[segment] for column in zip(*points_truth))
+    pavail, offset, supply, gain_db, phase_deg = (np.array(column)[segment] for column in zip(*points_truth))
     source = np.sqrt(8.0 * 50.0 * watts(pavail))
     out = np.sqrt(2.0 * 50.0 * 2.0 * watts(pavail) * 10.0 ** (gain_db / 10.0))
     wt = 2.0 * math.pi * FREQ * time
-    write_wrdata(path, time, {"v_out": out * np.cos(wt + np.radians(phase_deg)), "v_src": source * np.cos(wt)})
+    columns = {
+        "v_out": out * np.cos(wt + np.radians(phase_deg)),
+        "v_src": source * np.cos(wt),
+        "v_src_aux": source * np.cos(wt + np.radians(offset + offset_error_deg)),
+        "v_supply": VCC + supply + supply_error_v,
+    }
+    write_wrdata(path, time, columns)
     return [Point(row[0], row[1], row[2], end) for row, end in zip(points_truth, ends)]
 
 
@@ -43,7 +50,7 @@ TRUTH = [
 def measured(tmp_path_factory):
     path = tmp_path_factory.mktemp("characterise") / "characterise.txt"
     points = staircase_record(path, TRUTH)
-    return points, read_points(path, points, FREQ)
+    return points, read_points(path, points, FREQ, VCC)
 
 
 def test_each_window_gives_its_gain_and_phase(measured):
@@ -62,8 +69,8 @@ def test_tables_hold_the_grid_and_the_pushing(measured):
 
     # +0.1 V raised the gain 0.3 dB at -10 dBm; -0.1 V lowered it 0.4 dB at 0 dBm
     assert tables.push_drive_dbm.tolist() == [-10.0, 0.0]
-    assert tables.push_gain_db_per_v == pytest.approx([3.0, 4.0], abs=0.2)
-    assert tables.push_phase_deg_per_v == pytest.approx([-1.0, -2.0], abs=1.0)
+    assert tables.push_gain_db_per_v == pytest.approx([3.0, 4.0], abs=0.01)
+    assert tables.push_phase_deg_per_v == pytest.approx([-1.0, -2.0], abs=0.01)
 
 
 def test_point_order_does_not_matter(measured):
@@ -101,4 +108,23 @@ def test_window_past_the_record_fails(tmp_path):
     points = staircase_record(tmp_path / "short.txt", TRUTH[:2])
     late = Point(-10.0, -90.0, 0.0, points[-1].end + SETTLE)
     with pytest.raises(MeasureError, match="outside the record"):
-        read_points(tmp_path / "short.txt", points + [late], FREQ)
+        read_points(tmp_path / "short.txt", points + [late], FREQ, VCC)
+
+
+@pytest.mark.parametrize(
+    "offset_error, supply_error, message",
+    [(0.5, 0.0, "auxiliary source sits at"), (-0.5, 0.0, "auxiliary source sits at"), (0.0, 0.01, "supply is")],
+)
+def test_window_off_its_schedule_fails(tmp_path, offset_error, supply_error, message):
+    path = tmp_path / "characterise.txt"
+    points = staircase_record(path, TRUTH, offset_error, supply_error)
+    with pytest.raises(MeasureError, match=message):
+        read_points(path, points, FREQ, VCC)
+
+
+def test_wrong_drive_fails(tmp_path):
+    path = tmp_path / "characterise.txt"
+    points = staircase_record(path, TRUTH)
+    shifted = [Point(point.pavail_dbm + 0.1, point.offset_deg, point.supply_offset_v, point.end) for point in points]
+    with pytest.raises(MeasureError, match="main source makes -10.0"):
+        read_points(path, shifted, FREQ, VCC)

@@ -185,7 +185,7 @@ def test_worst_picks_either_side(order):
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("loop_garbled.txt", "line 5: '-3.6O14580397e-04' is not a number"),
+        ("loop_garbled.txt", "line 5: v_sense is '-3.6O14580397e-04', not a finite number"),
         ("loop_unpaired.txt", "real and an imaginary column"),
         ("garbled.txt", "expected 'frequency'"),
         ("absent.txt", "not found"),

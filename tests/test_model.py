@@ -7,9 +7,12 @@ import pytest
 
 from measure import MeasureError
 from measure.compression import TWO_INPUTS_DB, sweep_grid as compression_grid, watts
+from measure.envelope import read_envelope, write_envelope
 from measure.model import (
     BUILD_DIR,
     EXECUTABLE,
+    RESPONSE_COLUMNS,
+    STIMULUS_COLUMNS,
     TABLES_FILE,
     Tables,
     build,
@@ -163,10 +166,28 @@ def test_bilinear_between_grid_points(linear_model):
         (-40.0, -120.0, -20.0, -100.0),
     ],
 )
-def test_held_beyond_table_ends(linear_model, drive, offset, table_drive, table_offset):
-    gain, phase = response(linear_model, *tones(drive, offset))
+def test_held_beyond_table_ends(linear_model, tmp_path, drive, offset, table_drive, table_offset):
+    # The runner refuses offsets outside the table, so the testbench is driven directly.
+    main, aux = tones(drive, offset)
+    stimulus = tmp_path / "stimulus.txt"
+    response_path = tmp_path / "response.txt"
+    write_envelope(stimulus, dict(zip(STIMULUS_COLUMNS, (main.real, main.imag, aux.real, aux.imag, np.full(1, VCC)))))
+    subprocess.run(
+        [str(linear_model / BUILD_DIR / EXECUTABLE), f"+stimulus={stimulus}", f"+response={response_path}"],
+        check=True,
+        stdout=subprocess.DEVNULL,
+    )
+    columns = read_envelope(response_path, RESPONSE_COLUMNS)
+    out = columns["out_i"] + 1j * columns["out_q"]
+    gain = 10.0 * np.log10(np.abs(out) ** 2 / (np.abs(main) ** 2 + np.abs(aux) ** 2))
     assert gain[0] == pytest.approx(linear_gain_db(table_drive, table_offset), abs=1e-9)
-    assert phase[0] == pytest.approx(linear_phase_deg(table_drive, table_offset), abs=1e-9)
+    assert np.degrees(np.angle(out / main))[0] == pytest.approx(linear_phase_deg(table_drive, table_offset), abs=1e-9)
+
+
+@pytest.mark.parametrize("offset", [-130.0, 150.0, 90.0])
+def test_run_refuses_offsets_outside_the_table(rapp_model, offset):
+    with pytest.raises(MeasureError, match="leave the table"):
+        run(rapp_model, dict(zip(("main", "aux"), tones(-5.0, offset))))
 
 
 def test_saturation_holds_top_level(linear_model):

@@ -134,7 +134,7 @@ def test_cli(tmp_path):
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("kick_garbled.txt", "line 6: '1.5415O89233e+00' is not a number"),
+        ("kick_garbled.txt", "line 6: cas_aux is '1.5415O89233e+00', not a finite number"),
         ("garbled.txt", "missing column(s) cas_main, kick_main"),
         ("absent.txt", "not found"),
     ],

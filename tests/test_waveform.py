@@ -26,9 +26,9 @@ def test_reads_columns_by_name(tmp_path):
 @pytest.mark.parametrize(
     "name, columns, message",
     [
-        ("garbled.txt", (), "line 8: '1.900088260876249e-O2' is not a number"),
+        ("garbled.txt", (), "line 8: i_vcc is '1.900088260876249e-O2', not a finite number"),
         ("truncated.txt", (), "line 18 has 7 values, the header names 12 columns"),
-        ("not_finite.txt", (), "line 11: v_out is nan"),
+        ("not_finite.txt", (), "line 11: v_out is 'nan', not a finite number"),
         ("time_repeat.txt", (), "line 7: time"),
         ("missing_column.txt", ("v_out", "v_src"), "missing column(s) v_src"),
         ("no_header.txt", (), "no header"),

@@ -115,7 +115,25 @@ The 2 pF gate capacitor of the DAC's fold held the ripple row but put a 3.6 ns p
 | cascode, base on the iref pin | 2.14, 2.75, 2.09, 1.63 | 40.7, 38.9, 42.9, 43.5 |
 | 3.7 kohm drop, 20/0.75 um fold, 30 fF (kept) | 2.06, 2.68, 2.03, 1.54 | 52.8, 52.0, 52.9, 54.1 |
 
-The 30 fF is sized between the bench's PMOS reference generator, which injects ripple at the iref pin too, and an ideal one. Without the generator's share the auxiliary base keeps 53 to 59 dB (schematic). The time constant left at ss_hot is mostly the auxiliary mirror's own loop driving the cold end's 2.2 pF. The top sweep level of the ss_hot compression run of the sign-off (6.78 dBm a input, 28 GHz, extracted cells) was run again with 60 ns of settling in place of 25 ns, from the same deck: gain 5.363 against 5.362 dB and phase 117.870 against 117.869 degrees, so 25 ns settles the sweep. At code 0 the auxiliary loop takes 6.9 to 7.6 ns at the crossing corners (``doc/crossings.md``), which the 25 ns of settling before each sweep level covers.
+The 30 fF is sized between the bench's PMOS reference generator, which injects ripple at the iref pin too, and an ideal one. Without the generator's share the auxiliary base keeps 53 to 59 dB (schematic). The time constant left at ss_hot is mostly the auxiliary mirror's own loop driving the cold end's 2.2 pF. The top sweep level of the ss_hot compression run of the sign-off (6.78 dBm a input, 28 GHz, extracted cells) was run again with 60 ns of settling in place of 25 ns, from the same deck: gain 5.363 against 5.362 dB and phase 117.870 against 117.869 degrees, so 25 ns settled the sweep as it was then run, one level a run. At code 0 the auxiliary loop takes 6.9 to 7.6 ns at the crossing corners (``doc/crossings.md``), so a compression sweep at code 0 would need longer levels than the 3 ns that the stepped sweep now gives each level at mid code.
+
+## Compression runs too long for the model bench
+
+Each compression level used to be its own ngspice run from rest, 25 ns of settling and ten periods, after seven to nine 5 ns pre-scan runs. A run took 18 to 22 minutes, so the longest of them set the wall time of the whole sign-off and left no room for the model bench. The self-heating and bias time constants turned out to matter far less than that budget assumed. The top level at tt (4.07 dBm a input, extracted cells) run from rest with 5, 10 and 15 ns of settling read 8.513, 8.519 and 8.521 dB and 130.42, 130.46 and 130.47 degrees, against 8.522 dB and 130.46 degrees with 25 ns.
+
+The pre-scan and the sweep are now two stepped transients of one deck (`benches/sweep.sp`), each level starting from the one below. The sweep settles its first level 10 ns from rest and every later one 3 ns. A probe of one long stepped transient at tt (10 ns per step) showed why that is enough for the sweep's steps of 5 dB and less: after a 4.5 dB step at the top the output read within 0.02 dB and 0.04 degrees of its final value 4 ns later. A 12 dB step into the class AB region settled much more slowly (0.4 degrees still to go after 3 ns), so big jumps keep the 10 ns of the first level. The stepped sweep against the last sign-off run with separate 25 ns levels (extracted cells, 28 GHz, scratch runs of the bench script with the same header and cells):
+
+| Corner, settling of later levels | gain_ss (dB) | op1db (dBm) | AM-PM (deg) | PAE (%) | Vcb peak (V) |
+|---|---|---|---|---|---|
+| tt, separate 25 ns levels | 10.644 | 14.983 | 1.336 | 21.80 | 2.685 |
+| tt, stepped 3 ns | 10.635 | 14.980 | 1.309 | 21.73 | 2.679 |
+| tt, stepped 5 ns | 10.635 | 14.991 | 1.314 | 21.76 | 2.686 |
+| tt, stepped 8 ns | 10.635 | 14.991 | 1.327 | 21.78 | 2.687 |
+| ss_hot, separate 25 ns levels | 7.711 | 14.594 | 2.836 | 17.96 | 2.391 |
+| ss_hot, stepped 3 ns | 7.707 | 14.610 | 2.824 | 17.96 | 2.392 |
+| ss_hot, stepped 5 ns | 7.707 | 14.601 | 2.834 | 17.95 | 2.392 |
+
+3 ns was kept. It reads AM-PM 0.01 to 0.03 degrees low, which is within the 0.1 degrees that we allowed for the change. A compression run now takes about 3 minutes on a loaded machine instead of 20.
 
 ## Ripple at the ends of the code range
 
