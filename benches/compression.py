@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.staircase import Schedule, Step, corner_params, drive, run  # noqa: E402
+from benches.staircase import Run, Schedule, Step, corner_params, drive  # noqa: E402
 from measure import MeasureError, print_figures  # noqa: E402
 from measure.compression import p1db_prescan, read_levels, sweep_figures, sweep_grid  # noqa: E402
 
@@ -21,31 +21,41 @@ PRESCAN_LEVELS_DBM = (-25.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
 PRESCAN_FIRST_SETTLE = 5e-9
 PRESCAN_SETTLE = 1.5e-9
 
-# Sweep: each level starts from the one below, so only the first settles from rest.
-SWEEP_FIRST_SETTLE = 10e-9
-SWEEP_SETTLE = 3e-9
+# Sweep: each level settles 10 ns from the one below, the first from rest. The self-heating
+# tail (about 5 ns) still moves the phase by 0.35 degrees 3 ns after a 3 dB step in the
+# class AB region at 26.5 GHz, and by under 0.08 degrees after 10 ns.
+SWEEP_SETTLE = 10e-9
 
 
-def staircase(folder, levels, first_settle, settle, freq, params):
-    """Figures of each level of one stepped run of the sweep deck."""
+def start_staircase(folder, levels, first_settle, settle, freq, params):
+    """Start one stepped run of the sweep deck; the run and each level's window end."""
     steps = [Step(pavail, first_settle if index == 0 else settle) for index, pavail in enumerate(levels)]
     schedule = Schedule(steps, freq, PERIODS)
-    record = run(folder, DECK, params, schedule, [("vdrive", "drive", drive)], RECORD)
-    return read_levels(record, list(zip(levels, schedule.ends)), freq, PERIODS, devices=DEVICES)
+    return Run(folder, DECK, params, schedule, [("vdrive", "drive", drive)], RECORD), list(zip(levels, schedule.ends))
+
+
+def levels_of(started, freq):
+    """Figures of each level of a started stepped run, once it has finished."""
+    run, windows = started
+    return read_levels(run.wait(), windows, freq, PERIODS, devices=DEVICES)
 
 
 def prescan(work, freq, params):
     """Available power per input at 1 dB compression, roughly."""
-    levels = staircase(work / "prescan", PRESCAN_LEVELS_DBM, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq, params)
+    started = start_staircase(work / "prescan", PRESCAN_LEVELS_DBM, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq, params)
+    levels = levels_of(started, freq)
     for level in levels:
         print(f"* prescan {level.pavail_dbm:.2f} dBm: gain {level.gain_db:.3f} dB", file=sys.stderr)
     return p1db_prescan(PRESCAN_LEVELS_DBM, [level.gain_db for level in levels])
 
 
+def start_sweep(work, p1db_in, freq, params):
+    """Start the eight-level sweep around the pre-scan's 1 dB point."""
+    return start_staircase(work / "sweep", sweep_grid(p1db_in), SWEEP_SETTLE, SWEEP_SETTLE, freq, params)
+
+
 def sweep(work, p1db_in, freq, params):
-    """The eight-level sweep around the pre-scan's 1 dB point."""
-    levels = staircase(work / "sweep", sweep_grid(p1db_in), SWEEP_FIRST_SETTLE, SWEEP_SETTLE, freq, params)
-    return sweep_figures(levels)
+    return sweep_figures(levels_of(start_sweep(work, p1db_in, freq, params), freq))
 
 
 def main():

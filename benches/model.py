@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import compression  # noqa: E402
-from benches.staircase import Schedule, Step, corner_params, drive, run  # noqa: E402
+from benches.staircase import Run, Schedule, Step, corner_params, drive  # noqa: E402
 from measure import MeasureError, print_figures  # noqa: E402
 from measure import model, ofdm  # noqa: E402
-from measure.compression import sweep_grid  # noqa: E402
+from measure.compression import sweep_figures, sweep_grid  # noqa: E402
 
 DECK = ROOT / "benches" / "characterise.sp"
 RECORD = "characterise.txt"
@@ -65,8 +65,8 @@ def characterisation_steps(levels, vdd):
     return steps
 
 
-def characterise(work, p1db_in, params):
-    """Model tables from one stepped run of the characterisation deck."""
+def start_characterisation(work, p1db_in, params):
+    """Start the stepped run of the characterisation deck; the run and its points."""
     vdd = float(params["vdd"])
     levels = [p1db_in + offset for offset in TABLE_OFFSETS_DB]
     schedule = Schedule(characterisation_steps(levels, vdd), FREQ, PERIODS)
@@ -75,12 +75,17 @@ def characterise(work, p1db_in, params):
         ("vphase", "phase", lambda step: step.phase_deg),
         ("vpush", "push", lambda step: step.supply_offset_v),
     ]
-    record = run(work / "characterise", DECK, params, schedule, sources, RECORD)
     points = [
         model.Point(step.pavail_dbm, step.phase_deg, step.supply_offset_v, end)
         for step, end in zip(schedule.steps, schedule.ends)
     ]
-    gains, phases = model.read_points(record, points, FREQ, vdd, PERIODS)
+    return Run(work / "characterise", DECK, params, schedule, sources, RECORD), points
+
+
+def tables_of(started, vdd):
+    """Model tables from a started characterisation run, once it has finished."""
+    run, points = started
+    gains, phases = model.read_points(run.wait(), points, FREQ, vdd, PERIODS)
     return model.tables_from_points(points, gains, phases, vdd)
 
 
@@ -123,11 +128,20 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         # Reference from the compression deck, never from the tables' own run
+        # The reference sweep and the characterisation are independent, so they run side by
+        # side, one ngspice each; this keeps the bench near the length of one compression run.
         p1db_in = compression.prescan(work, FREQ, params)
-        reference = compression.sweep(work, p1db_in, FREQ, params).figures
+        started = []
+        try:
+            started.append(compression.start_sweep(work, p1db_in, FREQ, params))
+            started.append(start_characterisation(work, p1db_in, params))
+            reference = sweep_figures(compression.levels_of(started[0], FREQ)).figures
+            tables = tables_of(started[1], float(params["vdd"]))
+        finally:
+            for run, _ in started:
+                run.stop()
 
-        # Tables and model
-        tables = characterise(work, p1db_in, params)
+        # Model
         model.write_tables(folder / model.TABLES_FILE, tables, f"benches/model.py at corner {corner}")
         model.build(folder)
         figures = model_sweep(folder, tables, p1db_in)

@@ -58,7 +58,7 @@ class Schedule:
             if start > 0.0:
                 points.append((start + RAMP, value(step)))
             points.append((end, value(step)))
-        return " ".join(f"{time:.6e} {level:.9g}" for time, level in points)
+        return " ".join(f"{time:.15e} {level:.12g}" for time, level in points)
 
     def write(self, path, sources):
         """The schedule include: one PWL voltage source per (name, node, value) and the time params."""
@@ -93,15 +93,30 @@ def corner_params(*names):
     return {name: os.environ["SIGNOFF_" + name.upper()] for name in names}
 
 
+class Run:
+    """One ngspice run of a stepped deck, started in its own folder."""
+
+    def __init__(self, folder, deck, params, schedule, sources, record):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        schedule.write(self.folder / "schedule.sp", sources)
+        (self.folder / "run.sp").write_text(deck_for_run(deck, params))
+        self.record = self.folder / record
+        with open(self.folder / "run.log", "w") as log:
+            self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+
+    def wait(self):
+        """The path of the run's record, once ngspice has finished."""
+        if self.process.wait() != 0 or not self.record.exists():
+            raise MeasureError(f"ngspice failed, see {self.folder / 'run.log'}")
+        return self.record
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
 def run(folder, deck, params, schedule, sources, record):
     """Run deck under ngspice in folder with the schedule; the path of its record."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    schedule.write(folder / "schedule.sp", sources)
-    (folder / "run.sp").write_text(deck_for_run(deck, params))
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    path = folder / record
-    if result.returncode != 0 or not path.exists():
-        raise MeasureError(f"ngspice failed, see {folder / 'run.log'}")
-    return path
+    return Run(folder, deck, params, schedule, sources, record).wait()
