@@ -21,10 +21,14 @@ PRESCAN_LEVELS_DBM = (-25.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
 PRESCAN_FIRST_SETTLE = 5e-9
 PRESCAN_SETTLE = 1.5e-9
 
-# Sweep: each level settles 10 ns from the one below, the first from rest. The self-heating
-# tail (about 5 ns) still moves the phase by 0.35 degrees 3 ns after a 3 dB step in the
-# class AB region at 26.5 GHz, and by under 0.08 degrees after 10 ns.
+# Sweep: each level settles 10 ns from the one below. The self-heating tail (about 5 ns)
+# still moves the phase by 0.35 degrees 3 ns after a 3 dB step in the class AB region at
+# 26.5 GHz, and by under 0.08 degrees after 10 ns.
+# The sweep runs as two halves side by side, one ngspice each, to halve its wall time. Each
+# half's first level settles from rest, and the upper one, starting near P1dB, gets 20 ns.
 SWEEP_SETTLE = 10e-9
+SWEEP_UPPER_FIRST_SETTLE = 20e-9
+SWEEP_SPLIT = 4
 
 
 def start_staircase(folder, levels, first_settle, settle, freq, params):
@@ -35,23 +39,35 @@ def start_staircase(folder, levels, first_settle, settle, freq, params):
 
 
 def levels_of(started, freq):
-    """Figures of each level of a started stepped run, once it has finished."""
-    run, windows = started
-    return read_levels(run.wait(), windows, freq, PERIODS, devices=DEVICES)
+    """Figures of each level of started stepped runs, in their order, once they have finished."""
+    try:
+        return [level for run, windows in started for level in read_levels(run.wait(), windows, freq, PERIODS, devices=DEVICES)]
+    finally:
+        for run, _ in started:
+            run.stop()
 
 
 def prescan(work, freq, params):
     """Available power per input at 1 dB compression, roughly."""
     started = start_staircase(work / "prescan", PRESCAN_LEVELS_DBM, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq, params)
-    levels = levels_of(started, freq)
+    levels = levels_of([started], freq)
     for level in levels:
         print(f"* prescan {level.pavail_dbm:.2f} dBm: gain {level.gain_db:.3f} dB", file=sys.stderr)
     return p1db_prescan(PRESCAN_LEVELS_DBM, [level.gain_db for level in levels])
 
 
 def start_sweep(work, p1db_in, freq, params):
-    """Start the eight-level sweep around the pre-scan's 1 dB point."""
-    return start_staircase(work / "sweep", sweep_grid(p1db_in), SWEEP_SETTLE, SWEEP_SETTLE, freq, params)
+    """Start both halves of the eight-level sweep around the pre-scan's 1 dB point."""
+    grid = sweep_grid(p1db_in)
+    lower = start_staircase(work / "sweep_lower", grid[:SWEEP_SPLIT], SWEEP_SETTLE, SWEEP_SETTLE, freq, params)
+    try:
+        upper = start_staircase(
+            work / "sweep_upper", grid[SWEEP_SPLIT:], SWEEP_UPPER_FIRST_SETTLE, SWEEP_SETTLE, freq, params
+        )
+    except MeasureError:
+        lower[0].stop()
+        raise
+    return [lower, upper]
 
 
 def sweep(work, p1db_in, freq, params):

@@ -128,15 +128,16 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         # Reference from the compression deck, never from the tables' own run
-        # The reference sweep and the characterisation are independent, so they run side by
-        # side, one ngspice each; this keeps the bench near the length of one compression run.
+        # The reference sweep's two halves and the characterisation are independent, so they
+        # run side by side, one ngspice each, which keeps the bench near one compression run.
         p1db_in = compression.prescan(work, FREQ, params)
         started = []
         try:
-            started.append(compression.start_sweep(work, p1db_in, FREQ, params))
-            started.append(start_characterisation(work, p1db_in, params))
-            reference = sweep_figures(compression.levels_of(started[0], FREQ)).figures
-            tables = tables_of(started[1], float(params["vdd"]))
+            started += compression.start_sweep(work, p1db_in, FREQ, params)
+            characterisation = start_characterisation(work, p1db_in, params)
+            started.append(characterisation)
+            reference = sweep_figures(compression.levels_of(started[:-1], FREQ)).figures
+            tables = tables_of(characterisation, float(params["vdd"]))
         finally:
             for run, _ in started:
                 run.stop()
