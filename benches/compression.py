@@ -17,18 +17,19 @@ PERIODS = 10
 DEVICES = ("main_ce", "main_cb", "aux_ce", "aux_cb")
 
 # Pre-scan: the small-signal reference, then 3 dB steps up past any corner's 1 dB point
-PRESCAN_LEVELS_DBM = (-25.0, -12.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
-PRESCAN_FIRST_SETTLE = 5e-9
+PRESCAN_LEVELS_DBM = (-25.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
+PRESCAN_FIRST_SETTLE = 3e-9
 PRESCAN_SETTLE = 1.5e-9
 
 # Sweep: each level settles 10 ns from the one below. The self-heating tail (about 5 ns)
 # still moves the phase by 0.35 degrees 3 ns after a 3 dB step in the class AB region at
 # 26.5 GHz, and by under 0.08 degrees after 10 ns.
-# The sweep runs as two halves side by side, one ngspice each, to halve its wall time. Each
-# half's first level settles from rest, and the upper one, starting near P1dB, gets 20 ns.
 SWEEP_SETTLE = 10e-9
-SWEEP_UPPER_FIRST_SETTLE = 20e-9
-SWEEP_SPLIT = 4
+
+# Model reference: the sweep's lowest level, and its four levels around P1dB in a second run
+# side by side. That run's first level settles from rest, so it gets 20 ns.
+REFERENCE_UPPER = 4
+REFERENCE_FIRST_SETTLE = 20e-9
 
 
 def start_staircase(folder, levels, first_settle, settle, freq, params):
@@ -57,21 +58,25 @@ def prescan(work, freq, params):
 
 
 def start_sweep(work, p1db_in, freq, params):
-    """Start both halves of the eight-level sweep around the pre-scan's 1 dB point."""
-    grid = sweep_grid(p1db_in)
-    lower = start_staircase(work / "sweep_lower", grid[:SWEEP_SPLIT], SWEEP_SETTLE, SWEEP_SETTLE, freq, params)
-    try:
-        upper = start_staircase(
-            work / "sweep_upper", grid[SWEEP_SPLIT:], SWEEP_UPPER_FIRST_SETTLE, SWEEP_SETTLE, freq, params
-        )
-    except MeasureError:
-        lower[0].stop()
-        raise
-    return [lower, upper]
+    """Start the eight-level sweep around the pre-scan's 1 dB point."""
+    return [start_staircase(work / "sweep", sweep_grid(p1db_in), SWEEP_SETTLE, SWEEP_SETTLE, freq, params)]
 
 
 def sweep(work, p1db_in, freq, params):
     return sweep_figures(levels_of(start_sweep(work, p1db_in, freq, params), freq))
+
+
+def start_reference(work, p1db_in, freq, params):
+    """Start the sweep's lowest level and its levels around P1dB, for the model's reference."""
+    grid = sweep_grid(p1db_in)
+    started = [start_staircase(work / "reference_lowest", grid[:1], SWEEP_SETTLE, SWEEP_SETTLE, freq, params)]
+    try:
+        upper = grid[REFERENCE_UPPER:]
+        started.append(start_staircase(work / "reference_upper", upper, REFERENCE_FIRST_SETTLE, SWEEP_SETTLE, freq, params))
+    except MeasureError:
+        started[0][0].stop()
+        raise
+    return started
 
 
 def main():

@@ -14,7 +14,7 @@ from benches import compression  # noqa: E402
 from benches.staircase import Run, Schedule, Step, corner_params, drive  # noqa: E402
 from measure import MeasureError, print_figures  # noqa: E402
 from measure import model, ofdm  # noqa: E402
-from measure.compression import sweep_figures, sweep_grid  # noqa: E402
+from measure.compression import reference_op1db_dbm, sweep_grid  # noqa: E402
 
 DECK = ROOT / "benches" / "characterise.sp"
 RECORD = "characterise.txt"
@@ -128,19 +128,21 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         # Reference from the compression deck, never from the tables' own run
-        # The reference sweep's two halves and the characterisation are independent, so they
-        # run side by side, one ngspice each, which keeps the bench near one compression run.
+        # The reference's two runs and the characterisation are independent, so they run side
+        # by side, one ngspice each, which keeps the bench near the length of one compression run.
         p1db_in = compression.prescan(work, FREQ, params)
         started = []
         try:
-            started += compression.start_sweep(work, p1db_in, FREQ, params)
+            started += compression.start_reference(work, p1db_in, FREQ, params)
             characterisation = start_characterisation(work, p1db_in, params)
             started.append(characterisation)
-            reference = sweep_figures(compression.levels_of(started[:-1], FREQ)).figures
+            reference_levels = compression.levels_of(started[:-1], FREQ)
             tables = tables_of(characterisation, float(params["vdd"]))
         finally:
             for run, _ in started:
                 run.stop()
+
+        reference_op1db = reference_op1db_dbm(reference_levels)
 
         # Model
         model.write_tables(folder / model.TABLES_FILE, tables, f"benches/model.py at corner {corner}")
@@ -160,7 +162,7 @@ def main():
 
     print_figures(
         {
-            "p1db_error_db": abs(figures["op1db_dbm"] - reference["op1db_dbm"]),
+            "p1db_error_db": abs(figures["op1db_dbm"] - reference_op1db),
             "op1db_dbm": figures["op1db_dbm"],
             "gain_ss_db": figures["gain_ss_db"],
             "ampm_deg": figures["ampm_deg"],
@@ -168,9 +170,8 @@ def main():
             "push_phase_deg_per_v": tables.push_phase_deg_per_v[-1],
             "evm_pct": evm,
             "ofdm_output_dbm": output_dbm,
-            "reference_op1db_dbm": reference["op1db_dbm"],
-            "reference_gain_ss_db": reference["gain_ss_db"],
-            "reference_ampm_deg": reference["ampm_deg"],
+            "reference_op1db_dbm": reference_op1db,
+            "reference_gain_ss_db": reference_levels[0].gain_db,
             "record_drive_dbm": scale_db,
             "record_power_below_table_pct": below_pct,
             "record_papr_db": record.papr_db,
@@ -178,7 +179,8 @@ def main():
         },
         notes=[
             "p1db_error_db to ofdm_output_dbm come from the model, built from this run's characterisation",
-            "reference_ figures come from the compression deck's own run on this run's cells",
+            "reference_ figures come from the compression deck on this run's cells, at its lowest "
+            "sweep level and its four levels around P1dB",
             "record_ figures describe the OFDM record: average drive per input, share of its power under "
             "the table, PAPR and the clipping's own EVM against the ideal symbols",
         ],

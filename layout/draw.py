@@ -1,13 +1,22 @@
 """Draws the Anistak core cells with the kit's PCells: python3 layout/draw.py OUTDIR [CELL ...]"""
 
+import atexit
 import importlib
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+
+# The kit's PCell library writes and deletes fixed-name files in the temporary folder while it
+# loads, so two drawings at once (the sign-off's fault copies) break each other. Each drawing
+# gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="anistak_draw_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 sys.path[:0] = [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python"), str(Path(__file__).parent)]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 

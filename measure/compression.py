@@ -259,6 +259,21 @@ def p1db_prescan(pavail_dbm, gains_db):
     return float(compression_crossing(pavail_dbm, gains_db, gains_db[0])[1])
 
 
+def reference_op1db_dbm(levels):
+    """Output P1dB from a sweep's lowest level and a few of its levels around the 1 dB point.
+
+    The quadratic must go through the same three levels as in the whole sweep, so the level
+    below the first one compressed 1 dB must be one of the levels near P1dB.
+    """
+    levels = sorted(levels, key=lambda level: level.pavail_dbm)
+    pin_dbm, gain_db = _sorted_levels([level.pavail_dbm for level in levels], [level.gain_db for level in levels])
+    pin_dbm = pin_dbm + TWO_INPUTS_DB
+    k, pin_p1db = compression_crossing(pin_dbm, gain_db, gain_db[0])
+    if k < 2:
+        raise MeasureError(f"the level at {levels[1].pavail_dbm:.2f} dBm is already compressed 1 dB, below the levels near P1dB")
+    return float(pin_p1db + gain_db[0] - 1.0)
+
+
 def sweep_grid(p1db_in_dbm):
     """Available power per input of each level of the sweep."""
     return [p1db_in_dbm + offset for offset in SWEEP_OFFSETS_DB]

@@ -11,6 +11,7 @@ from measure.compression import (
     p1db_prescan,
     pae_pct,
     read_level,
+    reference_op1db_dbm,
     sweep_figures,
     sweep_grid,
     watts,
@@ -58,6 +59,28 @@ def test_rapp_p1db(smoothness, estimate_offset_db):
     assert figures["gain_ss_db"] == pytest.approx(pa.gain_db, abs=0.01)
     assert figures["op1db_dbm"] == pytest.approx(pa.op1db_dbm, abs=0.05)
     assert figures["ip1db_dbm"] == pytest.approx(pa.pavail_p1db_dbm, abs=0.05)
+
+
+# Reference P1dB from the lowest level and the four levels around P1dB
+
+@pytest.mark.parametrize(
+    "smoothness, estimate_offset_db", [(2.0, 0.0), (3.0, 0.0), (3.0, 0.7), (3.0, -0.7), (2.0, 0.4)]
+)
+def test_reference_from_nearby_levels_matches_the_sweep(smoothness, estimate_offset_db):
+    pa = RappPA(smoothness=smoothness)
+    grid = sweep_grid(pa.pavail_p1db_dbm + estimate_offset_db)
+    levels = [pa.level(pavail) for pavail in grid]
+    nearby = [levels[0]] + levels[4:]
+    assert reference_op1db_dbm(nearby) == pytest.approx(sweep_figures(levels).figures["op1db_dbm"], abs=1e-9)
+    assert reference_op1db_dbm(list(reversed(nearby))) == pytest.approx(reference_op1db_dbm(nearby), abs=1e-12)
+
+
+def test_reference_with_p1db_below_the_nearby_levels_fails():
+    pa = RappPA()
+    grid = sweep_grid(pa.pavail_p1db_dbm + 2.5)
+    nearby = [pa.level(grid[0])] + [pa.level(pavail) for pavail in grid[4:]]
+    with pytest.raises(MeasureError, match="already compressed 1 dB"):
+        reference_op1db_dbm(nearby)
 
 
 def compressed_sweep(compression_db):
