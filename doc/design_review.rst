@@ -9,7 +9,8 @@ T3 and the DAC fold was then handed to one fresh reviewer with the specification
 that review read an intermediate version (65 ohm and 0.72 pF on the main branch, 0.25 pF on
 a separate auxiliary cell), and the rows say where the kept circuit differs. The model bench,
 the real-number model and the stepped compression sweep went to another fresh reviewer
-(M1 to M9), who read the first committed version and one model run at typical. The table
+(M1 to M9), who read the first committed version and one model run at typical. N1 came
+from a convergence check of the simulator settings. The table
 keeps every case with its severity, the fix (or the reason for none) and the test or run of
 this project that covers it. Where that run has not been made yet, the row says so.
 
@@ -37,9 +38,8 @@ this project that covers it. Where that run has not been made yet, the row says 
        quiescent and mismatch runs at 0.75 ps were not counted.
      - serious
      - Quiescent and mismatch runs use a coarse step with no RF. The compression bench
-       runs its pre-scan and its eight sweep levels as two stepped transients, each level
-       starting from the one below (10 ns of settling for the first sweep level, 3 ns for
-       each later one). The model bench steps the auxiliary phase and the supply inside
+       runs its pre-scan and its eight sweep levels as two stepped transients, each sweep
+       level settling 10 ns from the one below. The model bench steps the auxiliary phase and the supply inside
        each settled level of one more stepped transient, and the model-moving fault reruns
        its row at tt only.
      - CPU minutes of each bench at each corner, recorded in ``doc/cpu.md`` from the
@@ -129,10 +129,11 @@ this project that covers it. Where that run has not been made yet, the row says 
      - major
      - The reference P1dB for ``model_p1db`` must come from the compression bench's own
        deck at the same corner, never from the characterisation sweep.
-     - ``model`` bench: the reference is the compression bench's own pre-scan and sweep
-       (``benches/sweep.sp``, same settling) run inside the model bench, and the tables
-       come from ``benches/characterise.sp``, a separate deck whose every window is
-       checked against its drive, phase and supply (M3).
+     - ``model`` bench: after the compression bench's own pre-scan, the reference comes
+       from the compression deck (``benches/sweep.sp``, same 10 ns settling) at the sweep's
+       lowest level and its four levels around P1dB, the same three levels that fit P1dB in
+       the sweep. The tables come from ``benches/characterise.sp``, a separate deck whose
+       every window is checked against its drive, phase and supply (M3).
    * - D1
      - First whole-PA AC run: the main input reflected more than it received (S11 of
        +11 dB at 25 GHz). The 20 ohm base rppd of R1 makes the common-base input inductive,
@@ -251,10 +252,9 @@ this project that covers it. Where that run has not been made yet, the row says 
      - major
      - Not changed: a stiffer tap costs quiescent power (22 of 25 mW). The sag is inside
        the simulated circuit, so every compression figure includes it. Each stepped sweep
-       level settles 3 ns from the level below, less than one feed time constant, but it
-       only has to follow the change from that level; the stepped sweep agrees with
-       separate 25 ns levels (7.6 time constants from rest) within 0.03 degrees of AM-PM at
-       every corner (``doc/design_notes.md``).
+       level settles 10 ns (three feed time constants) from the level below; at 26.5 GHz,
+       where the settling tail is longest, the stepped sweep reads AM-PM 0.04 degrees above
+       separate 25 ns levels on the same grid (``doc/design_notes.md``).
      - ``compression`` prints ``vce_min`` of each device at every level; the divider's
        comment gives the figures.
    * - C4
@@ -289,7 +289,7 @@ this project that covers it. Where that run has not been made yet, the row says 
      - ``rollett_k``, ``ripple``, ``iq_ratio_spread`` in every sign-off run.
    * - C8
      - At code 0 the auxiliary bias takes 7.0 to 9.95 ns, and a 25 ns level leaves about
-       8 % of a bias step. The stepped sweep gives each level only 3 ns.
+       8 % of a bias step. The stepped sweep gives each level 10 ns.
      - minor
      - Recorded. The binding rows are at mid code, where the bias settles in 2.7 ns or
        less. A compression sweep at code 0 would need longer levels.
@@ -370,3 +370,12 @@ this project that covers it. Where that run has not been made yet, the row says 
      - Rewritten for the stepped sweep and the model bench, with the stepped sweep set
        against the earlier sweep at every corner.
      - Read in the files.
+   * - N1
+     - AM-PM depends on ngspice's time-step cap: the same sweep reads 2.25 to 2.62 degrees
+       at 26.5 GHz tt and 2.39 to 2.84 degrees at 28 GHz ss_hot for caps of 0.35 to 1.5 ps,
+       without a trend, so the 0.75 ps of the benches leaves about 0.3 degrees of numerical
+       uncertainty, as much as the margin at ss_hot.
+     - major
+     - Not fixed. The benches keep 0.75 ps; a setting whose AM-PM settles is open work.
+     - Table in ``doc/design_notes.md`` (scratch runs of the bench script, extracted cells).
+

@@ -43,33 +43,34 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 
 ## Results
 
-The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit 6a5e72e on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. No figure comes from the model, which is not built yet. The verdict of that run was SIGNOFF OPEN: only the model's rows are not built, and they stand in `signoff/pending`. The four cell configurations ended SIGNOFF PASS.
+The datasheet (`doc/datasheet.md`) gives every figure per corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit e27604a on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. The verdict of that run was SIGNOFF PASS, and the four cell configurations ended SIGNOFF PASS too. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.555 | dB | tt freq=28000000000.0 | 10.555 | 10.555 | met on the schematic |
 | Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.5411 | dB | ss_hot freq=28000000000.0 | 7.5411 | 13.815 | met on the schematic |
-| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.7112 | dB | ss_hot freq=28000000000.0 | 7.7112 | 13.777 | met on the schematic |
-| Output P1dB at 28 GHz | at least 5 | 13.497 | dBm | ff_cold freq=28000000000.0 | 13.497 | 14.983 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.8363 | deg | ss_hot freq=28000000000.0 | 1.2203 | 2.8363 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.6381 | deg | tt freq=29500000000.0 | 2.4304 | 2.6381 | met on the schematic |
-| PAE at P1dB, 28 GHz, typical | at least 10 | 21.798 | % | tt freq=28000000000.0 | 21.798 | 21.798 | met on the schematic |
-| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.6854 | V | tt freq=28000000000.0 | 2.2944 | 2.6854 | met on the schematic |
-| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.3361 | deg | tt freq=28000000000.0 | 1.3361 | 1.3361 | missed on the schematic (stretch) |
+| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.7074 | dB | ss_hot freq=28000000000.0 | 7.7074 | 13.767 | met on the schematic |
+| Output P1dB at 28 GHz | at least 5 | 13.499 | dBm | ff_cold freq=28000000000.0 | 13.499 | 14.992 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.8353 | deg | ss_hot freq=28000000000.0 | 1.2004 | 2.8353 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.6061 | deg | tt freq=29500000000.0 | 2.5537 | 2.6061 | met on the schematic |
+| PAE at P1dB, 28 GHz, typical | at least 10 | 21.777 | % | tt freq=28000000000.0 | 21.777 | 21.777 | met on the schematic |
+| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.6874 | V | tt freq=28000000000.0 | 2.2944 | 2.6874 | met on the schematic |
+| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.3354 | deg | tt freq=28000000000.0 | 1.3354 | 1.3354 | missed on the schematic (stretch) |
 | Quiescent power from VCC, reference currents included, typical | at most 25 | 22.11 | mW | tt | 22.11 | 22.11 | met on the schematic |
 | Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12206 |  | tt, sigma/mean of 30 samples | 0.12206 | 0.12206 | met on the schematic |
 | Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.808 | dB | ss_hot | 43.808 | 47.083 | met on the schematic |
 | Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 67.688 | deg | ss_hot | 67.688 | 80.575 | met on the schematic |
 | Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.1899 |  | ff_cold | 1.1899 | 2.4874 | met on the schematic |
 | Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value | at most 1 | 0.99769 |  | ff_cold | 0.99769 | 0.99769 | met on the schematic |
-| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 |  | dB |  |  |  | not measured |
-| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 |  | % |  |  |  | not measured (stretch) |
+| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 | 0.12778 | dB | ff_cold | 0.038901 | 0.12778 | met on the schematic |
+| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 1.0041 | % | tt | 1.0041 | 1.0041 | met on the schematic (stretch) |
 | Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 53.06 | dB | ff_cold | 53.06 | 54.869 | met on the schematic |
 | Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.72 | deg | ss_hot code=0 | 71.72 | 81.792 | met on the schematic |
 | Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 73.504 | deg | ss_hot code=15 | 73.504 | 82.155 | met on the schematic |
 | Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.6729 | ns | ss_hot | 1.5201 | 2.6729 | met on the schematic |
+| AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 1.4627 | deg | tt | 1.4627 | 1.4627 | met on the schematic |
 
-The stretch row ampm_1deg (1.34 degrees at tt) gates nothing. The crossing corners (fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
+The stretch row ampm_1deg (1.34 degrees at tt) gates nothing, and the stretch row evm (1.00 % at tt, model) is met. Every AM-PM figure carries about 0.3 degrees of numerical uncertainty from the simulator's time step (`doc/design_notes.md`). The crossing corners (fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
 
 ## Use
 
@@ -78,9 +79,15 @@ Two commands do all the set-up and runs on a fresh machine, from the project's r
     make tt      # the whole PA at typical: one tone, then the 28 GHz compression sweep
     make test    # the measurement code's tests
 
-`make signoff` runs the sign-off of the whole PA. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners and writes `doc/crossings.md`, and `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio.
+`make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners and writes `doc/crossings.md`, and `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio. For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
 
-The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
+The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, Verilator 5 for the real-number model, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `.ci/run` installs make and Verilator from the distribution where they are missing. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
+
+## Model and planted faults
+
+`model/anistak.sv` is a real-number model on complex envelopes: AM-AM and AM-PM tables indexed by the drive and by the phase offset between the two inputs, with a linear supply-pushing term (datasheet, "Real-number model"). The model bench (`benches/model.py`) characterises the transistors at each corner in one stepped transient with the auxiliary phase stepped inside each settled level, writes the tables, builds the model under Verilator and runs a tone sweep and a 100 MHz 64-QAM OFDM record through it. Its reference P1dB comes from the compression bench's own deck at the same corner, never from the characterisation run.
+
+Two circuit faults are planted as patches that signoff applies to a copy: `tests/faults/input_tuning_swapped.patch` swaps the two input networks' tuning, which raises the model's AM-PM at tt from 1.46 to 4.09 degrees in the sign-off run (row `model_ampm_tt`), and `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
 
 ## Drawn cells
 
@@ -104,8 +111,9 @@ The branch, both mirrors and the DAC are drawn with the kit's PCells by `layout/
 |---|---|
 | circuits/ | the subcircuits and the top |
 | layout/ | the KLayout script that draws the four cells, and the picture script |
-| benches/ | ngspice testbenches, the shared fixture, and the compression sweep script |
-| measure/ | Python measurement code (DFT phase and amplitude, compression figures, loop gain, K and delta, ringing) |
-| tests/ | pytest tests of measure/, inputs in tests/cases/, the planted layout fault in tests/faults/ |
+| benches/ | ngspice testbenches, the shared fixture, the stepped sweep and characterisation decks, and the compression and model bench scripts |
+| model/ | the real-number SystemVerilog model and its file testbench |
+| measure/ | Python measurement code (DFT phase and amplitude, compression figures, loop gain, K and delta, ringing, model tables and Verilator runs, OFDM record and EVM) |
+| tests/ | pytest tests of measure/ and the bench schedules, inputs in tests/cases/, the planted layout and circuit faults in tests/faults/ |
 | signoff/ | the configurations of the whole PA and of each drawn cell, their shared corners and the crossing corners in signoff/include/, the locked limits and the pending list |
-| doc/ | design review, design notes, crossing runs, CPU record and the layout pictures |
+| doc/ | datasheet and its plot script, design review, design notes, crossing runs, CPU record and the layout pictures |

@@ -1,18 +1,24 @@
 # CPU time of the sign-off run
 
-Figures from the whole `.ci/run` that was run in a fresh clone of commit 6a5e72e on 2026-12-21, on an 8-core machine, with the branch, mirror and DAC cells extracted. Each run is one single-threaded ngspice (the compression run is a script that calls ngspice for each level in turn), so a run's wall time, read from the first and last file times in its run folder, stands for its CPU time. Runs shared the 8 cores, and for its first five minutes two short probe runs outside the project shared them too, so a run may read a little long. The whole of `.ci/run` took 23.7 minutes of wall time and 127 minutes of CPU (the shell's `time`), the tests, the drawing of the cells and the four cell configurations included.
+Figures from the whole `.ci/run` that was run in a fresh clone of commit e27604a on 2026-12-21, on an 8-core machine, with the branch, mirror and DAC cells extracted. It took 26.5 minutes of wall time and 142 minutes of CPU (the shell's `time`, user time). The spec check of the whole PA took 19.8 minutes, its two planted faults 6.6 minutes, and the tests and the four cell configurations ran alongside them.
 
-| Bench | tt | ss_hot | ss_cold | ff_cold | Runs | CPU min |
+Every ngspice run is single-threaded. The compression bench runs its pre-scan and then its eight-level sweep, one ngspice each in turn. The model bench runs its pre-scan, then three ngspice side by side: the reference's lowest level, its four levels around P1dB, and the characterisation. A run's wall time below is read from the first and last file times of its run folder, and an ngspice run's from the times of its deck and its log. With up to 18 processes on 8 cores during the first ten minutes, wall times are longer than the CPU each process got, so the sums below are upper bounds of CPU.
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Runs | Wall sum (min) |
 |---|---|---|---|---|---|---|
-| tone | 0.42 | 0.40 | 0.41 | 0.42 | 4 | 1.7 |
-| compression, 28 GHz | 20.6 | 19.0 | 22.3 | 20.0 | 4 | 81.9 |
-| compression, 26.5 and 29.5 GHz | 17.8 and 22.3 | | | | 2 | 40.1 |
-| quiescent (with 30 mismatch samples at tt) | 0.05 | | | | 31 | 1.8 |
-| ripple | 0.02 | 0.02 | 0.01 | 0.01 | 4 | 0.06 |
-| stability | 0.23 | 0.39 | 0.15 | 0.14 | 4 | 0.9 |
-| mirror_loop (codes 8, 0 and 15) | 0.14, 0.13, 0.11 | 0.21, 0.16, 0.15 | 0.13, 0.12, 0.10 | 0.13, 0.12, 0.11 | 12 | 1.6 |
-| cas_kick | 0.13 | 0.13 | 0.14 | 0.12 | 4 | 0.5 |
-| four cell configurations (DRC, LVS, extraction, one row at four corners, the layout fault) | | | | | | about 2 |
-| Total | | | | | | about 131 |
+| model, run wall (min) | 11.3 | 10.0 | 9.0 | 8.5 | 4 | 38.8 |
+| model, its ngspice runs summed (min) | 19.7 | 17.7 | 15.2 | 13.6 | 4 | 66.2 |
+| compression, 28 GHz (min) | 11.9 | 10.7 | 13.2 | 12.8 | 4 | 48.6 |
+| compression, 26.5 and 29.5 GHz at tt (min) | 10.1 and 12.7 | | | | 2 | 22.8 |
+| tone | | | | | 4 | 3.3 |
+| quiescent (with 30 mismatch samples at tt) | | | | | 31 | 1.9 |
+| ripple | | | | | 4 | 0.04 |
+| stability | | | | | 4 | 0.9 |
+| mirror_loop (codes 8, 0 and 15) | | | | | 12 | 1.8 |
+| cas_kick | | | | | 4 | 0.6 |
 
-Each compression run now spends 7 to 9 pre-scan levels before its eight sweep levels, against 5 or 6 before, because the output P1dB rose to 13.5 to 15.5 dBm and the pre-scan climbs in 3 dB steps from -15 dBm a input. The longest compression run (22.3 minutes) sets the wall time of the whole sign-off, since every other bench finishes in its first few minutes. That leaves about 6 minutes of the 30 that CI aims at, so the model bench (about 10 minutes) will need a cheaper compression run first, for example a pre-scan that starts nearer each corner's P1dB, shown against this one at one corner before it replaces it.
+The model bench was timed at ss_cold before it joined the sign-off, on the version with tables from P1dB - 30 dB and the whole compression sweep (then 3 ns a level) as its reference, one ngspice after another on a machine with two other ngspice runs: 9.4 minutes of wall time and 9.3 minutes of CPU.
+
+The signoff command starts runs in the order of the rows of the limits file, so the model's runs start after the compression, quiescent, ripple, mirror and stability runs have been handed out, and two of them wait for the first compression runs to finish. That sets the 19.8 minutes of the spec check. The fault check reruns the model bench at tt alone (the tuning fault) and mirror_loop at four corners (the DAC fault).
+
+Earlier versions, for the record: separate 25 ns compression levels took 18 to 22 minutes a run (whole CI 23.7 minutes without the model), and the stepped sweep with 3 ns levels took 3 to 4 minutes a run but misread AM-PM at 26.5 GHz (design notes, "Compression runs too long for the model bench").

@@ -115,25 +115,69 @@ The 2 pF gate capacitor of the DAC's fold held the ripple row but put a 3.6 ns p
 | cascode, base on the iref pin | 2.14, 2.75, 2.09, 1.63 | 40.7, 38.9, 42.9, 43.5 |
 | 3.7 kohm drop, 20/0.75 um fold, 30 fF (kept) | 2.06, 2.68, 2.03, 1.54 | 52.8, 52.0, 52.9, 54.1 |
 
-The 30 fF is sized between the bench's PMOS reference generator, which injects ripple at the iref pin too, and an ideal one. Without the generator's share the auxiliary base keeps 53 to 59 dB (schematic). The time constant left at ss_hot is mostly the auxiliary mirror's own loop driving the cold end's 2.2 pF. The top sweep level of the ss_hot compression run of the sign-off (6.78 dBm a input, 28 GHz, extracted cells) was run again with 60 ns of settling in place of 25 ns, from the same deck: gain 5.363 against 5.362 dB and phase 117.870 against 117.869 degrees, so 25 ns settled the sweep as it was then run, one level a run. At code 0 the auxiliary loop takes 6.9 to 7.6 ns at the crossing corners (``doc/crossings.md``), so a compression sweep at code 0 would need longer levels than the 3 ns that the stepped sweep now gives each level at mid code.
+The 30 fF is sized between the bench's PMOS reference generator, which injects ripple at the iref pin too, and an ideal one. Without the generator's share the auxiliary base keeps 53 to 59 dB (schematic). The time constant left at ss_hot is mostly the auxiliary mirror's own loop driving the cold end's 2.2 pF. The top sweep level of the ss_hot compression run of the sign-off (6.78 dBm a input, 28 GHz, extracted cells) was run again with 60 ns of settling in place of 25 ns, from the same deck: gain 5.363 against 5.362 dB and phase 117.870 against 117.869 degrees, so 25 ns settled the sweep as it was then run, one level a run. At code 0 the auxiliary loop takes 6.9 to 7.6 ns at the crossing corners (``doc/crossings.md``), so a compression sweep at code 0 would need longer levels than the 10 ns that the stepped sweep now gives each level at mid code.
 
 ## Compression runs too long for the model bench
 
-Each compression level used to be its own ngspice run from rest, 25 ns of settling and ten periods, after seven to nine 5 ns pre-scan runs. A run took 18 to 22 minutes, so the longest of them set the wall time of the whole sign-off and left no room for the model bench. The self-heating and bias time constants turned out to matter far less than that budget assumed. The top level at tt (4.07 dBm a input, extracted cells) run from rest with 5, 10 and 15 ns of settling read 8.513, 8.519 and 8.521 dB and 130.42, 130.46 and 130.47 degrees, against 8.522 dB and 130.46 degrees with 25 ns.
+Each compression level used to be its own ngspice run from rest, 25 ns of settling and ten periods, after seven to nine 5 ns pre-scan runs. A run took 18 to 22 minutes, so the longest of them set the wall time of the whole sign-off and left no room for the model bench. The pre-scan and the sweep are now two stepped transients of one deck (`benches/sweep.sp`), each level starting from the one below, so no level pays for the climb from rest.
 
-The pre-scan and the sweep are now two stepped transients of one deck (`benches/sweep.sp`), each level starting from the one below. The sweep settles its first level 10 ns from rest and every later one 3 ns. A probe of one long stepped transient at tt (10 ns per step) showed why that is enough for the sweep's steps of 5 dB and less: after a 4.5 dB step at the top the output read within 0.02 dB and 0.04 degrees of its final value 4 ns later. A 12 dB step into the class AB region settled much more slowly (0.4 degrees still to go after 3 ns), so big jumps keep the 10 ns of the first level. The stepped sweep against the last sign-off run with separate 25 ns levels (extracted cells, 28 GHz, scratch runs of the bench script with the same header and cells):
+The first stepped sweep settled each later level 3 ns. Scratch runs of the bench script at 28 GHz (the sign-off run's header and extracted cells) agreed with the separate 25 ns levels: at tt AM-PM 1.309 against 1.336 degrees, at ss_hot 2.824 against 2.836, gain and P1dB within 0.02 dB. The first whole sign-off run with it then read 2.91 degrees of AM-PM at 26.5 GHz at tt, against 2.43 in the run before. Separate 25 ns runs on the new run's own grid gave 2.51 degrees, so 0.4 degrees came from the settling. In the class AB region at 26.5 GHz a 3 dB step leaves a self-heating tail of about 5 ns: the output phase was still 0.35 degrees short of its final value 3 ns after the step, 0.07 degrees short after 10 ns and 0.01 degrees after 20 ns. At 28 GHz the same tail is smaller, which is why the 28 GHz comparison did not show it. Each sweep level now settles 10 ns. On the grid of that run at 26.5 GHz, tt (same header and cells):
 
-| Corner, settling of later levels | gain_ss (dB) | op1db (dBm) | AM-PM (deg) | PAE (%) | Vcb peak (V) |
+| Method | gain_ss (dB) | op1db (dBm) | AM-PM (deg) | PAE (%) | Vcb peak (V) |
 |---|---|---|---|---|---|
-| tt, separate 25 ns levels | 10.644 | 14.983 | 1.336 | 21.80 | 2.685 |
-| tt, stepped 3 ns | 10.635 | 14.980 | 1.309 | 21.73 | 2.679 |
-| tt, stepped 5 ns | 10.635 | 14.991 | 1.314 | 21.76 | 2.686 |
-| tt, stepped 8 ns | 10.635 | 14.991 | 1.327 | 21.78 | 2.687 |
-| ss_hot, separate 25 ns levels | 7.711 | 14.594 | 2.836 | 17.96 | 2.391 |
-| ss_hot, stepped 3 ns | 7.707 | 14.610 | 2.824 | 17.96 | 2.392 |
-| ss_hot, stepped 5 ns | 7.707 | 14.601 | 2.834 | 17.95 | 2.392 |
+| separate runs from rest, 25 ns | 11.634 | 14.269 | 2.508 | 24.26 | 2.699 |
+| stepped, 10 ns a level (kept) | 11.630 | 14.276 | 2.552 | 24.26 | 2.701 |
+| stepped, 3 ns a level (first version) | 11.630 | 14.227 | 2.907 | | |
 
-3 ns was kept. It reads AM-PM 0.01 to 0.03 degrees low, which is within the 0.1 degrees that we allowed for the change. A compression run now takes about 3 minutes on a loaded machine instead of 20.
+The whole sign-off run with 10 ns levels (commit e27604a) against the last one with separate 25 ns levels (commit 6a5e72e), both on the extracted cells:
+
+| Corner and frequency | gain_ss (dB), 25 ns / stepped | op1db (dBm), 25 ns / stepped | AM-PM (deg), 25 ns / stepped |
+|---|---|---|---|
+| tt, 28 GHz | 10.644 / 10.635 | 14.983 / 14.992 | 1.336 / 1.335 |
+| ss_hot, 28 GHz | 7.711 / 7.707 | 14.594 / 14.598 | 2.836 / 2.835 |
+| ss_cold, 28 GHz | 10.038 / 10.034 | 14.671 / 14.676 | 2.515 / 2.514 |
+| ff_cold, 28 GHz | 13.777 / 13.767 | 13.497 / 13.499 | 1.220 / 1.200 |
+| tt, 26.5 GHz | 11.641 / 11.630 | 14.263 / 14.275 | 2.430 / 2.554 |
+| tt, 29.5 GHz | 9.704 / 9.686 | 15.466 / 15.474 | 2.638 / 2.606 |
+
+A compression run now takes 10 to 13 minutes on the loaded machine of the sign-off, and about 6 alone, against 18 to 22 before. The 2.43 degrees of the earlier run came from separate levels on another grid (its own pre-scan), and its per-level figures were not kept, so the step from 2.43 to 2.51 degrees is not traced.
+
+## AM-PM against the simulator's time step
+
+The transient benches cap ngspice's time step at 0.75 ps (48 points a period at 28 GHz), and gear integration with reltol 1e-4 sets the step below that most of the time. The same stepped sweep, on the same grid, header and extracted cells, run with other caps gave (scratch runs of the bench script, 10 ns a level):
+
+| Step cap | 26.5 GHz tt: gain_ss, AM-PM | 28 GHz ss_hot: gain_ss, AM-PM |
+|---|---|---|
+| 0.35 ps | 11.737 dB, 2.25 deg | 7.824 dB, 2.43 deg |
+| 0.5 ps | 11.708 dB, 2.62 deg | 7.792 dB, 2.39 deg |
+| 0.75 ps (the benches) | 11.630 dB, 2.55 deg | 7.707 dB, 2.84 deg |
+| 1.0 ps | 11.567 dB, 2.28 deg | |
+| 1.5 ps | 11.557 dB, 2.32 deg | |
+
+The gain converges slowly as the step shrinks (0.1 dB between 0.75 and 0.35 ps), but AM-PM moves by up to 0.45 degrees without a trend, because each level's phase carries its own numerical error of a few tenths of a degree and AM-PM is a spread of eight phases. At 0.75 ps every AM-PM figure of the sign-off is therefore uncertain by about 0.3 degrees, the size of the margin at ss_hot (2.84 against 3). The finer caps did not read any corner above the limit in these two cases. Finding a setting whose AM-PM settles (trapezoidal integration, a tighter reltol, a finer cap, or a longer window) is still open, and the benches keep 0.75 ps so that every sign-off figure comes from one setting.
+
+## The real-number model
+
+The model bench characterises the PA at each corner in one stepped transient of its own deck (`benches/characterise.sp`): eight drive levels at P1dB - 30, -20, -12, -6, -3, -1, 0 and +1.5 dB a input, the auxiliary phase at -90, -80 and -100 degrees inside each level, and a 0.1 V supply step at the lowest, the -3 dB and the top level. The tables go into `model/anistak.sv` under Verilator, and the model's own tone sweep gives its P1dB, small-signal gain and AM-PM. The reference P1dB comes from the compression deck at the sweep's lowest level and its four levels around P1dB, the three levels that fit P1dB in the sweep among them, so it equals the compression bench's P1dB apart from settling.
+
+Three things went wrong on the way, found by the model's review (M2 to M4 in the design review):
+
+- The first tables started at the sweep's lowest level (P1dB - 15 dB), but the OFDM record at -3 dBm average output drives each input near -16.7 dBm at tt, so 93 % of its samples fell below the table, where the model held the lowest level's gain and phase. EVM read 0.61 %. With the table down to P1dB - 30 dB it reads 1.00 %, and 0.13 to 0.32 % of the record's power lies under the table.
+- The characterisation deck saved only the output and the main source, so a reversed supply step or an auxiliary phase a few degrees off would have gone into the tables unseen. It now saves both sources and the supply, and the bench fails unless every window shows its scheduled drive, phase and supply.
+- The phase pushing at the top level was read 3 ns after the supply step, while the output still rang, and its sign changed with the window. The supply steps now settle 6 ns. The pushing phase is a small term (-0.78 to 2.85 degrees a volt at the top level over the corners), and in a probe at tt the output phase still crept by about 0.02 degrees between 6 and 10 ns after a 0.1 V step, so its figure is good to a few tenths of a degree a volt.
+
+From the sign-off run of commit e27604a, the model against the compression deck:
+
+| Corner | op1db, model / reference (dBm) | gain_ss, model / compression bench (dB) | AM-PM, model / compression bench (deg) | EVM (%) |
+|---|---|---|---|---|
+| tt | 14.91 / 14.99 | 10.70 / 10.64 | 1.46 / 1.34 | 1.00 |
+| ss_hot | 14.56 / 14.60 | 7.79 / 7.71 | 2.96 / 2.84 | 1.46 |
+| ss_cold | 14.63 / 14.68 | 10.10 / 10.03 | 2.65 / 2.51 | 1.08 |
+| ff_cold | 13.37 / 13.50 | 13.77 / 13.77 | 1.32 / 1.20 | 0.63 |
+
+The model reads small-signal gain 0.06 to 0.08 dB high at three corners, most likely because P1dB - 15 dB lies between its levels at -20 and -12 dB, where the class AB gain expansion bends, and AM-PM 0.12 to 0.14 degrees high, where its levels settle 3 ns against 10 ns in the sweep and it interpolates linearly between levels. The two causes were not separated.
+
+With the input networks' tuning swapped (the planted fault), the model's AM-PM at tt rose to 4.09 degrees in the sign-off's fault run, and its P1dB to 16.55 dBm.
 
 ## Ripple at the ends of the code range
 

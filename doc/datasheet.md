@@ -1,0 +1,145 @@
+# Anistak datasheet
+
+Anistak is a 28 GHz dual-input power amplifier hard macro in IHP SG13G2, one per antenna element of a 5G FR2 phased-array transmitter (band n257, 26.5 to 29.5 GHz). It holds AM-PM to 3 degrees or less from 10 dB back-off up to output P1dB without per-element predistortion. Two cascode branches of one npn13G2 cell are driven from separate 50 ohm inputs, the auxiliary input 90 degrees behind the main one. The main branch sits near class A and self-biases into class AB under drive. The auxiliary branch sits near class B, set by a 4-bit current DAC. A series-combining transformer adds both outputs, and an impedance inverter after the auxiliary branch lets the auxiliary current and the branches' phase difference modulate the load that the main branch sees. The auxiliary input network is tuned apart from the main one, so the auxiliary contribution, which grows with drive, holds up the output phase that the main branch loses near P1dB.
+
+```
+ in_main ──T1──┬─ branch (main) ───────────────────── T3 primary ── vcc
+  bias_mirror ─┘    │ cas_main                        T3 secondary ─┐
+   iref_main        │                                                ├── out (50 ohm)
+                cascode_divider (vcc)                 T4 secondary ─┘
+   iref_aux         │ cas_aux
+  aux_dac ─ bias_mirror_aux ─┐
+ in_aux ───T2──────────┴─ branch (aux) ── inverter C-Lx-C ─ T4 primary ── vcc
+   code3..0                                           supply_decap (vcc)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| in_main, in_aux | input | RF inputs, 50 ohm, DC-blocked by their transformers. Drive both with equal available power, in_aux 90 degrees behind in_main |
+| out | output | RF output into 50 ohm, DC at ground |
+| vcc, gnd | supply | 2.375 to 2.625 V through the package's bond wire, gnd is also the substrate |
+| iref_main | input | 400 uA sourced into the pin by the chip's bias generator |
+| iref_aux | input | 60 uA sourced into the pin (the DAC's mid-code output) |
+| code3..code0 | input | Static auxiliary bias code, 0 or vdig (1.08 to 1.32 V). Mid code is 8 |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply vcc | 2.375 to 2.625 V |
+| Temperature | -40 to 85 C |
+| Frequency | 26.5 to 29.5 GHz (n257) |
+| Reference pins | at least 0.35 V below vcc |
+| Code pin high level vdig | 1.08 to 1.32 V |
+| Input phase offset | in_aux 90 degrees behind in_main |
+
+The sign-off corners are tt (2.5 V, 27 C), ss_hot (2.375 V, 85 C, slow transistors and worst-case passives), ss_cold (2.375 V, -40 C) and ff_cold (2.625 V, -40 C, fast transistors and best-case passives).
+
+## Real-number model
+
+`model/anistak.sv` is a SystemVerilog real-number model of the PA for system simulation. It works on complex envelopes: each RF port is an (I, Q) pair of reals in sqrt(W), so |a|^2 is the available power of a 50 ohm source and |b|^2 the power delivered into the load, and vcc is a real in volts.
+
+| Port | Direction | Description |
+|---|---|---|
+| in_main_i, in_main_q | input | main input envelope, sqrt(W) |
+| in_aux_i, in_aux_q | input | auxiliary input envelope, sqrt(W) |
+| vcc | input | supply, V |
+| out_i, out_q | output | output envelope, sqrt(W) |
+
+The model takes the drive per input p = (|a_main|^2 + |a_aux|^2)/2 and the phase offset theta = arg(a_aux conj(a_main)). It looks up gain G(p, theta) and phase Phi(p, theta) in AM-AM and AM-PM tables by bilinear interpolation, adds a linear supply-pushing term to each, and returns b = sqrt(G (|a_main|^2 + |a_aux|^2)) exp(j (arg a_main + Phi)). Gain is output power over both inputs' available powers summed, as in the compression figures. Below the lowest table level the lowest level's gain and phase hold, and above the top level its output power and phase hold.
+
+The tables come from `anistak_tables.svh`, which the model bench of the sign-off writes for each corner from one characterisation run of the transistors (extracted drawn cells, schematic passives): eight drive levels from 30 dB below the input P1dB to 1.5 dB above it, the auxiliary phase at -100, -90 and -80 degrees inside each level, and a 0.1 V supply step at three levels. No table is committed, because each one belongs to its corner and run. `measure/model.py` writes the tables, builds the model with its file testbench under Verilator and runs it on envelope files.
+
+## Results
+
+Every figure below comes from the whole sign-off run of `.ci/run` on commit e27604a in a fresh clone (`build/signoff/anistak`, SIGNOFF PASS), unless the row says otherwise. "Extracted" means that the branch, both mirrors and the DAC were simulated from their extracted layouts (capacitance only) and the input networks, divider, combiner and decoupling from their schematics with lumped coils of Q 12; signoff labels such rows "on the schematic" because some cells are schematics. "Model" means the real-number model built from that run's characterisation at the same corner. The tone is at 28 GHz, the DAC at mid code, and each input is driven from 50 ohm at equal available power.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Gain, -15 dBm into each input (dB) | 10.56 | 7.54 | 9.97 | 13.82 | 5 or more | extracted |
+| Small-signal gain (dB) | 10.64 | 7.71 | 10.03 | 13.77 | 5 or more | extracted |
+| Output P1dB (dBm) | 14.99 | 14.60 | 14.68 | 13.50 | 5 or more | extracted |
+| AM-PM, P1dB - 10 dB to P1dB (deg) | 1.34 | 2.84 | 2.51 | 1.20 | 3 or less | extracted |
+| PAE at P1dB (%) | 21.8 | 18.0 | 20.9 | 21.6 | 10 or more at tt | extracted |
+| Peak collector-base voltage at P1dB (V) | 2.69 | 2.39 | 2.29 | 2.44 | 3.8 or less | extracted |
+| Quiescent power (mW) | 22.1 | | | | 25 or less at tt | extracted |
+| Main-to-auxiliary quiescent ratio, spread of 30 mismatch samples (sigma/mean) | 0.122 | | | | 0.15 or less | extracted |
+| Ripple attenuation, vcc to either common-emitter base, 1 kHz to 100 MHz (dB) | 44.8 | 43.8 | 46.0 | 47.1 | 40 or more | extracted |
+| Rollett K, 1 to 60 GHz, least | 1.79 | 2.49 | 1.98 | 1.19 | above 1 | extracted |
+| Rollett K, 60 to 200 GHz, least | 16.9 | 25.7 | 19.1 | 11.1 | | extracted |
+| Rollett \|delta\|, 1 to 60 GHz, greatest | 0.998 | 0.998 | 0.998 | 0.998 | below 1 | extracted |
+| Beta-helper phase margin at codes 0, 8, 15 (deg) | 76.0, 72.2, 76.4 | 71.7, 67.7, 73.5 | 80.8, 80.6, 82.2 | 81.8, 79.8, 81.3 | 45 or more | extracted |
+| Bias time constant after a 5 % reference step, mid code (ns) | 2.05 | 2.67 | 2.02 | 1.52 | 3 or less (project) | extracted |
+| Cascode base ring decay within 200 ps (dB) | 54.1 | 54.9 | 54.7 | 53.1 | 20 or more (project) | extracted |
+| Model output P1dB (dBm) | 14.91 | 14.56 | 14.63 | 13.37 | | model |
+| Model P1dB against the compression deck (dB) | 0.08 | 0.04 | 0.05 | 0.13 | 0.5 or less | model |
+| Model AM-PM to its own P1dB (deg) | 1.46 | 2.96 | 2.65 | 1.32 | 3 or less at tt (project) | model |
+| EVM, 64-QAM OFDM at -3 dBm average output (%) | 1.00 | 1.46 | 1.08 | 0.63 | 8 or less at tt (stretch) | model |
+
+At tt the same run gives AM-PM of 2.55 degrees at 26.5 GHz and 2.61 degrees at 29.5 GHz (limit 3), small-signal gain of 11.63 and 9.69 dB, and output P1dB of 14.28 and 15.47 dBm. The stretch row of 1 degree of AM-PM at tt is missed (1.34 degrees). The EVM leaves out the 1.16 % that clipping the record to 8 dB PAPR costs on its own; the record is 4 symbols long in CI, and `make evm-long` runs 56 symbols.
+
+AM-PM figures carry a numerical uncertainty of about 0.3 degrees. The same sweep read 2.39 to 2.84 degrees at ss_hot for time-step caps of 0.35 to 0.75 ps, without a trend (design notes, "AM-PM against the simulator's time step"). The figures above are all at 0.75 ps.
+
+## Curves
+
+Gain, PAE and output phase against output power at 28 GHz, one line per corner, from the compression runs of the sign-off run above (extracted):
+
+![compression](datasheet_compression.png)
+
+Small-signal gain and AM-PM across n257 at tt, from seven compression runs of `make band` on the same commit (extracted):
+
+![band](datasheet_band.png)
+
+The 4-symbol OFDM record through the model of tt (model): spectrum of the input and the output, and the output constellation after the best-fit complex gain:
+
+![ofdm](datasheet_ofdm.png)
+
+## Peak device voltages
+
+The compression bench prints, for each of the four devices, the peak collector-base and collector-emitter voltage and the peak reverse base-emitter voltage at P1dB and at its top level (1.5 dB past the pre-scan's P1dB), from the same run (extracted). The ratings are those of the process specification, section 3.1: BVcbo 3.8 V, BVceo 1.4 V (open base), BVebo 1.0 V.
+
+| Corner | Device | Vcb at P1dB / top (V) | Vce at P1dB / top (V) | Reverse Vbe at P1dB / top (V) |
+|---|---|---|---|---|
+| tt | main common-emitter | 0.54 / 0.58 | 1.24 / 1.26 | -0.56 / -0.50 |
+| tt | main common-base | 2.69 / 2.90 | 3.37 / 3.56 | -0.68 / -0.67 |
+| tt | aux common-emitter | 0.61 / 0.67 | 1.20 / 1.24 | -0.39 / -0.31 |
+| tt | aux common-base | 1.99 / 2.25 | 2.82 / 3.11 | -0.65 / -0.62 |
+| ss_hot | main common-emitter | 0.49 / 0.56 | 1.11 / 1.15 | -0.43 / -0.35 |
+| ss_hot | main common-base | 2.39 / 2.55 | 3.04 / 3.21 | -0.62 / -0.61 |
+| ss_hot | aux common-emitter | 0.62 / 0.70 | 1.11 / 1.15 | -0.23 / -0.13 |
+| ss_hot | aux common-base | 1.86 / 2.05 | 2.68 / 2.90 | -0.58 / -0.55 |
+| ss_cold | main common-emitter | 0.32 / 0.36 | 1.08 / 1.10 | -0.62 / -0.57 |
+| ss_cold | main common-base | 2.29 / 2.46 | 3.06 / 3.22 | -0.76 / -0.75 |
+| ss_cold | aux common-emitter | 0.39 / 0.45 | 1.06 / 1.10 | -0.48 / -0.41 |
+| ss_cold | aux common-base | 1.78 / 1.97 | 2.69 / 2.90 | -0.73 / -0.71 |
+| ff_cold | main common-emitter | 0.62 / 0.62 | 1.41 / 1.41 | -0.72 / -0.70 |
+| ff_cold | main common-base | 2.44 / 2.67 | 3.21 / 3.43 | -0.76 / -0.75 |
+| ff_cold | aux common-emitter | 0.62 / 0.63 | 1.33 / 1.34 | -0.59 / -0.56 |
+| ff_cold | aux common-base | 1.66 / 1.87 | 2.49 / 2.72 | -0.74 / -0.73 |
+
+Every Vcb stays under BVcbo, which is the rating that the specification binds. No base-emitter junction is reverse biased (every reverse peak is negative, so each junction stays forward biased through the cycle). The common-base devices see up to 3.56 V collector to emitter and the main common-emitter device 1.41 V at ff_cold, at or above the open-base BVceo. Neither base is open: the common-emitter base sits on the beta helper through the input transformer and the common-base base on 100 ohm to a decoupled tap, so the breakdown that applies lies between BVceo and BVcbo. That case is open in the design review (C2).
+
+## Area
+
+signoff measures each drawn cell's layout (`area_um2` of the cell configurations in the same run):
+
+| Cell | Size (um) | Area (um2) | Instances |
+|---|---|---|---|
+| branch | 100.7 x 37.0 | 3722 | 2 |
+| bias_mirror | 56.7 x 62.5 | 3542 | 1 |
+| bias_mirror_aux | 47.3 x 50.3 | 2380 | 1 |
+| aux_dac | 148.5 x 34.8 | 5174 | 1 |
+| drawn core | | 18540 | |
+
+The macro is not drawn as one cell yet. Its passives add about 20800 um2 of cap_cmim (the supply decoupling alone is 15000 um2) and five coils (T1 to T4 and the inverter coil). Taking about 100 x 100 um for each coil on the top metals, an estimate and not a layout, the macro comes to about 90000 um2 before routing, or about 0.12 mm2 with 30 % for wiring and spacing.
+
+## Open cases
+
+The design review (`doc/design_review.rst`) keeps every case with its status. The ones an integrator should know:
+
+- AM-PM's numerical uncertainty of about 0.3 degrees against the simulator's time step (N1).
+- The common-emitter collector-emitter peak of 1.41 V at ff_cold against the open-base BVceo of 1.4 V (C2).
+- Ripple from vcc to the auxiliary base at DAC code 0 is 38 to 39 dB, under the 40 dB that the specification holds at mid code (C5).
+- Rollett K is checked at the quiescent bias only, not at the bias currents of a driven stage (C4).
