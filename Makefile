@@ -33,10 +33,11 @@ RUN ?= build/signoff/anistak
 evm-long: deps
 	$(PYTHON) benches/evm_long.py $(RUN)/spec/model/tt/model 56
 
-# datasheet plots from a sign-off run and a band run
+# datasheet plots from a sign-off run and a band run; LABEL names the run on each plot
+LABEL ?=
 datasheet: deps layout-pictures
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	$(PYTHON) doc/plots.py --run $(RUN) --band $(BAND_RUN) --out doc
+	$(PYTHON) doc/plots.py --run $(RUN) --band $(BAND_RUN) --out doc $(if $(LABEL),--label "$(LABEL)")
 
 # combiner alone, Z matrix at 28 GHz against the current ratio (design record, not in CI)
 combiner-z:

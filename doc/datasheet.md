@@ -78,11 +78,13 @@ Every figure below comes from the whole sign-off run of `.ci/run` on commit e276
 | Model AM-PM to its own P1dB (deg) | 1.46 | 2.96 | 2.65 | 1.32 | 3 or less at tt (project) | model |
 | EVM, 64-QAM OFDM at -3 dBm average output (%) | 1.00 | 1.46 | 1.08 | 0.63 | 8 or less at tt (stretch) | model |
 
-At tt the same run gives AM-PM of 2.55 degrees at 26.5 GHz and 2.61 degrees at 29.5 GHz (limit 3), small-signal gain of 11.63 and 9.69 dB, and output P1dB of 14.28 and 15.47 dBm. The stretch row of 1 degree of AM-PM at tt is missed (1.34 degrees). The EVM leaves out the 1.16 % that clipping the record to 8 dB PAPR costs on its own; the record is 4 symbols long in CI, and `make evm-long` runs 56 symbols.
+At tt the same run gives AM-PM of 2.55 degrees at 26.5 GHz and 2.61 degrees at 29.5 GHz (limit 3), small-signal gain of 11.63 and 9.69 dB, and output P1dB of 14.28 and 15.47 dBm. The stretch row of 1 degree of AM-PM at tt is missed (1.34 degrees). The EVM leaves out the 1.16 % that clipping the record to 8 dB PAPR costs on its own; the record is 4 symbols long in CI, and `make evm-long` on the same run's tables for tt gives 1.01 % over 56 symbols.
 
 AM-PM figures carry a numerical uncertainty of about 0.3 degrees. The same sweep read 2.39 to 2.84 degrees at ss_hot for time-step caps of 0.35 to 0.75 ps, without a trend (design notes, "AM-PM against the simulator's time step"). The figures above are all at 0.75 ps.
 
 ## Curves
+
+The plots are drawn by `doc/plots.py` (`make datasheet`) from the files of the runs they name, and the layout pictures of the drawn cells by `make layout-pictures` (README, "Drawn cells").
 
 Gain, PAE and output phase against output power at 28 GHz, one line per corner, from the compression runs of the sign-off run above (extracted):
 
@@ -91,6 +93,13 @@ Gain, PAE and output phase against output power at 28 GHz, one line per corner, 
 Small-signal gain and AM-PM across n257 at tt, from seven compression runs of `make band` on the same commit (extracted):
 
 ![band](datasheet_band.png)
+
+| Frequency (GHz) | 26.5 | 27.0 | 27.5 | 28.0 | 28.5 | 29.0 | 29.5 |
+|---|---|---|---|---|---|---|---|
+| Small-signal gain (dB) | 11.63 | 11.29 | 10.96 | 10.64 | 10.31 | 10.00 | 9.69 |
+| Output P1dB (dBm) | 14.28 | 14.54 | 14.78 | 14.99 | 15.17 | 15.34 | 15.47 |
+| AM-PM (deg) | 2.55 | 1.70 | 1.06 | 1.34 | 1.66 | 2.21 | 2.61 |
+| PAE at P1dB (%) | 24.3 | 23.4 | 22.6 | 21.8 | 21.0 | 20.4 | 19.7 |
 
 The 4-symbol OFDM record through the model of tt (model): spectrum of the input and the output, and the output constellation after the best-fit complex gain:
 

@@ -177,6 +177,8 @@ From the sign-off run of commit e27604a, the model against the compression deck:
 
 The model reads small-signal gain 0.06 to 0.08 dB high at three corners, most likely because P1dB - 15 dB lies between its levels at -20 and -12 dB, where the class AB gain expansion bends, and AM-PM 0.12 to 0.14 degrees high, where its levels settle 3 ns against 10 ns in the sweep and it interpolates linearly between levels. The two causes were not separated.
 
+`make evm-long` on the tables of tt from the same run gives 1.01 % of EVM over 56 symbols, against 1.00 % over the 4 symbols of the sign-off.
+
 With the input networks' tuning swapped (the planted fault), the model's AM-PM at tt rose to 4.09 degrees in the sign-off's fault run, and its P1dB to 16.55 dBm.
 
 ## Ripple at the ends of the code range
