@@ -70,7 +70,7 @@ The datasheet (`doc/datasheet.md`) gives every figure per corner, the curves, th
 | Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.6729 | ns | ss_hot | 1.5201 | 2.6729 | met on the schematic |
 | AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 1.4627 | deg | tt | 1.4627 | 1.4627 | met on the schematic |
 
-The stretch row ampm_1deg (1.34 degrees at tt) gates nothing, and the stretch row evm (1.00 % at tt, model) is met. Every AM-PM figure carries about 0.3 degrees of numerical uncertainty from the simulator's time step (`doc/design_notes.md`). The crossing corners (fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
+The same run on the final commit gave the identical table in 36.0 minutes instead of 26.5, on a slower pass of the same machine, so CI's 30-minute aim holds only on the faster one (`doc/cpu.md`). The stretch row ampm_1deg (1.34 degrees at tt) gates nothing, and the stretch row evm (1.00 % at tt, model) is met. Every AM-PM figure carries about 0.3 degrees of numerical uncertainty from the simulator's time step (`doc/design_notes.md`). The crossing corners (fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
 
 ## Use
 
