@@ -7,9 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from measure import MeasureError
-
-ROOT = Path(__file__).resolve().parents[1]
-SOURCE_OHM = 50.0
+from measure.model import SOURCE_OHM
 
 # Sources move to a step's values over one ramp, well under a period's worth of settling.
 RAMP = 20e-12
