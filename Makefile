@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anistak.toml
 
-.PHONY: deps test tt model signoff combiner-z layout layout-pictures crossings band evm-long datasheet
+.PHONY: deps test tt model signoff combiner-z qco-artefact layout layout-pictures crossings band evm-long datasheet
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -11,8 +11,8 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# whole PA at typical: one tone, then the 28 GHz compression sweep
-tt: deps
+# whole PA at typical: one tone, then the 28 GHz compression sweep, on the drawn cells
+tt: deps layout
 	signoff sim $(CONFIG) tone --corner tt
 	signoff sim $(CONFIG) compression --corner tt --at freq=28e9
 
@@ -45,6 +45,13 @@ combiner-z:
 	cd build/combiner_z && sed 's#\.\./circuits/#$(CURDIR)/circuits/#' $(CURDIR)/benches/combiner_z.sp > deck.sp && \
 	  printf '%s\n' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ' > models.sp && \
 	  sed -i '1a .include models.sp' deck.sp && ngspice -b deck.sp | sed -n '/^r  Re/,/^0.6 /p'
+
+# one npn13G2 in quasi-saturation: collector phase against the step cap, with the kit's qco and with qco = 0
+qco-artefact:
+	mkdir -p build/qco_artefact
+	cp benches/qco_artefact.sp build/qco_artefact/
+	printf '%s\n' '.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ' > build/qco_artefact/models.sp
+	cd build/qco_artefact && ngspice -b qco_artefact.sp > run.log 2>&1 && grep '^pass' run.log
 
 # each block's shortest bench at the crossing corners, once outside CI
 crossings:

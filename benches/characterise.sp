@@ -4,11 +4,18 @@
 .param freq=28e9 vdd=2.5 vdig=1.2 code=8
 .option klu
 
+* Trapezoidal integration with the schedule's step cap: AM-PM agrees within 0.1 deg with runs at
+* 0.1 ps (design notes, "AM-PM against the simulator's time step"), where gear at that cap does not.
+.option method=trap
+
 * schedule
 * schedule.sp is written into the run folder by the model bench. It holds vdrive (peak source
 * voltage on node drive), vphase (auxiliary phase in degrees on node phase), vpush (supply step in
-* volts on node push) and the params record_start and stop.
+* volts on node push) and the params record_start, stop and step_cap.
 .include schedule.sp
+
+* qco = 0 on every npn13G2 model, written by the bench before the run
+.include epi_charge.sp
 
 * supply, bias and code
 vsupply supply_dc 0 dc {vdd}
@@ -24,7 +31,7 @@ rload out 0 50
 
 xpa in_main in_aux out vcc 0 iref_main iref_aux code3 code2 code1 code0 anistak
 
-.tran 0.25p {stop} {record_start} 0.75p
+.tran 0.25p {stop} {record_start} {step_cap}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.staircase import Run, Schedule, Step, corner_params, drive  # noqa: E402
+from benches.staircase import STEP_CAP, Run, Schedule, Step, corner_params, drive  # noqa: E402
 from measure import MeasureError, print_figures  # noqa: E402
 from measure.compression import p1db_prescan, read_levels, sweep_figures, sweep_grid  # noqa: E402
 
@@ -15,11 +15,16 @@ DECK = ROOT / "benches" / "sweep.sp"
 RECORD = "tone.txt"
 PERIODS = 10
 DEVICES = ("main_ce", "main_cb", "aux_ce", "aux_cb")
+COMMON_BASE = ("main_cb", "aux_cb")
 
 # Pre-scan: the small-signal reference, then 3 dB steps up past any corner's 1 dB point
 PRESCAN_LEVELS_DBM = (-25.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
 PRESCAN_FIRST_SETTLE = 3e-9
 PRESCAN_SETTLE = 1.5e-9
+
+# The pre-scan only places the sweep's grid, which spans 15 dB below to 1.5 dB above its 1 dB
+# point, so it runs on a coarser step than the figures.
+PRESCAN_STEP_CAP = 1.0e-12
 
 # Sweep: each level settles 10 ns from the one below. The self-heating tail (about 5 ns)
 # still moves the phase by 0.35 degrees 3 ns after a 3 dB step in the class AB region at
@@ -32,11 +37,12 @@ REFERENCE_UPPER = 4
 REFERENCE_FIRST_SETTLE = 20e-9
 
 
-def start_staircase(folder, levels, first_settle, settle, freq, params):
+def start_staircase(folder, levels, first_settle, settle, freq, params, step_cap=STEP_CAP):
     """Start one stepped run of the sweep deck; the run and each level's window end."""
     steps = [Step(pavail, first_settle if index == 0 else settle) for index, pavail in enumerate(levels)]
     schedule = Schedule(steps, freq, PERIODS)
-    return Run(folder, DECK, params, schedule, [("vdrive", "drive", drive)], RECORD), list(zip(levels, schedule.ends))
+    run = Run(folder, DECK, params, schedule, [("vdrive", "drive", drive)], RECORD, step_cap)
+    return run, list(zip(levels, schedule.ends))
 
 
 def levels_of(started, freq):
@@ -50,7 +56,9 @@ def levels_of(started, freq):
 
 def prescan(work, freq, params):
     """Available power per input at 1 dB compression, roughly."""
-    started = start_staircase(work / "prescan", PRESCAN_LEVELS_DBM, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq, params)
+    started = start_staircase(
+        work / "prescan", PRESCAN_LEVELS_DBM, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq, params, PRESCAN_STEP_CAP
+    )
     levels = levels_of([started], freq)
     for level in levels:
         print(f"* prescan {level.pavail_dbm:.2f} dBm: gain {level.gain_db:.3f} dB", file=sys.stderr)
@@ -89,7 +97,10 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print_figures(figures.figures)
+    # The common-base bases sit behind the divider's 1.6 kohm at DC, so a base current that
+    # reverses under drive (avalanche) would lift them; the least of both branches is held positive.
+    base = [figures.figures[f"{level}ib_{device}_ua"] for level in ("", "top_") for device in COMMON_BASE]
+    print_figures(dict(figures.figures, ib_cb_least_ua=min(base)))
     print(f"* vcb_peak_device: {figures.worst_device}")
     return 0
 
