@@ -31,7 +31,7 @@ SIGNAL_COLUMNS = (
     "i_aux",
     "v_coll_main",
 )
-STRESS_PREFIXES = ("vcb_", "vce_", "vbe_")
+STRESS_PREFIXES = ("vcb_", "vce_", "vbe_", "ib_")
 
 
 def dbm(power_w):
@@ -66,6 +66,7 @@ class LevelFigures:
     vcb_peak_v: dict
     vce_peak_v: dict = field(default_factory=dict)
     vbe_reverse_peak_v: dict = field(default_factory=dict)
+    ib_dc_a: dict = field(default_factory=dict)
 
     @property
     def pin_w(self):
@@ -109,15 +110,16 @@ def measure_level(
 
     The level's window is the last whole periods before end, or before the record's end.
 
-    With devices, each of them needs its vcb_, vce_ and vbe_ column. Without, the devices are
-    those of the vcb_ and vce_ columns, and vbe_ columns, where there are any, must cover them.
+    With devices, each of them needs its vcb_, vce_, vbe_ and ib_ (base current) column. Without,
+    the devices are those of the vcb_ and vce_ columns, and vbe_ and ib_ columns, where there are
+    any, must cover them.
     """
     missing = [name for name in SIGNAL_COLUMNS + required_columns(devices) if name not in signals]
     if missing:
         raise MeasureError(f"missing column(s) {', '.join(missing)}")
     if not rload > 0:
         raise MeasureError(f"load resistance {rload} ohm is not positive")
-    vcb, vce, vbe = _stress_columns(signals, devices)
+    vcb, vce, vbe, base = _stress_columns(signals, devices)
     window = Window(time, freq, periods, points_per_period, end)
 
     # Output and phase
@@ -145,6 +147,7 @@ def measure_level(
         vcb_peak_v={device: window.maximum(values) for device, values in vcb.items()},
         vce_peak_v={device: window.maximum(values) for device, values in vce.items()},
         vbe_reverse_peak_v={device: -window.minimum(values) for device, values in vbe.items()},
+        ib_dc_a={device: window.mean(values) for device, values in base.items()},
     )
 
 
@@ -195,15 +198,17 @@ def _stress_columns(signals, devices):
     vcb = _device_columns(signals, "vcb_", devices)
     vce = _device_columns(signals, "vce_", devices)
     vbe = _device_columns(signals, "vbe_", devices, required=False)
+    base = _device_columns(signals, "ib_", devices, required=False)
 
-    # A record with base-emitter columns gets the stress table, so every device needs all three.
-    if vbe:
-        every = sorted(set(vcb) | set(vce) | set(vbe))
-        columns = dict(zip(STRESS_PREFIXES, (vcb, vce, vbe)))
+    # A record with base-emitter or base-current columns gets the stress table, so every device
+    # needs all of its columns.
+    if vbe or base:
+        every = sorted(set(vcb) | set(vce) | set(vbe) | set(base))
+        columns = dict(zip(STRESS_PREFIXES, (vcb, vce, vbe, base)))
         missing = [prefix + device for device in every for prefix in STRESS_PREFIXES if device not in columns[prefix]]
         if missing:
             raise MeasureError(f"missing column(s) {', '.join(missing)}")
-    return vcb, vce, vbe
+    return vcb, vce, vbe, base
 
 
 def compression_crossing(pin_dbm, gains_db, reference_db):
@@ -300,8 +305,31 @@ def ampm_deg(pout_dbm, phase_deg, op1db_dbm):
 
     ends = np.interp([low, high], pout_dbm, phase_deg)
     inside = phase_deg[(pout_dbm > low) & (pout_dbm < high)]
-    phases = np.concatenate((ends, inside))
+    phases = np.concatenate((ends, inside, _turning_points(pout_dbm, phase_deg, low, high)))
     return float(phases.max() - phases.min())
+
+
+def _turning_points(pout_dbm, phase_deg, low, high):
+    """Phase at each turn of the curve between levels, from a parabola through the turning level
+    and its two neighbours, where its vertex lies between them and inside the range.
+
+    The levels lie 1 to 4 dB apart where the phase turns over in back-off, so the largest sampled
+    phase can miss the peak by a few hundredths of a degree, and a grid moved by half a step by
+    more.
+    """
+    turns = []
+    for k in range(1, pout_dbm.size - 1):
+        left, right = phase_deg[k] - phase_deg[k - 1], phase_deg[k + 1] - phase_deg[k]
+        if left * right >= 0.0:
+            continue
+        curve, slope, _ = np.polyfit(pout_dbm[k - 1 : k + 2] - pout_dbm[k], phase_deg[k - 1 : k + 2], 2)
+        if curve == 0.0:
+            continue
+        vertex = -slope / (2.0 * curve)
+        at = pout_dbm[k] + vertex
+        if pout_dbm[k - 1] < at < pout_dbm[k + 1] and low < at < high:
+            turns.append(np.polyval([curve, slope, phase_deg[k]], vertex))
+    return np.array(turns)
 
 
 def sweep_figures(levels):
@@ -311,11 +339,13 @@ def sweep_figures(levels):
     vcb_devices = list(levels[0].vcb_peak_v)
     vce_devices = list(levels[0].vce_min_v)
     stress_devices = list(levels[0].vbe_reverse_peak_v)
+    base_devices = list(levels[0].ib_dc_a)
     for level in levels:
         if (
             set(level.vcb_peak_v) != set(vcb_devices)
             or set(level.vce_min_v) != set(vce_devices)
             or set(level.vbe_reverse_peak_v) != set(stress_devices)
+            or set(level.ib_dc_a) != set(base_devices)
         ):
             raise MeasureError(f"the level at {level.pavail_dbm:g} dBm has other devices than the lowest level")
         if not set(stress_devices) <= set(level.vcb_peak_v) & set(level.vce_peak_v):
@@ -372,10 +402,14 @@ def sweep_figures(levels):
         figures[f"vbe_reverse_peak_{device}_v"] = _between(
             below.vbe_reverse_peak_v[device], above.vbe_reverse_peak_v[device], fraction
         )
+    for device in base_devices:
+        figures[f"ib_{device}_ua"] = 1e6 * _between(below.ib_dc_a[device], above.ib_dc_a[device], fraction)
     for device in stress_devices:
         figures[f"top_vcb_peak_{device}_v"] = top.vcb_peak_v[device]
         figures[f"top_vce_peak_{device}_v"] = top.vce_peak_v[device]
         figures[f"top_vbe_reverse_peak_{device}_v"] = top.vbe_reverse_peak_v[device]
+    for device in base_devices:
+        figures[f"top_ib_{device}_ua"] = 1e6 * top.ib_dc_a[device]
 
     # Levels
     for index, level in enumerate(levels):

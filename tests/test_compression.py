@@ -7,6 +7,7 @@ import pytest
 from measure import MeasureError
 from measure.compression import (
     SWEEP_OFFSETS_DB,
+    ampm_deg,
     measure_level,
     p1db_prescan,
     pae_pct,
@@ -167,8 +168,38 @@ def test_ampm_across_the_phase_wrap():
 
 @pytest.mark.parametrize("bump", [3.0, -3.0])
 def test_ampm_counts_levels_inside_range(bump):
+    # A lone level off the line turns the curve there, so the parabola through it and its
+    # neighbours (x0, 0), (x1, bump), (x2, 0) has its vertex of bump (x2 - x0)^2 / (4 (x1 - x0) (x2 - x1)).
     phases = [0.0, 0.0, 0.0, bump, 0.0, 0.0, 0.0, 0.0]
-    assert sweep(RappPA(), phases=phases).figures["ampm_deg"] == pytest.approx(3.0, abs=1e-9)
+    figures = sweep(RappPA(), phases=phases).figures
+    x0, x1, x2 = (figures[f"level{k}_pout_dbm"] for k in (2, 3, 4))
+    vertex = 3.0 * (x2 - x0) ** 2 / (4.0 * (x1 - x0) * (x2 - x1))
+    assert vertex > 3.0
+    assert figures["ampm_deg"] == pytest.approx(vertex, abs=1e-9)
+
+
+# Levels whose window ends fall on levels, so only the turn between levels is estimated
+TURN_POUT_DBM = np.array([0.0, 4.0, 7.0, 10.0, 12.0, 13.0, 14.0, 15.0])
+TURN_OP1DB_DBM = 14.0
+
+
+@pytest.mark.parametrize("turn_dbm", [8.2, 9.0])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_ampm_reads_a_turn_between_levels(turn_dbm, sign):
+    # Parabolic phase with its turn between two levels: the largest sampled level misses it
+    # by more than 0.05 deg, and the reading must hold it within 0.02 deg.
+    phase = sign * (1.0 - 0.05 * (TURN_POUT_DBM - turn_dbm) ** 2)
+    window = np.linspace(4.0, TURN_OP1DB_DBM, 10001)
+    exact = np.ptp(sign * (1.0 - 0.05 * (window - turn_dbm) ** 2))
+    sampled = np.ptp(phase[1:7])
+    assert exact - sampled > 0.05
+    assert ampm_deg(TURN_POUT_DBM, phase, TURN_OP1DB_DBM) == pytest.approx(exact, abs=0.02)
+
+
+def test_ampm_turn_past_p1db_is_not_taken():
+    # The curve turns at 14.4 dBm, past P1dB, so the range ends on the level at P1dB itself.
+    phase = -0.5 * (TURN_POUT_DBM - 14.4) ** 2
+    assert ampm_deg(TURN_POUT_DBM, phase, TURN_OP1DB_DBM) == pytest.approx(phase[6] - phase[1], abs=1e-9)
 
 
 def test_ampm_level_below_range_counts_through_interpolation():
@@ -248,11 +279,14 @@ def test_devices_must_match_across_levels():
 
 # Device stress table
 
-def with_vbe(time, signals, reverse_peak_v):
-    """vbe_ columns swinging 1.2 V about 0.8 V, clipped on the reverse side at the given peak."""
+def with_vbe(time, signals, reverse_peak_v, base_current_a=None):
+    """vbe_ columns swinging 1.2 V about 0.8 V, clipped on the reverse side at the given peak, and
+    ib_ columns with a 1 mA swing about the given DC base current (50 uA unless given)."""
     wt = 2.0 * math.pi * FREQ * time
     for device, peak in reverse_peak_v.items():
         signals[f"vbe_{device}"] = np.maximum(0.8 - 1.2 * np.cos(wt), -peak)
+        dc = 50e-6 if base_current_a is None else base_current_a[device]
+        signals[f"ib_{device}"] = dc + 1e-3 * np.cos(wt + 0.3)
     return signals
 
 
@@ -267,12 +301,35 @@ def test_reverse_vbe_peak_per_device(reverse):
     assert level.vbe_reverse_peak_v == pytest.approx(reverse, abs=1e-12)
 
 
+@pytest.mark.parametrize(
+    "base_current_a", [{"q_main": 40e-6, "q_aux": -15e-6}, {"q_aux": 40e-6, "q_main": -15e-6}]
+)
+def test_dc_base_current_per_device(base_current_a):
+    # The RF swing is 20 times the DC value, so a peak or a wrong column would show
+    pa = RappPA()
+    time, signals = pa.waveforms(pa.pavail_p1db_dbm)
+    signals = with_vbe(time, signals, {"q_main": 0.3, "q_aux": 0.2}, base_current_a)
+    level = measure_level(pa.pavail_p1db_dbm, time, signals, FREQ, devices=("q_main", "q_aux"))
+    assert level.ib_dc_a == pytest.approx(base_current_a, abs=1e-7)
+
+
+def test_missing_base_current_column_fails():
+    pa = RappPA()
+    time, signals = pa.waveforms(pa.pavail_p1db_dbm)
+    signals = with_vbe(time, signals, {"q_main": 0.3, "q_aux": 0.2})
+    del signals["ib_q_aux"]
+    with pytest.raises(MeasureError, match="missing column.*ib_q_aux"):
+        measure_level(pa.pavail_p1db_dbm, time, signals, FREQ)
+    with pytest.raises(MeasureError, match="missing column.*ib_q_aux"):
+        measure_level(pa.pavail_p1db_dbm, time, signals, FREQ, devices=("q_main", "q_aux"))
+
+
 @pytest.mark.parametrize("devices", [("main_cb", "aux_ce"), ("aux_ce", "main_cb")])
 def test_stress_at_p1db_and_top_level(devices):
-    # Each peak linear in input power, so the value at P1dB is exact
+    # Each peak and base current linear in input power, so the value at P1dB is exact
     lines = {
-        "main_cb": {"vcb": (0.10, 3.0), "vce": (0.03, 1.6), "vbe": (0.01, 0.2)},
-        "aux_ce": {"vcb": (0.05, 2.0), "vce": (0.04, 1.9), "vbe": (0.02, 0.4)},
+        "main_cb": {"vcb": (0.10, 3.0), "vce": (0.03, 1.6), "vbe": (0.01, 0.2), "ib": (-2e-6, 30e-6)},
+        "aux_ce": {"vcb": (0.05, 2.0), "vce": (0.04, 1.9), "vbe": (0.02, 0.4), "ib": (5e-6, 80e-6)},
     }
 
     def peaks(kind, pin_dbm):
@@ -288,6 +345,7 @@ def test_stress_at_p1db_and_top_level(devices):
                 vcb_peak_v=peaks("vcb", level.pin_dbm),
                 vce_peak_v=peaks("vce", level.pin_dbm),
                 vbe_reverse_peak_v=peaks("vbe", level.pin_dbm),
+                ib_dc_a=peaks("ib", level.pin_dbm),
             )
         )
     result = sweep_figures(levels)
@@ -301,6 +359,9 @@ def test_stress_at_p1db_and_top_level(devices):
         for device in devices:
             assert figures[f"{name}_{device}_v"] == pytest.approx(peaks(kind, pin_p1db)[device], abs=1e-9)
             assert figures[f"top_{name}_{device}_v"] == pytest.approx(peaks(kind, pin_top)[device], abs=1e-9)
+    for device in devices:
+        assert figures[f"ib_{device}_ua"] == pytest.approx(1e6 * peaks("ib", pin_p1db)[device], abs=1e-6)
+        assert figures[f"top_ib_{device}_ua"] == pytest.approx(1e6 * peaks("ib", pin_top)[device], abs=1e-6)
 
 
 @pytest.mark.parametrize(
