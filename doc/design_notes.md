@@ -144,17 +144,47 @@ A compression run now takes 10 to 13 minutes on the loaded machine of the sign-o
 
 ## AM-PM against the simulator's time step
 
-The transient benches cap ngspice's time step at 0.75 ps (48 points a period at 28 GHz), and gear integration with reltol 1e-4 sets the step below that most of the time. The same stepped sweep, on the same grid, header and extracted cells, run with other caps gave (scratch runs of the bench script, 10 ns a level):
+The first stepped sweeps capped ngspice's step at 0.75 ps with gear integration, and AM-PM moved by up to 0.45 degrees between caps of 0.35 and 1.5 ps without a trend. A finer study (W1 in the design review) showed that it does not converge at all: at ss_hot and 28 GHz the same deck read 2.84, 2.66, 3.87 and 5.35 degrees at 0.75, 0.25, 0.1 and 0.05 ps. The three lowest levels converged, and from the level where the cascodes reach a Vce of 0.2 to 0.3 V every halving of the step raised the phase by more.
 
-| Step cap | 26.5 GHz tt: gain_ss, AM-PM | 28 GHz ss_hot: gain_ss, AM-PM |
+The cause is in ngspice's VBIC, not in the circuit. `src/spicelib/devices/vbic/vbicload.c` in the ngspice sources integrates the extrinsic base-collector epi charge Qbcx into a conductance gbcx and a current cbcx, and then loads cbcx on the right-hand side between the nodes BI and CX without subtracting gbcx times Vbcx, as it does for every other charge. A converged step therefore carries a false current of about ag0 Cbcx Vbcx (ag0 is 2/h for trap and 1.5/h for gear), which grows as the step h shrinks. It only matters where that junction is forward biased, which is quasi-saturation. `benches/qco_artefact.sp` (`make qco-artefact`) shows it on one npn13G2 Nx=6 whose collector is driven down to 0.26 V at 28 GHz:
+
+| Step cap (ps) | Collector phase, kit's qco (deg) | Collector phase, qco = 0 (deg) |
 |---|---|---|
-| 0.35 ps | 11.737 dB, 2.25 deg | 7.824 dB, 2.43 deg |
-| 0.5 ps | 11.708 dB, 2.62 deg | 7.792 dB, 2.39 deg |
-| 0.75 ps (the benches) | 11.630 dB, 2.55 deg | 7.707 dB, 2.84 deg |
-| 1.0 ps | 11.567 dB, 2.28 deg | |
-| 1.5 ps | 11.557 dB, 2.32 deg | |
+| 0.75 | 38.77 | 38.33 |
+| 0.25 | 39.62 | 38.32 |
+| 0.1 | 41.30 | 38.34 |
+| 0.05 | 43.53 | 38.34 |
 
-The gain converges slowly as the step shrinks (0.1 dB between 0.75 and 0.35 ps), but AM-PM moves by up to 0.45 degrees without a trend, because each level's phase carries its own numerical error of a few tenths of a degree and AM-PM is a spread of eight phases. At 0.75 ps every AM-PM figure of the sign-off is therefore uncertain by about 0.3 degrees, the size of the margin at ss_hot (2.84 against 3). The finer caps did not read any corner above the limit in these two cases. Finding a setting whose AM-PM settles (trapezoidal integration, a tighter reltol, a finer cap, or a longer window) is still open, and the benches keep 0.75 ps so that every sign-off figure comes from one setting.
+The kit's qco is 1e-18 C, under 0.1 fF of Cbcx at 0.9 V of forward bias, so the charge itself is physically negligible. The stepped decks (compression sweep, model characterisation and reference) therefore set qco = 0 on every npn13G2 model at run time. `benches/staircase.py` asks ngspice for the expanded listing of the very deck it will run, takes the name of each npn13G2 model from it (one a device, for example `xpa.xcore.xmain.x8:npn13g2_nx_vbic`), and writes one `altermod NAME qco=0` a model into a control block that runs before the analysis. A run whose log shows an altermod that found no model fails. Nothing of the kit is copied or edited, and no other parameter changes. The epi_charge bench of the branch's own configuration (`signoff/branch.toml`) holds the charge negligible on the extracted branch. At nine bias points near its P1dB current (22 to 24 mA at tt, common-base Vce of 0.2 to 0.5 V, common-emitter Vce of 0.13 to 0.52 V) the forward and input transfers from 1 to 100 GHz move by at most 0.0015 dB and 0.0054 degrees at any corner when qco goes to 0, and the DC current does not move (rows epi_gain, epi_phase and epi_current, at most 0.01 dB, 0.05 degrees and 0.1 %).
+
+With qco = 0 the sweep converges. The table holds the sign-off's own sweeps of commit 846240c (same grid, header and extracted cells), rerun with qco = 0 at each cap and method: ss_hot at 28 GHz and tt at 26.5 GHz, the eight per-level phases and AM-PM.
+
+| Case, method, cap (ps) | Phases of levels 0 to 7 (deg) | AM-PM (deg) | gain_ss (dB) | op1db (dBm) | CPU (s) |
+|---|---|---|---|---|---|
+| ss_hot 28 GHz, gear, 0.75 | 113.85 115.88 117.20 117.02 117.20 117.22 117.04 116.71 | 1.974 | 7.707 | 14.707 | 206 |
+| ss_hot 28 GHz, gear, 0.5 | 114.86 116.83 118.06 117.62 117.66 117.59 117.37 117.01 | 1.888 | 7.792 | 14.668 | 238 |
+| ss_hot 28 GHz, gear, 0.25 | 115.50 117.45 118.63 118.15 118.10 118.01 117.77 117.40 | 1.854 | 7.838 | 14.662 | 398 |
+| ss_hot 28 GHz, gear, 0.1 | 115.68 117.61 118.74 118.30 118.25 118.16 117.92 117.54 | 1.815 | 7.859 | 14.656 | 867 |
+| ss_hot 28 GHz, trap, 1.5 | 114.22 116.29 117.64 117.48 117.63 117.62 117.46 117.12 | 2.020 | 7.736 | 14.690 | 112 |
+| ss_hot 28 GHz, trap, 1.0 | 114.84 116.81 118.04 117.70 117.75 117.70 117.49 117.18 | 1.894 | 7.784 | 14.662 | 100 |
+| ss_hot 28 GHz, trap, 0.75 (kept) | 115.22 117.18 118.38 117.92 117.92 117.85 117.63 117.27 | 1.873 | 7.814 | 14.653 | 161 |
+| ss_hot 28 GHz, trap, 0.5 | 115.50 117.45 118.61 118.14 118.13 118.07 117.83 117.46 | 1.843 | 7.836 | 14.652 | 221 |
+| ss_hot 28 GHz, trap, 0.25 | 115.66 117.61 118.77 118.26 118.20 118.10 117.85 117.51 | 1.834 | 7.848 | 14.663 | 280 |
+| ss_hot 28 GHz, trap, 0.1 | 115.71 117.62 118.75 118.29 118.22 118.12 117.88 117.51 | 1.799 | 7.864 | 14.660 | 892 |
+| tt 26.5 GHz, gear, 0.75 | 148.61 149.22 149.58 147.32 146.29 145.57 144.81 144.28 | 4.124 | 11.630 | 13.684 | 199 |
+| tt 26.5 GHz, gear, 0.5 | 149.68 150.28 150.45 147.93 146.77 146.01 145.22 144.63 | 4.366 | 11.708 | 13.533 | 231 |
+| tt 26.5 GHz, gear, 0.25 | 150.34 150.93 151.03 148.40 147.23 146.35 145.48 144.88 | 4.464 | 11.751 | 13.415 | 391 |
+| tt 26.5 GHz, gear, 0.1 | 150.52 151.07 151.02 148.47 147.27 146.43 145.59 144.97 | 4.371 | 11.764 | 13.355 | 836 |
+| tt 26.5 GHz, trap, 1.5 | 148.81 149.49 149.94 147.75 146.68 145.90 145.20 144.69 | 4.090 | 11.644 | 13.629 | 112 |
+| tt 26.5 GHz, trap, 1.0 | 149.66 150.25 150.43 147.94 146.83 146.10 145.28 144.73 | 4.271 | 11.701 | 13.539 | 101 |
+| tt 26.5 GHz, trap, 0.75 (kept) | 150.06 150.64 150.76 148.23 147.04 146.23 145.29 144.82 | 4.393 | 11.728 | 13.469 | 164 |
+| tt 26.5 GHz, trap, 0.5 | 150.34 150.93 151.02 148.39 147.18 146.38 145.63 145.00 | 4.442 | 11.748 | 13.422 | 205 |
+| tt 26.5 GHz, trap, 0.25 | 150.51 151.09 151.14 148.48 147.31 146.45 145.58 144.76 | 4.447 | 11.760 | 13.385 | 278 |
+| tt 26.5 GHz, trap, 0.1 | 150.54 151.09 150.98 148.41 147.20 146.35 145.50 144.84 | 4.404 | 11.767 | 13.286 | 851 |
+
+CPU is each ngspice run's user time on the 8-core machine with seven other runs beside it, so the figures compare with each other only. The finest runs, gear and trap at 0.1 ps, agree within 0.016 degrees at ss_hot and 0.033 at tt 26.5 GHz. Trapezoidal integration at 0.75 ps is the coarsest setting within 0.1 degrees of both: 0.074 and 0.058 degrees above them at ss_hot, and 0.011 below and 0.022 above at tt 26.5 GHz. At 1.0 ps tt 26.5 GHz reads 0.10 to 0.13 degrees low, and gear at 0.75 ps misses by 0.16 and 0.28 degrees. Trap also takes longer steps than gear at the same cap, so the kept setting costs about 0.8 times the CPU of the old one. The benches run it (`.option method=trap` in the stepped decks over the global gear, and a 0.75 ps cap), and the pre-scan, which only places the grid, runs at 1.0 ps. Output P1dB converges more slowly than AM-PM at 26.5 GHz (13.47 dBm at the kept setting against 13.29 to 13.36 dBm at 0.1 ps), which the P1dB rows can afford.
+
+Two things follow for the figures. Every AM-PM figure signed off before this change rested on the artefact, which held the phase up over the top levels, so the circuit was tuned on it (next note). And the grid itself moves AM-PM by a few tenths of a degree: the same circuit read 4.39 degrees at tt 26.5 GHz on the old run's grid and 4.69 degrees on the grid of the new pre-scan, because the phase is interpolated between levels 1 to 4 dB apart where it bends.
 
 ## The real-number model
 
