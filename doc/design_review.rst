@@ -10,7 +10,10 @@ that review read an intermediate version (65 ohm and 0.72 pF on the main branch,
 a separate auxiliary cell), and the rows say where the kept circuit differs. The model bench,
 the real-number model and the stepped compression sweep went to another fresh reviewer
 (M1 to M9), who read the first committed version and one model run at typical. N1 came
-from a convergence check of the simulator settings. The table
+from a convergence check of the simulator settings. A review of the drawn core, the model
+and the datasheet gave W1 to W5. The choice that answers W1 (qco = 0 in the stepped benches,
+trapezoidal integration at 0.75 ps) went to one more fresh reviewer, who ran the
+sign-off's own decks against it (Q1 to Q3). The table
 keeps every case with its severity, the fix (or the reason for none) and the test or run of
 this project that covers it. Where that run has not been made yet, the row says so.
 
@@ -376,6 +379,74 @@ this project that covers it. Where that run has not been made yet, the row says 
        without a trend, so the 0.75 ps of the benches leaves about 0.3 degrees of numerical
        uncertainty, as much as the margin at ss_hot.
      - major
-     - Not fixed. The benches keep 0.75 ps; a setting whose AM-PM settles is open work.
-     - Table in ``doc/design_notes.md`` (scratch runs of the bench script, extracted cells).
-
+     - Fixed with W1: the drift came from the epi-charge artefact, and with qco = 0 the
+       sweep converges.
+     - Convergence tables in ``doc/design_notes.md``.
+   * - W1
+     - AM-PM did not converge with the time step: ss_hot at 28 GHz read 2.84 to 5.35 degrees
+       for caps of 0.75 to 0.05 ps. ngspice's VBIC loads the extrinsic base-collector epi
+       charge with a false current that grows as 1/h under forward bias (quasi-saturation), so
+       the earlier AM-PM passes and the tuning rested on it.
+     - serious
+     - The stepped benches set qco = 0 on every npn13G2 model that ngspice builds (altermod
+       at run time, names from ngspice's own listing) and integrate trapezoidally at 0.75 ps,
+       the coarsest setting within 0.1 degrees of 0.1 ps runs. The circuit was retuned on the
+       converged figure (design notes, "AM-PM on the converged sweep").
+     - ``benches/qco_artefact.sp`` (``make qco-artefact``); rows ``epi_gain``, ``epi_phase``
+       and ``epi_current`` of ``signoff/branch.toml`` (bench ``epi_charge``, extracted branch,
+       every corner); convergence tables in ``doc/design_notes.md``; rows ``ampm`` and
+       ``ampm_band``.
+   * - W2
+     - n257 is used at every corner, but only tt held the band edges; on the first
+       converged runs ss_hot read 3.14 degrees at 29.5 GHz, ss_cold 3.17 and ff_cold 3.95 at
+       26.5 GHz.
+     - serious
+     - Project row ``ampm_band_corners`` (26.5 and 29.5 GHz at ss_hot, ss_cold, ff_cold).
+       Three attempts are recorded in the design notes; the edges still missed stand in
+       ``signoff/pending`` with their best figures.
+     - ``compression`` bench at both edges of every corner in the sign-off.
+   * - W3
+     - CI's CPU could not grow, and W2 adds six compression runs a sign-off.
+     - major
+     - Trapezoidal integration costs about 0.8 times the CPU of gear at the same cap, and the
+       pre-scans run at 1.0 ps. The whole ``.ci/run`` is timed beside 846240c's in
+       ``doc/cpu.md``, which says where the ratio stands.
+     - ``doc/cpu.md``.
+   * - W4
+     - ``make tt`` in a fresh clone stopped because the drawn cells did not exist yet.
+     - minor
+     - ``make tt`` draws the cells first.
+     - The README's two commands in a fresh clone with an empty HOME (closing record).
+   * - W5
+     - No run showed the common-base devices' DC base current, which the datasheet's BVcer
+       argument relies on; the base sits behind about 1.6 kohm at DC.
+     - minor
+     - The compression bench prints each device's DC base current at P1dB and at the top
+       level, and ``ib_cb_least_ua`` for both common-base devices. It reverses at ff_cold,
+       where beta is highest and avalanche strongest; the row stands in pending.
+     - Project row ``cb_base_current`` (28 GHz, every corner).
+   * - Q1
+     - AM-PM read only the sampled levels, so a phase peak between two levels of the eight
+       was read low: moving the grid by 0.9 dB moved tt 26.5 GHz from 4.39 to 4.69 degrees,
+       and a fine grid put the tt 28 GHz peak 0.03 degrees above the sampled one.
+     - serious
+     - The specification fixes eight levels, so the measurement reads each turn of the
+       phase between levels from the parabola through the turning level and its neighbours.
+       On the same two grids tt 26.5 GHz now reads 5.06 and 5.09 degrees.
+     - ``tests/test_compression.py`` (a parabolic turn between levels read within 0.02
+       degrees, on either side of a level, as a maximum and a minimum).
+   * - Q2
+     - Trap at 0.75 ps had not been checked at tt and 28 GHz, the case with least margin,
+       and short runs there read 0.13 to 0.3 degrees under 0.1 ps runs.
+     - serious
+     - The convergence table was rerun on the retuned circuit with tt at 28 GHz and ss_cold
+       at 28 GHz added (design notes).
+     - Convergence tables in ``doc/design_notes.md``.
+   * - Q3
+     - The epi-charge grid stopped at 0.2 V of common-base Vce, above the 0.06 to 0.15 V
+       that the cascodes reach at the top levels, and the current row could not fail.
+     - minor
+     - The grid now runs from 0.04 to 0.5 V on both devices at about 25 and 50 mA, and the
+       bench fails unless ngspice's own model table shows qco = 0 on every model of the
+       zero run and the kit's value on every model of the other.
+     - Bench ``epi_charge`` of ``signoff/branch.toml``; ``tests/test_epi_charge.py``.

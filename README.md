@@ -23,9 +23,9 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 | bias_mirror | iref bias sense vcc gnd | Main beta-helper mirror, two reference instances (ratio 18) between end dummies, rppd and cap_cmim filter with the capacitor on the pin side. Drawn |
 | bias_mirror_aux | iref bias sense vcc gnd | Auxiliary beta-helper mirror, three reference instances (ratio 12) between end dummies, a faster filter. Drawn |
 | aux_dac | iref iout code3 code2 code1 code0 vcc gnd | Four-bit binary-weighted npn13G2 current DAC with one always-on LSB in a common-centroid row, folded to the auxiliary mirror by an npn13G2 cascode and an hv PMOS mirror. Drawn |
-| cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.78 of vcc, one rppd feed and one cap_cmim for each branch |
+| cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.82 of vcc, one rppd feed and one cap_cmim for each branch |
 | input_match | rf bias base gnd | 1:1 transformer model (110 pH, k = 0.75, Q of 12) with cap_cmim tuning |
-| combiner | main aux vcc out gnd | T3 (199 pH primary, 400 pH secondary) and T4 (199 pH), k = 0.75, the inverter (Z0 = 35 ohm) and tuning, all coils with Q of 12 |
+| combiner | main aux vcc out gnd | T3 (210 pH primary, 500 pH secondary) and T4 (199 pH), k = 0.75, the inverter (Z0 = 35 ohm) and tuning, all coils with Q of 12 |
 | supply_decap | vcc gnd | 22.5 pF of cap_cmim, two thirds of it behind 12 ohm to damp the bond-wire resonance |
 
 `circuits/anistak.sp` is the top. It wraps `anistak_core`, which brings out each mirror's output apart from its cold end and each cascode base, so that the loop and kick testbenches probe the very netlist of the top.
@@ -76,10 +76,10 @@ The same run on the final commit gave the identical table in 36.0 minutes instea
 
 Two commands do all the set-up and runs on a fresh machine, from the project's root:
 
-    make tt      # the whole PA at typical: one tone, then the 28 GHz compression sweep
+    make tt      # draws the cells, then the whole PA at typical: one tone and the 28 GHz compression sweep
     make test    # the measurement code's tests
 
-`make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners and writes `doc/crossings.md`, and `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio. For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
+`make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners and writes `doc/crossings.md`, and `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio, and `make qco-artefact` shows the simulator's epi-charge artefact on one npn13G2 (design notes, "AM-PM against the simulator's time step"). For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
 
 The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, Verilator 5 for the real-number model, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `.ci/run` installs make and Verilator from the distribution where they are missing. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
 
