@@ -426,15 +426,17 @@ this project that covers it. Where that run has not been made yet, the row says 
        where beta is highest and avalanche strongest; the row stands in pending.
      - Project row ``cb_base_current`` (28 GHz, every corner).
    * - Q1
-     - AM-PM read only the sampled levels, so a phase peak between two levels of the eight
-       was read low: moving the grid by 0.9 dB moved tt 26.5 GHz from 4.39 to 4.69 degrees,
-       and a fine grid put the tt 28 GHz peak 0.03 degrees above the sampled one.
+     - AM-PM is read from the sampled levels, so a phase peak between two of the eight is
+       read low: moving the grid by 0.9 dB moved tt 26.5 GHz from 4.39 to 4.69 degrees on the
+       circuit of 846240c, and a fine grid put the tt 28 GHz peak 0.03 degrees above the
+       sampled one.
      - serious
-     - The specification fixes eight levels, so the measurement reads each turn of the
-       phase between levels from the parabola through the turning level and its neighbours.
-       On the same two grids tt 26.5 GHz now reads 5.06 and 5.09 degrees.
-     - ``tests/test_compression.py`` (a parabolic turn between levels read within 0.02
-       degrees, on either side of a level, as a maximum and a minimum).
+     - Not fixed. The specification fixes one eight-level sweep a corner. A parabola through
+       the highest level and its neighbours overshot next to the steep fall before P1dB
+       (4.42 to 5.22 degrees on one grid from one step cap to the next) and was dropped.
+       The kept circuit leaves 0.24 degrees or more on the specification's AM-PM rows, and
+       the datasheet states the grid's share of the uncertainty.
+     - Design notes, "AM-PM on the converged sweep".
    * - Q2
      - Trap at 0.75 ps had not been checked at tt and 28 GHz, the case with least margin,
        and short runs there read 0.13 to 0.3 degrees under 0.1 ps runs.

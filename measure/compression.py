@@ -305,31 +305,8 @@ def ampm_deg(pout_dbm, phase_deg, op1db_dbm):
 
     ends = np.interp([low, high], pout_dbm, phase_deg)
     inside = phase_deg[(pout_dbm > low) & (pout_dbm < high)]
-    phases = np.concatenate((ends, inside, _turning_points(pout_dbm, phase_deg, low, high)))
+    phases = np.concatenate((ends, inside))
     return float(phases.max() - phases.min())
-
-
-def _turning_points(pout_dbm, phase_deg, low, high):
-    """Phase at each turn of the curve between levels, from a parabola through the turning level
-    and its two neighbours, where its vertex lies between them and inside the range.
-
-    The levels lie 1 to 4 dB apart where the phase turns over in back-off, so the largest sampled
-    phase can miss the peak by a few hundredths of a degree, and a grid moved by half a step by
-    more.
-    """
-    turns = []
-    for k in range(1, pout_dbm.size - 1):
-        left, right = phase_deg[k] - phase_deg[k - 1], phase_deg[k + 1] - phase_deg[k]
-        if left * right >= 0.0:
-            continue
-        curve, slope, _ = np.polyfit(pout_dbm[k - 1 : k + 2] - pout_dbm[k], phase_deg[k - 1 : k + 2], 2)
-        if curve == 0.0:
-            continue
-        vertex = -slope / (2.0 * curve)
-        at = pout_dbm[k] + vertex
-        if pout_dbm[k - 1] < at < pout_dbm[k + 1] and low < at < high:
-            turns.append(np.polyval([curve, slope, phase_deg[k]], vertex))
-    return np.array(turns)
 
 
 def sweep_figures(levels):

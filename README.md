@@ -83,6 +83,10 @@ Two commands do all the set-up and runs on a fresh machine, from the project's r
 
 The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, Verilator 5 for the real-number model, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `.ci/run` installs make and Verilator from the distribution where they are missing. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
 
+## Transient settings
+
+ngspice 45 loads VBIC's extrinsic base-collector epi charge with a false current that grows as the time step shrinks wherever that junction is forward biased, which the cascodes are near P1dB. The stepped decks of the compression and model benches therefore set qco = 0 on every npn13G2 model that ngspice builds, by `altermod` before the analysis, with the names taken from ngspice's own listing of the deck (`benches/staircase.py`), and they integrate trapezoidally with a 0.75 ps step cap. That setting is the coarsest whose AM-PM agrees within 0.1 degrees with 0.1 ps runs (design notes, "AM-PM against the simulator's time step"). The epi_charge bench of the branch's own configuration holds the charge negligible on the extracted branch in DC and AC from 1 to 100 GHz at every corner, and `make qco-artefact` shows the artefact on one device. The tone, stability, ripple, loop and kick benches keep the kit's model card and gear integration, since none of them drives a device into quasi-saturation.
+
 ## Model and planted faults
 
 `model/anistak.sv` is a real-number model on complex envelopes: AM-AM and AM-PM tables indexed by the drive and by the phase offset between the two inputs, with a linear supply-pushing term (datasheet, "Real-number model"). The model bench (`benches/model.py`) characterises the transistors at each corner in one stepped transient with the auxiliary phase stepped inside each settled level, writes the tables, builds the model under Verilator and runs a tone sweep and a 100 MHz 64-QAM OFDM record through it. Its reference P1dB comes from the compression bench's own deck at the same corner, never from the characterisation run.

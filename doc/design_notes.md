@@ -188,36 +188,38 @@ Two things follow for the figures. Every AM-PM figure signed off before this cha
 
 ## AM-PM on the converged sweep
 
-With qco = 0, trap at 0.75 ps and turns between levels read from a parabola, the circuit of commit 846240c missed AM-PM at tt 26.5 GHz (5.06 degrees) and sat at the limit at tt 28 GHz (3.11), and the band edges of the other corners read up to 3.98 degrees. Every figure in this note comes from `signoff sim ... compression` runs of the bench as it is now (extracted branch, mirror and DAC cells, mid code), read with the AM-PM measurement as it is now. The phase curve has the same shape everywhere: it rises by 1 to 5 degrees between 15 and 5 dB below P1dB, while the auxiliary branch turns on and the main branch self-biases, and it falls over the top 3 dB, where the main cascode saturates. The fall wins at 26.5 GHz and the rise at 29.5 GHz, so every lever that helped one edge hurt the other. Single changes, on the circuit of 846240c (AM-PM in degrees, a dash where the case was not run):
+With qco = 0 and trap at 0.75 ps, the circuit of commit 846240c missed AM-PM at tt 26.5 GHz (4.69 degrees) and sat at the limit at tt 28 GHz (3.00), and the band edges of the other corners read up to 3.95 degrees. Every figure in this note comes from `signoff sim ... compression` runs of the bench as it is now (extracted branch, mirror and DAC cells, mid code). The phase curve has the same shape everywhere: it rises by 1 to 5 degrees between 15 and 5 dB below P1dB, while the auxiliary branch turns on and the main branch self-biases, and it falls over the top 3 dB, where the main cascode saturates. The fall wins at 26.5 GHz and the rise at 29.5 GHz, so every lever that helped one edge hurt the other. Single changes, on the circuit of 846240c (AM-PM in degrees, a dash where the case was not run):
 
 | Change | tt 26.5 | tt 28 | tt 29.5 | ss_hot 29.5 | ss_cold 26.5 |
 |---|---|---|---|---|---|
-| none | 5.06 | 3.11 | 2.28 | 3.14 | 3.22 |
-| auxiliary input secondary 1 to 4 um | 5.50 | 3.41 | - | 2.90 | 3.53 |
-| auxiliary input primary 4.5 to 6 um | 5.58 | 3.46 | - | 2.92 | 3.59 |
-| auxiliary input primary 4.5 to 3 um | 4.75 | - | - | 3.44 | - |
-| main input secondary 7 to 5 um | 5.55 | - | - | 2.67 | - |
-| main input secondary 7 to 9 um | 4.62 | - | - | 3.78 | - |
-| divider 0.78 to 0.74 | 5.08 | - | - | 3.42 | - |
-| inverter input capacitor 4.5 to 6 um | 5.08 | - | - | 3.03 | - |
+| none | 4.69 | 3.00 | 2.27 | 3.14 | 3.17 |
+| auxiliary input secondary 1 to 4 um | 5.00 | 3.22 | - | 2.84 | 3.42 |
+| auxiliary input primary 4.5 to 6 um | 5.06 | 3.26 | - | 2.85 | 3.47 |
+| auxiliary input primary 4.5 to 3 um | 4.46 | - | - | 3.44 | - |
+| main input secondary 7 to 5 um | 5.09 | - | - | 2.62 | - |
+| main input secondary 7 to 9 um | 4.34 | - | - | 3.78 | - |
+| divider 0.78 to 0.74 | 4.68 | - | - | 3.42 | - |
+| inverter input capacitor 4.5 to 6 um | 4.70 | - | - | 2.96 | - |
 | T3 primary 199 to 220 pH | 2.06 | - | - | 5.16 | - |
-| T3 primary 199 to 210 pH | 3.30 | - | 2.86 | 4.23 | - |
-| T3 secondary 400 to 500 pH | 4.32 | - | 2.46 | 3.29 | - |
-| T3 secondary 400 to 600 pH | 3.58 | - | 2.48 | 3.31 | - |
-| T3 210 pH and 500 pH | 2.86 | - | 2.84 | 3.93 | - |
-| T3 210 pH and 600 pH | 2.36 | - | 2.88 | 3.94 | - |
-| T3 205 pH and 600 pH | 2.90 | - | 2.69 | 3.70 | - |
+| T3 primary 199 to 210 pH | 3.20 | - | 2.78 | 4.23 | - |
+| T3 secondary 400 to 500 pH | 4.02 | - | 2.41 | 3.18 | - |
+| T3 secondary 400 to 600 pH | 3.36 | - | 2.40 | 3.25 | - |
+| T3 210 pH and 500 pH | 2.79 | - | 2.83 | 3.93 | - |
+| T3 210 pH and 600 pH | 2.31 | - | 2.88 | 3.87 | - |
+| T3 205 pH and 600 pH | 2.79 | - | 2.67 | 3.56 | - |
 
 T3 is the lever that moves the balance point across the band: its primary tunes the main collector tank, and a larger secondary lowers the load's Q. The three attempts, each at every corner and both band edges (AM-PM at 26.5 / 28 / 29.5 GHz in degrees, the least common-base base current at 28 GHz in uA, small-signal gain at ss_hot and the least output P1dB at 28 GHz, PAE at tt):
 
 | Run | tt | ss_hot | ss_cold | ff_cold | Base current tt / ss_hot / ss_cold / ff_cold | gain_ss ss_hot (dB) | op1db least (dBm) | PAE tt (%) |
 |---|---|---|---|---|---|---|---|---|
-| converged, before | 5.06 / 3.11 / 2.28 | 2.13 / 1.87 / 3.14 | 3.22 / 2.45 / 3.17 | 3.98 / 1.98 / 2.45 | 24 / 73 / 25 / -9 | 7.81 | 12.57 | 20.3 |
-| attempt 1: T3 210 pH and 500 pH, loop capacitor 56 fF | 2.86 / 2.03 / 2.84 | 1.55 / 2.67 / 3.93 | 2.20 / 2.98 / 3.63 | 2.74 / 1.92 / 3.22 | 17 / 59 / 16 / -35 | 7.29 | 12.51 | 17.7 |
-| attempt 2: T3 205 pH and 600 pH, main input secondary 6 um | 3.12 / 2.28 / 2.56 | 1.54 / 2.44 / 3.36 | 2.21 / 2.86 / 3.37 | 2.26 / 1.59 / 2.65 | -2 / 43 / 7 / -49 | 7.08 | 12.83 | 17.3 |
-| attempt 3: attempt 1 with the divider at 0.82 (kept) | 2.67 / 1.81 / 2.58 | 1.26 / 2.38 / 3.72 | 2.12 / 2.80 / 3.42 | 2.68 / 1.71 / 2.98 | 42 / 94 / 38 / -14 | 7.36 | 11.91 | 17.1 |
+| converged, before | 4.69 / 3.00 / 2.27 | 1.87 / 1.87 / 3.14 | 3.17 / 2.45 / 3.11 | 3.95 / 1.96 / 2.16 | 24 / 73 / 25 / -9 | 7.81 | 12.57 | 20.3 |
+| attempt 1: T3 210 pH and 500 pH, loop capacitor 56 fF | 2.79 / 2.03 / 2.83 | 1.53 / 2.64 / 3.93 | 2.18 / 2.93 / 3.50 | 2.21 / 1.77 / 3.03 | 17 / 59 / 16 / -35 | 7.29 | 12.51 | 17.7 |
+| attempt 2: T3 205 pH and 600 pH, main input secondary 6 um | 2.98 / 2.23 / 2.52 | 1.49 / 2.44 / 3.29 | 2.21 / 2.85 / 3.36 | 2.25 / 1.51 / 2.60 | -2 / 43 / 7 / -49 | 7.08 | 12.83 | 17.3 |
+| attempt 3: attempt 1 with the divider at 0.82 (kept) | 2.61 / 1.81 / 2.58 | 1.24 / 2.38 / 3.68 | 2.11 / 2.76 / 3.34 | 2.17 / 1.59 / 2.90 | 42 / 94 / 38 / -14 | 7.36 | 11.91 | 17.1 |
 
-Attempt 3 meets the specification's AM-PM rows (28 GHz at every corner, both edges at tt) with 0.2 degrees or more to spare, and misses the project's band-edge row at 29.5 GHz at ss_hot (3.72) and ss_cold (3.42). Attempt 2 met those two edges better (3.36 and 3.37) but missed tt at 26.5 GHz, which the specification binds. The divider attempt was also aimed at the common-base base current, which reverses at ff_cold: there beta is about 2000, so the forward base current is only 7 to 15 uA, and the common-base avalanche current at a Vcb peak near 2.1 V is larger. A 0.1 V lower Vcb peak halved the reversal at 28 GHz (-35 to -14 uA) but did not remove it. Both rows stand in `signoff/pending` with these figures. The earlier passes of the AM-PM rows came from the epi-charge artefact (W1). The kept circuit costs 2.9 dB of PAE at tt (17.1 against 20.3 %) and 0.5 dB of gain at ss_hot, and Rollett K at ff_cold fell from 1.19 to 1.09.
+Attempt 3 meets the specification's AM-PM rows (28 GHz at every corner, both edges at tt) with 0.24 degrees or more to spare, and misses the project's band-edge row at 29.5 GHz at ss_hot (3.68) and ss_cold (3.34). Attempt 2 came closer there (3.29 and 3.36) but left tt at 26.5 GHz with 0.02 degrees to spare and reversed the common-base base current at tt. The divider of attempt 3 was aimed at that base current, which reverses at ff_cold: there beta is about 2000, so the forward base current is only 7 to 15 uA, and the common-base avalanche current at a Vcb peak near 2.1 V is larger. A 0.1 V lower Vcb peak cut the reversal at 28 GHz from -35 to -14 uA but did not remove it. Both rows stand in `signoff/pending` with these figures. The earlier passes of the AM-PM rows came from the epi-charge artefact (W1). The kept circuit costs 3.2 points of PAE at tt (17.1 against 20.3 %) and 0.45 dB of gain at ss_hot, and Rollett K at ff_cold fell from 1.19 to 1.09.
+
+The grid matters as much as some of these changes: the AM-PM figure is read from the eight sampled levels, and a phase peak between two of them is read low. On the circuit of 846240c at tt 26.5 GHz, the grid of the first converged run read 4.39 degrees and that of the new pre-scan, 0.9 dB higher, 4.69 (Q1 in the design review). A parabola through the highest level and its neighbours was tried as an estimate of the peak between levels, and it was dropped: next to the steep fall before P1dB it overshot, and it moved tt 26.5 GHz between 4.42 and 5.22 degrees from one step cap to the next on the same grid.
 
 ## The real-number model
 
