@@ -97,7 +97,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    # The common-base bases sit behind the divider's 1.6 kohm at DC, so a base current that
+    # The common-base bases sit behind about 1.5 kohm of divider at DC, so a base current that
     # reverses under drive (avalanche) would lift them; the least of both branches is held positive.
     base = [figures.figures[f"{level}ib_{device}_ua"] for level in ("", "top_") for device in COMMON_BASE]
     print_figures(dict(figures.figures, ib_cb_least_ua=min(base)))

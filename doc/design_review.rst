@@ -244,8 +244,9 @@ this project that covers it. Where that run has not been made yet, the row says 
      - Not changed. BVceo is the open-base rating, and the common-emitter base is driven
        from the beta helper through the transformer secondary, a low impedance, so the
        device's breakdown lies well above it, toward BVcbo (3.8 V). The peak Vce of each
-       device is printed for the datasheet: in the sign-off run the main common-emitter
-       device peaks at 1.40 V at ff_cold.
+       device is printed for the datasheet. With the divider at 0.82 (the retune of W1) the
+       main common-emitter device peaks at 1.59 V at P1dB and 1.66 V at the top level at
+       ff_cold, so this case stays open, beside the common-base base current of W5.
      - ``compression`` prints ``vce_peak_*`` of the four devices at P1dB and at the top
        level at every corner (V5).
    * - C3

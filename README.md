@@ -43,34 +43,36 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every figure per corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit e27604a on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. The verdict of that run was SIGNOFF PASS, and the four cell configurations ended SIGNOFF PASS too. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
+The datasheet (`doc/datasheet.md`) gives every figure per corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit d1724e8 on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. The verdict of that run was SIGNOFF OPEN: every row of the specification is met, and two project rows stand in `signoff/pending`. The four cell configurations ended SIGNOFF PASS. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.555 | dB | tt freq=28000000000.0 | 10.555 | 10.555 | met on the schematic |
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.5411 | dB | ss_hot freq=28000000000.0 | 7.5411 | 13.815 | met on the schematic |
-| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.7074 | dB | ss_hot freq=28000000000.0 | 7.7074 | 13.767 | met on the schematic |
-| Output P1dB at 28 GHz | at least 5 | 13.499 | dBm | ff_cold freq=28000000000.0 | 13.499 | 14.992 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.8353 | deg | ss_hot freq=28000000000.0 | 1.2004 | 2.8353 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.6061 | deg | tt freq=29500000000.0 | 2.5537 | 2.6061 | met on the schematic |
-| PAE at P1dB, 28 GHz, typical | at least 10 | 21.777 | % | tt freq=28000000000.0 | 21.777 | 21.777 | met on the schematic |
-| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.6874 | V | tt freq=28000000000.0 | 2.2944 | 2.6874 | met on the schematic |
-| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.3354 | deg | tt freq=28000000000.0 | 1.3354 | 1.3354 | missed on the schematic (stretch) |
-| Quiescent power from VCC, reference currents included, typical | at most 25 | 22.11 | mW | tt | 22.11 | 22.11 | met on the schematic |
-| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12206 |  | tt, sigma/mean of 30 samples | 0.12206 | 0.12206 | met on the schematic |
-| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.808 | dB | ss_hot | 43.808 | 47.083 | met on the schematic |
-| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 67.688 | deg | ss_hot | 67.688 | 80.575 | met on the schematic |
-| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.1899 |  | ff_cold | 1.1899 | 2.4874 | met on the schematic |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.078 | dB | tt freq=28000000000.0 | 10.078 | 10.078 | met on the schematic |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.0719 | dB | ss_hot freq=28000000000.0 | 7.0719 | 13.304 | met on the schematic |
+| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.3572 | dB | ss_hot freq=28000000000.0 | 7.3572 | 13.367 | met on the schematic |
+| Output P1dB at 28 GHz | at least 5 | 11.913 | dBm | ff_cold freq=28000000000.0 | 11.913 | 14.507 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.7565 | deg | ss_cold freq=28000000000.0 | 1.5851 | 2.7565 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.6087 | deg | tt freq=26500000000.0 | 2.5793 | 2.6087 | met on the schematic |
+| PAE at P1dB, 28 GHz, typical | at least 10 | 17.086 | % | tt freq=28000000000.0 | 17.086 | 17.086 | met on the schematic |
+| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.3626 | V | ss_hot freq=28000000000.0 | 1.963 | 2.3626 | met on the schematic |
+| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.8117 | deg | tt freq=28000000000.0 | 1.8117 | 1.8117 | missed on the schematic (stretch) |
+| Quiescent power from VCC, reference currents included, typical | at most 25 | 22.253 | mW | tt | 22.253 | 22.253 | met on the schematic |
+| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12239 |  | tt, sigma/mean of 30 samples | 0.12239 | 0.12239 | met on the schematic |
+| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.652 | dB | ss_hot | 43.652 | 46.948 | met on the schematic |
+| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 67.663 | deg | ss_hot | 67.663 | 80.583 | met on the schematic |
+| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.0855 |  | ff_cold | 1.0855 | 2.2909 | met on the schematic |
 | Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value | at most 1 | 0.99769 |  | ff_cold | 0.99769 | 0.99769 | met on the schematic |
-| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 | 0.12778 | dB | ff_cold | 0.038901 | 0.12778 | met on the schematic |
-| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 1.0041 | % | tt | 1.0041 | 1.0041 | met on the schematic (stretch) |
-| Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 53.06 | dB | ff_cold | 53.06 | 54.869 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.72 | deg | ss_hot code=0 | 71.72 | 81.792 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 73.504 | deg | ss_hot code=15 | 73.504 | 82.155 | met on the schematic |
-| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.6729 | ns | ss_hot | 1.5201 | 2.6729 | met on the schematic |
-| AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 1.4627 | deg | tt | 1.4627 | 1.4627 | met on the schematic |
+| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 | 0.24989 | dB | tt | 0.0074498 | 0.24989 | met on the schematic |
+| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 0.99865 | % | tt | 0.99865 | 0.99865 | met on the schematic (stretch) |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, slow and fast corners | at most 3 | 3.6832 | deg | ss_hot freq=29500000000.0 | 1.2367 | 3.6832 | missed on the schematic |
+| DC base current of the common-base devices at P1dB and at the top sweep level, 28 GHz, least of both branches | at least 0 | -13.709 | uA | ff_cold freq=28000000000.0 | -13.709 | 93.668 | missed on the schematic |
+| Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 52.925 | dB | ff_cold | 52.925 | 54.775 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.705 | deg | ss_hot code=0 | 71.705 | 81.791 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 73.489 | deg | ss_hot code=15 | 73.489 | 82.165 | met on the schematic |
+| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.6733 | ns | ss_hot | 1.5201 | 2.6733 | met on the schematic |
+| AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 2.0065 | deg | tt | 2.0065 | 2.0065 | met on the schematic |
 
-The same run on the final commit gave the identical table in 36.0 minutes instead of 26.5, on a slower pass of the same machine, so CI's 30-minute aim holds only on the faster one (`doc/cpu.md`). The stretch row ampm_1deg (1.34 degrees at tt) gates nothing, and the stretch row evm (1.00 % at tt, model) is met. Every AM-PM figure carries about 0.3 degrees of numerical uncertainty from the simulator's time step (`doc/design_notes.md`). The crossing corners (fast and hot at low supply, passives against transistors) are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
+Every AM-PM figure comes from the converged sweep (qco = 0, trapezoidal integration at 0.75 ps, "Transient settings" below), and the figures signed off before it rested on the simulator's epi-charge artefact. The project row for the band edges at the other corners misses at 29.5 GHz (3.68 degrees at ss_hot and 3.34 at ss_cold), and the common-base base current reverses at ff_cold (-13.7 uA). Both stand in `signoff/pending` after three recorded attempts (`doc/design_notes.md`, "AM-PM on the converged sweep"). The stretch row ampm_1deg (1.81 degrees at tt) gates nothing, and the stretch row evm (1.00 %, model) is met. The whole run took 15.6 minutes of wall time and 1.19 times the CPU of the run before this sign-off (`doc/cpu.md`). The crossing corners are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
 
 ## Use
 
@@ -91,7 +93,7 @@ ngspice 45 loads VBIC's extrinsic base-collector epi charge with a false current
 
 `model/anistak.sv` is a real-number model on complex envelopes: AM-AM and AM-PM tables indexed by the drive and by the phase offset between the two inputs, with a linear supply-pushing term (datasheet, "Real-number model"). The model bench (`benches/model.py`) characterises the transistors at each corner in one stepped transient with the auxiliary phase stepped inside each settled level, writes the tables, builds the model under Verilator and runs a tone sweep and a 100 MHz 64-QAM OFDM record through it. Its reference P1dB comes from the compression bench's own deck at the same corner, never from the characterisation run.
 
-Two circuit faults are planted as patches that signoff applies to a copy: `tests/faults/input_tuning_swapped.patch` swaps the two input networks' tuning, which raises the model's AM-PM at tt from 1.46 to 4.09 degrees in the sign-off run (row `model_ampm_tt`), and `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
+Two circuit faults are planted as patches that signoff applies to a copy: `tests/faults/input_tuning_swapped.patch` swaps the two input networks' tuning, which raises the model's AM-PM at tt from 2.01 to 4.31 degrees in the sign-off run (row `model_ampm_tt`), and `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
 
 ## Drawn cells
 

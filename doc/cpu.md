@@ -1,29 +1,28 @@
 # CPU time of the sign-off run
 
-Figures from the whole `.ci/run` that was run in a fresh clone of commit e27604a on 2026-12-21, on an 8-core machine, with the branch, mirror and DAC cells extracted. It took 26.5 minutes of wall time and 142 minutes of CPU (the shell's `time`, user time). The spec check of the whole PA took 19.8 minutes, its two planted faults 6.6 minutes, and the tests and the four cell configurations ran alongside them.
+Both figures below come from the whole `.ci/run`, each in a fresh clone beside `../shared` with an empty HOME, on the same 8-core machine in one session on 2026-12-21. The first ran on commit 846240c, the last commit before the converged sweep, and the second on commit d1724e8, which holds every circuit, bench and configuration of the converged sweep (the commits after it change documents, a comment and generated pictures only). Time is the shell's `time` around the whole script.
 
-The same run on commit c7fbf62 (the same circuits, benches and configurations, with documents, plots and the Makefile's datasheet target changed) took 36.0 minutes of wall time and 179 minutes of CPU on the same machine: spec 25.6 minutes, faults 10.4 minutes. The compression and model runs took 15 to 40 % longer each and the CPU time grew by 26 %, so the machine ran slower that time; the results table was identical. The 30 minutes that CI aims at are therefore met on a machine as fast as the first run's and missed by 6 minutes on the second, and the sign-off has no margin for a slower machine. The next reductions are listed at the end.
+| Commit | Wall (min) | User CPU (min) | System CPU (min) | CPU against 846240c | Verdicts |
+|---|---|---|---|---|---|
+| 846240c | 14.4 | 71.4 | 0.9 | 1.00 | anistak SIGNOFF PASS, four cells SIGNOFF PASS |
+| d1724e8 | 15.6 | 84.7 | 1.3 | 1.19 | anistak SIGNOFF OPEN (two project rows pending), four cells SIGNOFF PASS |
 
-Every ngspice run is single-threaded. The compression bench runs its pre-scan and then its eight-level sweep, one ngspice each in turn. The model bench runs its pre-scan, then three ngspice side by side: the reference's lowest level, its four levels around P1dB, and the characterisation. A run's wall time below is read from the first and last file times of its run folder, and an ngspice run's from the times of its deck and its log. With up to 18 processes on 8 cores during the first ten minutes, wall times are longer than the CPU each process got, so the sums below are upper bounds of CPU.
+The CPU time grew by 19 %, against the 10 % that the work allowed, so that aim is missed. The wall time stays well under 30 minutes.
 
-| Bench | tt | ss_hot | ss_cold | ff_cold | Runs | Wall sum (min) |
-|---|---|---|---|---|---|---|
-| model, run wall (min) | 11.3 | 10.0 | 9.0 | 8.5 | 4 | 38.8 |
-| model, its ngspice runs summed (min) | 19.7 | 17.7 | 15.2 | 13.6 | 4 | 66.2 |
-| compression, 28 GHz (min) | 11.9 | 10.7 | 13.2 | 12.8 | 4 | 48.6 |
-| compression, 26.5 and 29.5 GHz at tt (min) | 10.1 and 12.7 | | | | 2 | 22.8 |
-| tone | | | | | 4 | 3.3 |
-| quiescent (with 30 mismatch samples at tt) | | | | | 31 | 1.9 |
-| ripple | | | | | 4 | 0.04 |
-| stability | | | | | 4 | 0.9 |
-| mirror_loop (codes 8, 0 and 15) | | | | | 12 | 1.8 |
-| cas_kick | | | | | 4 | 0.6 |
+Every ngspice run is single-threaded. A run's wall time below is read from the times of its deck and its log, with up to 18 processes on 8 cores at the start, so the sums are upper bounds of CPU.
 
-The model bench was timed at ss_cold before it joined the sign-off, on the version with tables from P1dB - 30 dB and the whole compression sweep (then 3 ns a level) as its reference, one ngspice after another on a machine with two other ngspice runs: 9.4 minutes of wall time and 9.3 minutes of CPU.
+| Bench | 846240c: runs, wall sum (min) | d1724e8: runs, wall sum (min) |
+|---|---|---|
+| compression (pre-scan and sweep a corner and frequency) | 6 sweeps, 34.7 | 12 sweeps, 57.1 |
+| model (pre-scan, reference, characterisation, at four corners) | 4 benches, 33.3 | 4 benches, 31.0 |
 
-The signoff command starts runs in the order of the rows of the limits file, so the model's runs start after the compression, quiescent, ripple, mirror and stability runs have been handed out, and two of them wait for the first compression runs to finish. That sets the 19.8 minutes of the spec check. The fault check reruns the model bench at tt alone (the tuning fault) and mirror_loop at four corners (the DAC fault).
+Three things moved the time:
 
-Earlier versions, for the record: separate 25 ns compression levels took 18 to 22 minutes a run (whole CI 23.7 minutes without the model), and the stepped sweep with 3 ns levels took 3 to 4 minutes a run but misread AM-PM at 26.5 GHz (design notes, "Compression runs too long for the model bench").
+- The band-edge rows at ss_hot, ss_cold and ff_cold (W2 in the design review) add six compression runs a sign-off, about 28 minutes of ngspice time at the new cost of a run.
+- Trapezoidal integration at 0.75 ps costs about 0.8 times the CPU of gear at the same cap, because it takes longer steps (design notes, "AM-PM against the simulator's time step"). A compression run fell from about 5.8 to 4.8 minutes of ngspice wall time, and the model bench by 7 %. Gear at the same cap did not converge, and trap at 0.5 ps would have cost 1.37 times as much.
+- The pre-scans run at a 1.0 ps cap. A pre-scan at 2.0 ps took the same CPU (30 s at ss_hot), since its step is set by the error control at its high levels and not by the cap.
 
-Reductions not made yet, each about 1 to 2 minutes of wall time on the first run's machine: let the lowest sweep level settle 5 ns instead of 10 (it is nearly linear), run the pre-scans with a looser reltol since they only locate P1dB, split the characterisation into two runs side by side to shorten the fault check's rerun, and start the model's reference from rest with 15 ns instead of 20. Each changes a measurement, so each needs a comparison run before it goes in.
+Reductions looked at and not made, each because it costs accuracy that the AM-PM rows cannot spare:
 
+- Sweep levels of 8 ns (the first 6 ns) instead of 10 ns save about 17 % of a sweep, but they read tt 26.5 GHz 0.075 degrees above 20 ns levels, against 0.037 degrees for 10 ns (scratch runs of the sign-off's own decks at tt 26.5 GHz, design notes).
+- One bench at 28 GHz that prints both the compression figures and the model's would save the model's pre-scan and reference (about 9 minutes). signoff takes each row's figure from the bench that the row names (`compression.` or `model.`), and both sets of rows are locked, so one bench cannot serve both.

@@ -182,9 +182,57 @@ With qco = 0 the sweep converges. The table holds the sign-off's own sweeps of c
 | tt 26.5 GHz, trap, 0.25 | 150.51 151.09 151.14 148.48 147.31 146.45 145.58 144.76 | 4.447 | 11.760 | 13.385 | 278 |
 | tt 26.5 GHz, trap, 0.1 | 150.54 151.09 150.98 148.41 147.20 146.35 145.50 144.84 | 4.404 | 11.767 | 13.286 | 851 |
 
-CPU is each ngspice run's user time on the 8-core machine with seven other runs beside it, so the figures compare with each other only. The finest runs, gear and trap at 0.1 ps, agree within 0.016 degrees at ss_hot and 0.033 at tt 26.5 GHz. Trapezoidal integration at 0.75 ps is the coarsest setting within 0.1 degrees of both: 0.074 and 0.058 degrees above them at ss_hot, and 0.011 below and 0.022 above at tt 26.5 GHz. At 1.0 ps tt 26.5 GHz reads 0.10 to 0.13 degrees low, and gear at 0.75 ps misses by 0.16 and 0.28 degrees. Trap also takes longer steps than gear at the same cap, so the kept setting costs about 0.8 times the CPU of the old one. The benches run it (`.option method=trap` in the stepped decks over the global gear, and a 0.75 ps cap), and the pre-scan, which only places the grid, runs at 1.0 ps. Output P1dB converges more slowly than AM-PM at 26.5 GHz (13.47 dBm at the kept setting against 13.29 to 13.36 dBm at 0.1 ps), which the P1dB rows can afford.
+CPU is each ngspice run's user time on the 8-core machine with three to seven other runs beside it, so the figures compare with each other only. The finest runs, gear and trap at 0.1 ps, agree within 0.016 degrees at ss_hot and 0.033 at tt 26.5 GHz. Trapezoidal integration at 0.75 ps is the coarsest setting within 0.1 degrees of both: 0.074 and 0.058 degrees above them at ss_hot, and 0.011 below and 0.022 above at tt 26.5 GHz. At 1.0 ps tt 26.5 GHz reads 0.10 to 0.13 degrees low, and gear at 0.75 ps misses by 0.16 and 0.28 degrees. Trap also takes longer steps than gear at the same cap, so the kept setting costs about 0.8 times the CPU of the old one. The benches run it (`.option method=trap` in the stepped decks over the global gear, and a 0.75 ps cap), and the pre-scan, which only places the grid, runs at 1.0 ps. Output P1dB converges more slowly than AM-PM at 26.5 GHz (13.47 dBm at the kept setting against 13.29 to 13.36 dBm at 0.1 ps), which the P1dB rows can afford.
+
+The same check on the retuned circuit of attempt 1 below (T3 at 210 and 500 pH), with tt at 28 GHz and ss_cold at 28 GHz added because they have the least margin, and the kept setting's sweeps as the first row of each case:
+
+| Case, method, cap (ps) | Phases of levels 0 to 7 (deg) | AM-PM (deg) | gain_ss (dB) | op1db (dBm) |
+|---|---|---|---|---|
+| tt 28 GHz, trap, 0.75 (kept) | 124.71 126.41 127.97 127.42 126.77 126.21 125.76 125.29 | 2.031 | 10.193 | 14.356 |
+| tt 28 GHz, trap, 0.5 | 124.97 126.66 128.20 127.61 126.91 126.33 125.88 125.43 | 2.025 | 10.215 | 14.319 |
+| tt 28 GHz, trap, 0.25 | 125.13 126.81 128.34 127.70 127.00 126.43 125.74 125.41 | 2.058 | 10.228 | 14.255 |
+| tt 28 GHz, trap, 0.1 | 125.17 126.84 128.32 127.69 126.93 126.36 125.79 125.37 | 2.046 | 10.239 | 14.205 |
+| tt 28 GHz, gear, 0.1 | 125.15 126.82 128.31 127.72 126.98 126.42 125.87 125.45 | 2.014 | 10.236 | 14.258 |
+| ss_hot 28 GHz, trap, 0.75 (kept) | 110.36 112.83 114.58 114.54 114.62 114.54 114.36 114.06 | 2.641 | 7.289 | 14.526 |
+| ss_hot 28 GHz, trap, 0.5 | 110.61 113.08 114.80 114.76 114.82 114.76 114.57 114.21 | 2.604 | 7.311 | 14.524 |
+| ss_hot 28 GHz, trap, 0.25 | 110.77 113.23 114.95 114.87 114.87 114.79 114.54 114.23 | 2.578 | 7.324 | 14.534 |
+| ss_hot 28 GHz, trap, 0.1 | 110.82 113.25 114.95 114.92 114.91 114.83 114.62 114.29 | 2.561 | 7.341 | 14.530 |
+| ss_hot 28 GHz, gear, 0.1 | 110.79 113.23 114.94 114.92 114.93 114.86 114.65 114.32 | 2.568 | 7.336 | 14.526 |
+| ss_cold 28 GHz, trap, 0.75 (kept) | 115.03 117.37 119.68 119.45 118.80 118.47 117.96 117.53 | 2.931 | 9.616 | 14.440 |
+| ss_cold 28 GHz, trap, 0.5 | 115.27 117.61 119.92 119.70 118.97 118.59 118.23 117.69 | 2.934 | 9.637 | 14.434 |
+| ss_cold 28 GHz, trap, 0.25 | 115.42 117.76 120.06 119.84 119.07 118.57 118.20 117.66 | 2.943 | 9.650 | 14.417 |
+| ss_cold 28 GHz, trap, 0.1 | 115.47 117.80 120.07 119.81 119.00 118.59 118.18 117.69 | 2.931 | 9.663 | 14.407 |
+| tt 26.5 GHz, trap, 0.75 (kept) | 143.29 144.01 144.99 143.96 143.18 142.65 141.99 141.36 | 2.786 | 11.223 | 13.310 |
+| tt 26.5 GHz, trap, 0.5 | 143.55 144.27 145.24 144.14 143.34 142.81 142.16 141.53 | 2.838 | 11.243 | 13.284 |
+| tt 26.5 GHz, trap, 0.25 | 143.71 144.42 145.39 144.26 143.45 142.89 142.25 141.49 | 2.887 | 11.255 | 13.264 |
+| tt 26.5 GHz, trap, 0.1 | 143.74 144.44 145.35 144.23 143.41 142.79 142.13 141.46 | 2.860 | 11.262 | 13.130 |
+| tt 26.5 GHz, gear, 0.1 | 143.72 144.42 145.34 144.25 143.45 142.84 142.19 141.54 | 2.841 | 11.260 | 13.191 |
+
+The kept setting lies within 0.08 degrees of the 0.1 ps runs in every case (0.02 at tt 28 GHz, 0.08 at ss_hot, 0.00 at ss_cold against trap and 0.07 at tt 26.5 GHz). On the kept circuit of attempt 3, the sweeps closest to a limit were rerun at half the cap and with gear at half the cap, on the sign-off's own grid:
+
+| Case | trap 0.75 ps (kept) | trap 0.375 ps | gear 0.375 ps |
+|---|---|---|---|
+| tt 26.5 GHz | 2.609 | 2.691 | 2.645 |
+| tt 28 GHz | 1.812 | 1.820 | 1.816 |
+| tt 29.5 GHz | 2.579 | 2.548 | 2.580 |
+| ss_cold 28 GHz | 2.757 | 2.763 | 2.767 |
+| ff_cold 29.5 GHz | 2.902 | 2.856 | 2.881 |
 
 Two things follow for the figures. Every AM-PM figure signed off before this change rested on the artefact, which held the phase up over the top levels, so the circuit was tuned on it (next note). And the grid itself moves AM-PM by a few tenths of a degree: the same circuit read 4.39 degrees at tt 26.5 GHz on the old run's grid and 4.69 degrees on the grid of the new pre-scan, because the phase is interpolated between levels 1 to 4 dB apart where it bends.
+
+## Level settling on the converged sweep
+
+The 10 ns that each sweep level settles were checked again once the sweep converged, because shorter levels would have paid for the band-edge rows. The first converged runs of the circuit of 846240c (qco = 0, trap at 0.75 ps, the sign-off's own grid and cells) were rerun with other settling times:
+
+| Settling a level (ns) | tt 26.5 GHz AM-PM (deg) | ss_hot 28 GHz AM-PM (deg) |
+|---|---|---|
+| 5 | 4.790 | 1.800 |
+| 7 | 4.739 | 1.839 |
+| 8, the first level 6 | 4.727 | 1.851 |
+| 10 (kept) | 4.689 | 1.874 |
+| 20 | 4.652 | 1.914 |
+
+The top levels settle slowest, because each 1 dB step there changes the main branch's DC current by several mA and its temperature follows with the self-heating time constant. The kept 10 ns read 0.04 degrees from 20 ns levels in both cases, and 8 ns levels read twice that, so the levels stay at 10 ns.
 
 ## AM-PM on the converged sweep
 
