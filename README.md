@@ -97,11 +97,11 @@ Two circuit faults are planted as patches that signoff applies to a copy: `tests
 
 ## Drawn cells
 
-The branch, both mirrors and the DAC are drawn with the kit's PCells by `layout/draw.py`, and CI draws them from source before the sign-off. Each has its own configuration of kind analog (`signoff/branch.toml`, `bias_mirror.toml`, `bias_mirror_aux.toml`, `aux_dac.toml`) with zero DRC errors, an LVS match and one row simulated on its extracted netlist at the four corners, and the sign-off of the whole PA simulates the same extracted netlists. The transformers, coils, divider, input networks and decoupling stay on the schematic. The layout fault (`tests/faults/bias_mirror_base_via.patch`, a Via1 row left out on the main mirror's reference bases) is caught by LVS.
+The branch, both mirrors and the DAC are drawn with the kit's PCells by `layout/draw.py`, and CI draws them from source before the sign-off. Each has its own configuration of kind analog (`signoff/branch.toml`, `bias_mirror.toml`, `bias_mirror_aux.toml`, `aux_dac.toml`) with zero DRC errors, an LVS match and rows simulated on its extracted netlist at the four corners, and the sign-off of the whole PA simulates the same extracted netlists. The transformers, coils, divider, input networks and decoupling stay on the schematic. The layout fault (`tests/faults/bias_mirror_base_via.patch`, a Via1 row left out on the main mirror's reference bases) is caught by LVS.
 
 | Cell | Size (um) | Area (um2) | Row of its own configuration |
 |---|---|---|---|
-| branch | 100.7 x 37.0 | 3722 | operating power gain at 28 GHz into the combiner's collector load, at least 11.5 dB |
+| branch | 100.7 x 37.0 | 3722 | operating power gain at 28 GHz into the combiner's collector load, at least 11.5 dB, and the epi-charge rows: qco = 0 moves the branch's transfers from 1 to 100 GHz by at most 0.01 dB and 0.05 degrees and its DC current by at most 0.1 % at quasi-saturated bias |
 | bias_mirror | 56.7 x 62.5 | 3542 | output over reference current, 16.2 to 19.8 |
 | bias_mirror_aux | 47.3 x 50.3 | 2380 | output over reference current, 10.8 to 13.2 |
 | aux_dac | 148.5 x 34.8 | 5174 | output error against (code + 1)/8 of the reference at codes 0, 8 and 15, at most 0.5 LSB |

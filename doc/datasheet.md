@@ -93,16 +93,16 @@ Gain, PAE and output phase against output power at 28 GHz, one line per corner, 
 
 ![compression](datasheet_compression.png)
 
-Small-signal gain and AM-PM across n257 at tt, from seven compression runs of `make band` on the same commit (extracted):
+Small-signal gain and AM-PM across n257 at tt, from seven compression runs of `make band` on the same circuits and benches (extracted):
 
 ![band](datasheet_band.png)
 
 | Frequency (GHz) | 26.5 | 27.0 | 27.5 | 28.0 | 28.5 | 29.0 | 29.5 |
 |---|---|---|---|---|---|---|---|
-| Small-signal gain (dB) | 11.63 | 11.29 | 10.96 | 10.64 | 10.31 | 10.00 | 9.69 |
-| Output P1dB (dBm) | 14.28 | 14.54 | 14.78 | 14.99 | 15.17 | 15.34 | 15.47 |
-| AM-PM (deg) | 2.55 | 1.70 | 1.06 | 1.34 | 1.66 | 2.21 | 2.61 |
-| PAE at P1dB (%) | 24.3 | 23.4 | 22.6 | 21.8 | 21.0 | 20.4 | 19.7 |
+| Small-signal gain (dB) | 11.27 | 10.92 | 10.58 | 10.24 | 9.91 | 9.59 | 9.29 |
+| Output P1dB (dBm) | 12.75 | 13.21 | 13.62 | 14.02 | 14.34 | 14.61 | 14.83 |
+| AM-PM (deg) | 2.61 | 2.20 | 1.95 | 1.81 | 2.07 | 2.33 | 2.58 |
+| PAE at P1dB (%) | 18.6 | 18.1 | 17.6 | 17.1 | 16.6 | 16.2 | 15.7 |
 
 The 4-symbol OFDM record through the model of tt (model): spectrum of the input and the output, and the output constellation after the best-fit complex gain:
 

@@ -155,7 +155,7 @@ The cause is in ngspice's VBIC, not in the circuit. `src/spicelib/devices/vbic/v
 | 0.1 | 41.30 | 38.34 |
 | 0.05 | 43.53 | 38.34 |
 
-The kit's qco is 1e-18 C, under 0.1 fF of Cbcx at 0.9 V of forward bias, so the charge itself is physically negligible. The stepped decks (compression sweep, model characterisation and reference) therefore set qco = 0 on every npn13G2 model at run time. `benches/staircase.py` asks ngspice for the expanded listing of the very deck it will run, takes the name of each npn13G2 model from it (one a device, for example `xpa.xcore.xmain.x8:npn13g2_nx_vbic`), and writes one `altermod NAME qco=0` a model into a control block that runs before the analysis. A run whose log shows an altermod that found no model fails. Nothing of the kit is copied or edited, and no other parameter changes. The epi_charge bench of the branch's own configuration (`signoff/branch.toml`) holds the charge negligible on the extracted branch. At nine bias points near its P1dB current (22 to 24 mA at tt, common-base Vce of 0.2 to 0.5 V, common-emitter Vce of 0.13 to 0.52 V) the forward and input transfers from 1 to 100 GHz move by at most 0.0015 dB and 0.0054 degrees at any corner when qco goes to 0, and the DC current does not move (rows epi_gain, epi_phase and epi_current, at most 0.01 dB, 0.05 degrees and 0.1 %).
+The kit's qco is 1e-18 C, under 0.1 fF of Cbcx at 0.9 V of forward bias, so the charge itself is physically negligible. The stepped decks (compression sweep, model characterisation and reference) therefore set qco = 0 on every npn13G2 model at run time. `benches/staircase.py` asks ngspice for the expanded listing of the very deck it will run, takes the name of each npn13G2 model from it (one a device, for example `xpa.xcore.xmain.x8:npn13g2_nx_vbic`), and writes one `altermod NAME qco=0` a model into a control block that runs before the analysis. A run whose log shows an altermod that found no model fails. Nothing of the kit is copied or edited, and no other parameter changes. The epi_charge bench of the branch's own configuration (`signoff/branch.toml`) holds the charge negligible on the extracted branch. At 40 bias points, with the mirror reference set for about 25 and 50 mA and the common-emitter and common-base Vce each brought down to 0.02 to 0.04 V and up to 0.5 V (4 to 46 mA over the corners), the forward and input transfers from 1 to 100 GHz move by at most 0.0032 dB and 0.022 degrees at any corner when qco goes to 0, and the DC current does not move (rows epi_gain, epi_phase and epi_current, at most 0.01 dB, 0.05 degrees and 0.1 %, in the clean-clone sign-off run of d1724e8). The bench also fails unless ngspice's own model table shows qco = 0 on every npn13G2 model of the run without it and the kit's value on every model of the other.
 
 With qco = 0 the sweep converges. The table holds the sign-off's own sweeps of commit 846240c (same grid, header and extracted cells), rerun with qco = 0 at each cap and method: ss_hot at 28 GHz and tt at 26.5 GHz, the eight per-level phases and AM-PM.
 
@@ -268,6 +268,10 @@ T3 is the lever that moves the balance point across the band: its primary tunes 
 Attempt 3 meets the specification's AM-PM rows (28 GHz at every corner, both edges at tt) with 0.24 degrees or more to spare, and misses the project's band-edge row at 29.5 GHz at ss_hot (3.68) and ss_cold (3.34). Attempt 2 came closer there (3.29 and 3.36) but left tt at 26.5 GHz with 0.02 degrees to spare and reversed the common-base base current at tt. The divider of attempt 3 was aimed at that base current, which reverses at ff_cold: there beta is about 2000, so the forward base current is only 7 to 15 uA, and the common-base avalanche current at a Vcb peak near 2.1 V is larger. A 0.1 V lower Vcb peak cut the reversal at 28 GHz from -35 to -14 uA but did not remove it. Both rows stand in `signoff/pending` with these figures. The earlier passes of the AM-PM rows came from the epi-charge artefact (W1). The kept circuit costs 3.2 points of PAE at tt (17.1 against 20.3 %) and 0.45 dB of gain at ss_hot, and Rollett K at ff_cold fell from 1.19 to 1.09.
 
 The grid matters as much as some of these changes: the AM-PM figure is read from the eight sampled levels, and a phase peak between two of them is read low. On the circuit of 846240c at tt 26.5 GHz, the grid of the first converged run read 4.39 degrees and that of the new pre-scan, 0.9 dB higher, 4.69 (Q1 in the design review). A parabola through the highest level and its neighbours was tried as an estimate of the peak between levels, and it was dropped: next to the steep fall before P1dB it overshot, and it moved tt 26.5 GHz between 4.42 and 5.22 degrees from one step cap to the next on the same grid.
+
+## Control-block errors pass silently
+
+The first epi-charge deck set each collector from `v(xdut.mid)[0]`, which ngspice refuses on the one-point vector of a single DC point. It printed an error for every alter, left every collector at its first value and exited with status 0, so the bench read common-base Vce of 0.13 to 0.41 V where 0.2 to 0.5 V was asked for. An `altermod` that names no model behaves the same way. The deck now indexes nothing, and the epi-charge bench fails on any line of its ngspice logs that starts with "error", as the stepped runs fail on an altermod that found no model.
 
 ## The real-number model
 
