@@ -409,15 +409,18 @@ this project that covers it. Where that run has not been made yet, the row says 
    * - W3
      - CI's CPU could not grow, and W2 adds six compression runs a sign-off.
      - major
-     - Trapezoidal integration costs about 0.8 times the CPU of gear at the same cap, and the
-       pre-scans run at 1.0 ps. The whole ``.ci/run`` is timed beside 846240c's in
-       ``doc/cpu.md``, which says where the ratio stands.
+     - Partly. Trapezoidal integration costs about 0.8 times the CPU of gear at the same cap,
+       which pays for most of the finer step, but the six band-edge runs of W2 are new. The
+       whole ``.ci/run`` of d1724e8 took 1.19 times the CPU of 846240c's (86.0 against 72.3
+       CPU minutes) and 15.6 minutes of wall time; the shorter levels and the merged bench
+       that would close the gap are weighed in ``doc/cpu.md``.
      - ``doc/cpu.md``.
    * - W4
      - ``make tt`` in a fresh clone stopped because the drawn cells did not exist yet.
      - minor
      - ``make tt`` draws the cells first.
-     - The README's two commands in a fresh clone with an empty HOME (closing record).
+     - The README's two commands in a fresh clone of afb21ae with an empty HOME: ``make tt``
+       ended with its rows met, and ``make test`` passed 312 tests.
    * - W5
      - No run showed the common-base devices' DC base current, which the datasheet's BVcer
        argument relies on; the base sits behind about 1.6 kohm at DC.
