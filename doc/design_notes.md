@@ -298,6 +298,17 @@ The model reads small-signal gain 0.06 to 0.08 dB high at three corners, most li
 
 With the input networks' tuning swapped (the planted fault), the model's AM-PM at tt rose to 4.09 degrees in the sign-off's fault run, and its P1dB to 16.55 dBm.
 
+On the converged sweep and the retuned circuit (the clean-clone sign-off run of d1724e8, tables from qco = 0 and trap at 0.75 ps), the same comparison reads:
+
+| Corner | op1db, model / reference (dBm) | gain_ss, model / compression bench (dB) | AM-PM, model / compression bench (deg) | EVM (%) |
+|---|---|---|---|---|
+| tt | 13.77 / 14.02 | 10.29 / 10.24 | 2.01 / 1.81 | 1.00 |
+| ss_hot | 14.45 / 14.51 | 7.44 / 7.36 | 2.41 / 2.38 | 1.62 |
+| ss_cold | 14.14 / 14.30 | 9.73 / 9.68 | 2.93 / 2.76 | 1.16 |
+| ff_cold | 11.92 / 11.91 | 13.36 / 13.37 | 1.62 / 1.59 | 0.65 |
+
+The model's P1dB now reads up to 0.25 dB low (tt), against 0.13 dB before, which leaves half of the 0.5 dB of the row. The likely cause is that the model interpolates linearly between its table levels at -1, 0 and +1.5 dB, where the retuned load compresses more sharply, while the compression bench fits a quadratic through the sweep's levels; no run has separated the two. With the tuning fault the model's AM-PM at tt reads 4.31 degrees in the fault run of the same sign-off, against 2.01 without it.
+
 ## Ripple at the ends of the code range
 
 The 30 fF cancellation in the DAC is sized at mid code, where the binding ripple row runs. At code 0 the auxiliary base gets 38.3 to 39.2 dB over the corners, under the 40 dB of the specification (the first circuit had 38.4 to 39.1 dB), and with a bench generator four times wider 37.1 dB at ss_hot at mid code. These figures come from the fresh review's runs of the intermediate version (C5 in the design review). The binding rows are at mid code, so this is not a row, and it stays open until the fold is made immune to supply ripple at every code.
@@ -345,7 +356,7 @@ The compression measurement first refused any sweep whose two lowest levels diff
 
 ## Combiner alone against the k form
 
-This table is the record of the first circuit's combiner (T3 at 1:1 and the 50 fF collector capacitor). The combiner was changed since (T3's 400 pH secondary, the tuning moved to the drawn wiring) and `make combiner-z` was not run again on it.
+This table is the record of the first circuit's combiner (T3 at 1:1 and the 50 fF collector capacitor). The combiner was changed since (T3's 400 pH and then 500 pH secondary with a 210 pH primary, the tuning moved to the drawn wiring) and `make combiner-z` was not run again on it.
 
 `make combiner-z` drives each collector node of the combiner alone with an AC current at 28 GHz, each branch's output capacitance standing in as 90 fF, the output in 50 ohm, and forms Z_main = Z11 + Z12 r e^(j phi) and Z_aux = Z22 + Z21 / (r e^(j phi)) at phi = -90 degrees. The k form is (R_L - k Z0 r) / k^2 with k = 0.75 and Z0 = 35 ohm. The table is from the schematic of the combiner (run of `make combiner-z` on the current circuit).
 
