@@ -244,8 +244,8 @@ this project that covers it. Where that run has not been made yet, the row says 
      - Not changed. BVceo is the open-base rating, and the common-emitter base is driven
        from the beta helper through the transformer secondary, a low impedance, so the
        device's breakdown lies well above it, toward BVcbo (3.8 V). The peak Vce of each
-       device is printed for the datasheet. With the divider at 0.82 (the retune of W1) the
-       main common-emitter device peaks at 1.59 V at P1dB and 1.66 V at the top level at
+       device is printed for the datasheet. With the divider at 0.85 (the retune of W1) the
+       main common-emitter device peaks at 1.63 V at P1dB and 1.69 V at the top level at
        ff_cold, so this case stays open, beside the common-base base current of W5.
      - ``compression`` prints ``vce_peak_*`` of the four devices at P1dB and at the top
        level at every corner (V5).
@@ -427,7 +427,8 @@ this project that covers it. Where that run has not been made yet, the row says 
      - minor
      - The compression bench prints each device's DC base current at P1dB and at the top
        level, and ``ib_cb_least_ua`` for both common-base devices. It reverses at ff_cold,
-       where beta is highest and avalanche strongest; the row stands in pending.
+       where beta is highest and avalanche strongest. The divider at 0.85 cut the reversal at
+       28 GHz from -35 to -1.2 uA, and the row stands in pending.
      - Project row ``cb_base_current`` (28 GHz, every corner).
    * - Q1
      - AM-PM is read from the sampled levels, so a phase peak between two of the eight is
@@ -438,8 +439,10 @@ this project that covers it. Where that run has not been made yet, the row says 
      - Not fixed. The specification fixes one eight-level sweep a corner. A parabola through
        the highest level and its neighbours overshot next to the steep fall before P1dB
        (4.42 to 5.22 degrees on one grid from one step cap to the next) and was dropped.
-       The kept circuit leaves 0.24 degrees or more on the specification's AM-PM rows, and
-       the datasheet states the grid's share of the uncertainty.
+       The kept circuit leaves 0.38 degrees or more on the specification's AM-PM rows on
+       the sign-off grid. Dense sweeps of its closest cases (0.5 dB steps) read up to 0.20
+       degrees more, 2.82 degrees at ss_cold and 28 GHz (design notes), and the datasheet
+       states that share of the uncertainty.
      - Design notes, "AM-PM on the converged sweep".
    * - Q2
      - Trap at 0.75 ps had not been checked at tt and 28 GHz, the case with least margin,

@@ -256,18 +256,31 @@ With qco = 0 and trap at 0.75 ps, the circuit of commit 846240c missed AM-PM at 
 | T3 210 pH and 600 pH | 2.31 | - | 2.88 | 3.87 | - |
 | T3 205 pH and 600 pH | 2.79 | - | 2.67 | 3.56 | - |
 
-T3 is the lever that moves the balance point across the band: its primary tunes the main collector tank, and a larger secondary lowers the load's Q. The three attempts, each at every corner and both band edges (AM-PM at 26.5 / 28 / 29.5 GHz in degrees, the least common-base base current at 28 GHz in uA, small-signal gain at ss_hot and the least output P1dB at 28 GHz, PAE at tt):
+T3 is the lever that moves the balance point across the band: its primary tunes the main collector tank, and a larger secondary lowers the load's Q. The attempts, each at every corner and both band edges (AM-PM at 26.5 / 28 / 29.5 GHz in degrees, the least common-base base current at 28 GHz in uA, small-signal gain at ss_hot and the least output P1dB at 28 GHz, PAE at tt):
 
 | Run | tt | ss_hot | ss_cold | ff_cold | Base current tt / ss_hot / ss_cold / ff_cold | gain_ss ss_hot (dB) | op1db least (dBm) | PAE tt (%) |
 |---|---|---|---|---|---|---|---|---|
 | converged, before | 4.69 / 3.00 / 2.27 | 1.87 / 1.87 / 3.14 | 3.17 / 2.45 / 3.11 | 3.95 / 1.96 / 2.16 | 24 / 73 / 25 / -9 | 7.81 | 12.57 | 20.3 |
 | attempt 1: T3 210 pH and 500 pH, loop capacitor 56 fF | 2.79 / 2.03 / 2.83 | 1.53 / 2.64 / 3.93 | 2.18 / 2.93 / 3.50 | 2.21 / 1.77 / 3.03 | 17 / 59 / 16 / -35 | 7.29 | 12.51 | 17.7 |
 | attempt 2: T3 205 pH and 600 pH, main input secondary 6 um | 2.98 / 2.23 / 2.52 | 1.49 / 2.44 / 3.29 | 2.21 / 2.85 / 3.36 | 2.25 / 1.51 / 2.60 | -2 / 43 / 7 / -49 | 7.08 | 12.83 | 17.3 |
-| attempt 3: attempt 1 with the divider at 0.82 (kept) | 2.61 / 1.81 / 2.58 | 1.24 / 2.38 / 3.68 | 2.11 / 2.76 / 3.34 | 2.17 / 1.59 / 2.90 | 42 / 94 / 38 / -14 | 7.36 | 11.91 | 17.1 |
+| attempt 3: attempt 1 with the divider at 0.82 | 2.61 / 1.81 / 2.58 | 1.24 / 2.38 / 3.68 | 2.11 / 2.76 / 3.34 | 2.17 / 1.59 / 2.90 | 42 / 94 / 38 / -14 | 7.36 | 11.91 | 17.1 |
+| attempt 4: attempt 3 with the divider at 0.85 (kept) | 2.47 / 1.66 / 2.37 | 0.98 / 2.23 / 3.54 | 1.94 / 2.62 / 3.17 | 2.21 / 1.44 / 2.75 | 48 / 125 / 41 / -1 | 7.40 | 11.36 | 16.5 |
 
-Attempt 3 meets the specification's AM-PM rows (28 GHz at every corner, both edges at tt) with 0.24 degrees or more to spare, and misses the project's band-edge row at 29.5 GHz at ss_hot (3.68) and ss_cold (3.34). Attempt 2 came closer there (3.29 and 3.36) but left tt at 26.5 GHz with 0.02 degrees to spare and reversed the common-base base current at tt. The divider of attempt 3 was aimed at that base current, which reverses at ff_cold: there beta is about 2000, so the forward base current is only 7 to 15 uA, and the common-base avalanche current at a Vcb peak near 2.1 V is larger. A 0.1 V lower Vcb peak cut the reversal at 28 GHz from -35 to -14 uA but did not remove it. Both rows stand in `signoff/pending` with these figures. The earlier passes of the AM-PM rows came from the epi-charge artefact (W1). The kept circuit costs 3.2 points of PAE at tt (17.1 against 20.3 %) and 0.45 dB of gain at ss_hot, and Rollett K at ff_cold fell from 1.19 to 1.09.
+Attempt 3 met the specification's AM-PM rows, and the divider helped every corner and band edge, so attempt 4 raised it once more. Attempt 4 is kept. It meets the specification's AM-PM rows with 0.38 degrees or more to spare on the sign-off grid and misses the project's band-edge row at 29.5 GHz at ss_hot (3.54) and ss_cold (3.17). Attempt 2 came close there (3.29 and 3.36) but left tt at 26.5 GHz with 0.02 degrees to spare and reversed the common-base base current at tt. The divider was also aimed at that base current, which reverses at ff_cold. There beta is about 2000, so the forward base current is only 7 to 15 uA, and the avalanche current of the common-base devices is larger. Each step of the divider took about 0.17 V off the common-base Vcb peak at ff_cold and 28 GHz (2.15, 1.96 and 1.80 V at 0.78, 0.82 and 0.85) and cut the reversal there (-35, -14 and -1 uA), but it still reverses at 29.5 GHz (-31 uA). Both rows stand in `signoff/pending` with these figures. The earlier passes of the AM-PM rows came from the epi-charge artefact (W1). The kept circuit costs 3.8 points of PAE at tt (16.5 against 20.3 %), and the common-emitter collectors sit higher, to a 1.63 V peak at P1dB at ff_cold (C2).
 
 The grid matters as much as some of these changes: the AM-PM figure is read from the eight sampled levels, and a phase peak between two of them is read low. On the circuit of 846240c at tt 26.5 GHz, the grid of the first converged run read 4.39 degrees and that of the new pre-scan, 0.9 dB higher, 4.69 (Q1 in the design review). A parabola through the highest level and its neighbours was tried as an estimate of the peak between levels, and it was dropped: next to the steep fall before P1dB it overshot, and it moved tt 26.5 GHz between 4.42 and 5.22 degrees from one step cap to the next on the same grid.
+
+To see how much the eight levels miss on the retuned circuit, the closest cases were swept densely: the sign-off's lowest level, then 0.5 dB steps from 12 dB below to 1.5 dB above the pre-scan's P1dB (29 levels of 8 ns, the first 10 ns, trap at 0.75 ps, the sign-off run's own decks and cells), read with the same measurement:
+
+| Case | Attempt 3, sign-off grid / dense (deg) | Attempt 4 (kept), sign-off grid / dense (deg) |
+|---|---|---|
+| tt 26.5 GHz | 2.61 / 2.63 | 2.47 / - |
+| tt 28 GHz | 1.81 / 1.93 | 1.66 / - |
+| tt 29.5 GHz | 2.58 / 2.75 | 2.37 / - |
+| ss_hot 28 GHz | 2.38 / 2.55 | 2.23 / 2.36 |
+| ss_cold 28 GHz | 2.76 / 3.01 | 2.62 / 2.82 |
+
+The dense sweeps read 0.02 to 0.25 degrees more, and their 8 ns levels account for a few hundredths of that (previous note). On attempt 3, ss_cold at 28 GHz would have sat at the limit on a dense reading, which is one reason attempt 4 was made; the kept circuit keeps 0.18 degrees there.
 
 ## Control-block errors pass silently
 
