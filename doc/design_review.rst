@@ -411,9 +411,10 @@ this project that covers it. Where that run has not been made yet, the row says 
      - major
      - Partly. Trapezoidal integration costs about 0.8 times the CPU of gear at the same cap,
        which pays for most of the finer step, but the six band-edge runs of W2 are new. The
-       whole ``.ci/run`` of d1724e8 took 1.19 times the CPU of 846240c's (86.0 against 72.3
-       CPU minutes) and 15.6 minutes of wall time; the shorter levels and the merged bench
-       that would close the gap are weighed in ``doc/cpu.md``.
+       whole ``.ci/run`` took 1.19 times the CPU of 846240c's on d1724e8 (86.0 against 72.3
+       CPU minutes) and 1.31 times on 3dc12da (95.1, the same benches), with 15.6 and 17.2
+       minutes of wall time; the shorter levels and the merged bench that would close the gap
+       are weighed in ``doc/cpu.md``.
      - ``doc/cpu.md``.
    * - W4
      - ``make tt`` in a fresh clone stopped because the drawn cells did not exist yet.

@@ -23,7 +23,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 | bias_mirror | iref bias sense vcc gnd | Main beta-helper mirror, two reference instances (ratio 18) between end dummies, rppd and cap_cmim filter with the capacitor on the pin side. Drawn |
 | bias_mirror_aux | iref bias sense vcc gnd | Auxiliary beta-helper mirror, three reference instances (ratio 12) between end dummies, a faster filter. Drawn |
 | aux_dac | iref iout code3 code2 code1 code0 vcc gnd | Four-bit binary-weighted npn13G2 current DAC with one always-on LSB in a common-centroid row, folded to the auxiliary mirror by an npn13G2 cascode and an hv PMOS mirror. Drawn |
-| cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.82 of vcc, one rppd feed and one cap_cmim for each branch |
+| cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.85 of vcc, one rppd feed and one cap_cmim for each branch |
 | input_match | rf bias base gnd | 1:1 transformer model (110 pH, k = 0.75, Q of 12) with cap_cmim tuning |
 | combiner | main aux vcc out gnd | T3 (210 pH primary, 500 pH secondary) and T4 (199 pH), k = 0.75, the inverter (Z0 = 35 ohm) and tuning, all coils with Q of 12 |
 | supply_decap | vcc gnd | 22.5 pF of cap_cmim, two thirds of it behind 12 ohm to damp the bond-wire resonance |
@@ -43,36 +43,36 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every figure per corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit d1724e8 on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. The verdict of that run was SIGNOFF OPEN: every row of the specification is met, and two project rows stand in `signoff/pending`. The four cell configurations ended SIGNOFF PASS. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
+The datasheet (`doc/datasheet.md`) gives every figure per corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit 3dc12da on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. The verdict of that run was SIGNOFF OPEN: every row of the specification is met, and two project rows stand in `signoff/pending`. The four cell configurations ended SIGNOFF PASS. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.078 | dB | tt freq=28000000000.0 | 10.078 | 10.078 | met on the schematic |
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.0719 | dB | ss_hot freq=28000000000.0 | 7.0719 | 13.304 | met on the schematic |
-| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.3572 | dB | ss_hot freq=28000000000.0 | 7.3572 | 13.367 | met on the schematic |
-| Output P1dB at 28 GHz | at least 5 | 11.913 | dBm | ff_cold freq=28000000000.0 | 11.913 | 14.507 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.7565 | deg | ss_cold freq=28000000000.0 | 1.5851 | 2.7565 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.6087 | deg | tt freq=26500000000.0 | 2.5793 | 2.6087 | met on the schematic |
-| PAE at P1dB, 28 GHz, typical | at least 10 | 17.086 | % | tt freq=28000000000.0 | 17.086 | 17.086 | met on the schematic |
-| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.3626 | V | ss_hot freq=28000000000.0 | 1.963 | 2.3626 | met on the schematic |
-| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.8117 | deg | tt freq=28000000000.0 | 1.8117 | 1.8117 | missed on the schematic (stretch) |
-| Quiescent power from VCC, reference currents included, typical | at most 25 | 22.253 | mW | tt | 22.253 | 22.253 | met on the schematic |
-| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12239 |  | tt, sigma/mean of 30 samples | 0.12239 | 0.12239 | met on the schematic |
-| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.652 | dB | ss_hot | 43.652 | 46.948 | met on the schematic |
-| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 67.663 | deg | ss_hot | 67.663 | 80.583 | met on the schematic |
-| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.0855 |  | ff_cold | 1.0855 | 2.2909 | met on the schematic |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.119 | dB | tt freq=28000000000.0 | 10.119 | 10.119 | met on the schematic |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.1171 | dB | ss_hot freq=28000000000.0 | 7.1171 | 13.343 | met on the schematic |
+| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.3974 | dB | ss_hot freq=28000000000.0 | 7.3974 | 13.401 | met on the schematic |
+| Output P1dB at 28 GHz | at least 5 | 11.361 | dBm | ff_cold freq=28000000000.0 | 11.361 | 14.487 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.6241 | deg | ss_cold freq=28000000000.0 | 1.4382 | 2.6241 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.4669 | deg | tt freq=26500000000.0 | 2.3716 | 2.4669 | met on the schematic |
+| PAE at P1dB, 28 GHz, typical | at least 10 | 16.495 | % | tt freq=28000000000.0 | 16.495 | 16.495 | met on the schematic |
+| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.3419 | V | ss_hot freq=28000000000.0 | 1.8023 | 2.3419 | met on the schematic |
+| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.6571 | deg | tt freq=28000000000.0 | 1.6571 | 1.6571 | missed on the schematic (stretch) |
+| Quiescent power from VCC, reference currents included, typical | at most 25 | 22.363 | mW | tt | 22.363 | 22.363 | met on the schematic |
+| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12263 |  | tt, sigma/mean of 30 samples | 0.12263 | 0.12263 | met on the schematic |
+| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.479 | dB | ss_hot | 43.479 | 46.8 | met on the schematic |
+| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 67.608 | deg | ss_hot | 67.608 | 80.585 | met on the schematic |
+| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.0747 |  | ff_cold | 1.0747 | 2.2696 | met on the schematic |
 | Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value | at most 1 | 0.99769 |  | ff_cold | 0.99769 | 0.99769 | met on the schematic |
-| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 | 0.24989 | dB | tt | 0.0074498 | 0.24989 | met on the schematic |
-| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 0.99865 | % | tt | 0.99865 | 0.99865 | met on the schematic (stretch) |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, slow and fast corners | at most 3 | 3.6832 | deg | ss_hot freq=29500000000.0 | 1.2367 | 3.6832 | missed on the schematic |
-| DC base current of the common-base devices at P1dB and at the top sweep level, 28 GHz, least of both branches | at least 0 | -13.709 | uA | ff_cold freq=28000000000.0 | -13.709 | 93.668 | missed on the schematic |
-| Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 52.925 | dB | ff_cold | 52.925 | 54.775 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.705 | deg | ss_hot code=0 | 71.705 | 81.791 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 73.489 | deg | ss_hot code=15 | 73.489 | 82.165 | met on the schematic |
-| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.6733 | ns | ss_hot | 1.5201 | 2.6733 | met on the schematic |
-| AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 2.0065 | deg | tt | 2.0065 | 2.0065 | met on the schematic |
+| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 | 0.24561 | dB | tt | 0.032144 | 0.24561 | met on the schematic |
+| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 0.94146 | % | tt | 0.94146 | 0.94146 | met on the schematic (stretch) |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, slow and fast corners | at most 3 | 3.5427 | deg | ss_hot freq=29500000000.0 | 0.9814 | 3.5427 | missed on the schematic |
+| DC base current of the common-base devices at P1dB and at the top sweep level, 28 GHz, least of both branches | at least 0 | -1.1973 | uA | ff_cold freq=28000000000.0 | -1.1973 | 124.94 | missed on the schematic |
+| Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 52.776 | dB | ff_cold | 52.776 | 54.67 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.679 | deg | ss_hot code=0 | 71.679 | 81.786 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 73.444 | deg | ss_hot code=15 | 73.444 | 82.17 | met on the schematic |
+| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.6741 | ns | ss_hot | 1.5202 | 2.6741 | met on the schematic |
+| AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 1.8267 | deg | tt | 1.8267 | 1.8267 | met on the schematic |
 
-Every AM-PM figure comes from the converged sweep (qco = 0, trapezoidal integration at 0.75 ps, "Transient settings" below), and the figures signed off before it rested on the simulator's epi-charge artefact. The project row for the band edges at the other corners misses at 29.5 GHz (3.68 degrees at ss_hot and 3.34 at ss_cold), and the common-base base current reverses at ff_cold (-13.7 uA). Both stand in `signoff/pending` after three recorded attempts (`doc/design_notes.md`, "AM-PM on the converged sweep"). The stretch row ampm_1deg (1.81 degrees at tt) gates nothing, and the stretch row evm (1.00 %, model) is met. The whole run took 15.6 minutes of wall time and 1.19 times the CPU of the run before this sign-off (`doc/cpu.md`). The crossing corners are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
+Every AM-PM figure comes from the converged sweep (qco = 0, trapezoidal integration at 0.75 ps, "Transient settings" below), and the figures signed off before it rested on the simulator's epi-charge artefact. The project row for the band edges at the other corners misses at 29.5 GHz (3.54 degrees at ss_hot and 3.17 at ss_cold), and the common-base base current reverses at ff_cold (-1.2 uA at 28 GHz). Both stand in `signoff/pending` after four recorded attempts (`doc/design_notes.md`, "AM-PM on the converged sweep"). AM-PM is read on the eight sweep levels, and dense sweeps read the closest case, ss_cold at 28 GHz, at 2.82 degrees. The stretch row ampm_1deg (1.66 degrees at tt) gates nothing, and the stretch row evm (0.94 %, model) is met. The whole run took 17.2 minutes of wall time and 1.31 times the CPU of the run before this sign-off (`doc/cpu.md`). The crossing corners are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
 
 ## Use
 
@@ -93,7 +93,7 @@ ngspice 45 loads VBIC's extrinsic base-collector epi charge with a false current
 
 `model/anistak.sv` is a real-number model on complex envelopes: AM-AM and AM-PM tables indexed by the drive and by the phase offset between the two inputs, with a linear supply-pushing term (datasheet, "Real-number model"). The model bench (`benches/model.py`) characterises the transistors at each corner in one stepped transient with the auxiliary phase stepped inside each settled level, writes the tables, builds the model under Verilator and runs a tone sweep and a 100 MHz 64-QAM OFDM record through it. Its reference P1dB comes from the compression bench's own deck at the same corner, never from the characterisation run.
 
-Two circuit faults are planted as patches that signoff applies to a copy: `tests/faults/input_tuning_swapped.patch` swaps the two input networks' tuning, which raises the model's AM-PM at tt from 2.01 to 4.31 degrees in the sign-off run (row `model_ampm_tt`), and `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
+Two circuit faults are planted as patches that signoff applies to a copy: `tests/faults/input_tuning_swapped.patch` swaps the two input networks' tuning, which raises the model's AM-PM at tt from 1.83 to 4.27 degrees in the sign-off run (row `model_ampm_tt`), and `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
 
 ## Drawn cells
 

@@ -1,13 +1,14 @@
 # CPU time of the sign-off run
 
-Both figures below come from the whole `.ci/run`, each in a fresh clone beside `../shared` with an empty HOME, on the same 8-core machine in one session on 2026-12-21. The first ran on commit 846240c, the last commit before the converged sweep, and the second on commit d1724e8, which holds every circuit, bench and configuration of the converged sweep (the commits after it change documents, a comment and generated pictures only). Time is the shell's `time` around the whole script.
+Each figure below comes from the whole `.ci/run` in a fresh clone beside `../shared` with an empty HOME, on the same 8-core machine in one session on 2026-12-21. 846240c is the last commit before the converged sweep. d1724e8 holds every bench and configuration of the converged sweep with the divider at 0.82, and 3dc12da, the last commit that changes a circuit, bench or configuration, the divider at 0.85 (the commits after it change documents, generated pictures and the pending list's words only). Time is the shell's `time` around the whole script. Scratch ngspice runs shared the machine with two of them: four during the last 9 minutes of the 846240c run, and two during the first 8 minutes of the 3dc12da run.
 
 | Commit | Wall (min) | User CPU (min) | System CPU (min) | CPU against 846240c | Verdicts |
 |---|---|---|---|---|---|
 | 846240c | 14.4 | 71.4 | 0.9 | 1.00 | anistak SIGNOFF PASS, four cells SIGNOFF PASS |
 | d1724e8 | 15.6 | 84.7 | 1.3 | 1.19 | anistak SIGNOFF OPEN (two project rows pending), four cells SIGNOFF PASS |
+| 3dc12da | 17.2 | 93.8 | 1.3 | 1.31 | anistak SIGNOFF OPEN (the same two rows), four cells SIGNOFF PASS |
 
-The CPU time grew by 19 %, against the 10 % that the work allowed, so that aim is missed. The wall time stays well under 30 minutes.
+d1724e8 and 3dc12da run the same benches on circuits that differ by two resistor lengths, so the 10 % between them is the spread of the measurement on this machine. Either way the CPU time grew by more than the 10 % that the work allowed, so that aim is missed. The wall time stays under 30 minutes.
 
 Every ngspice run is single-threaded. A run's wall time below is read from the times of its deck and its log, with up to 18 processes on 8 cores at the start, so the sums are upper bounds of CPU.
 

@@ -54,36 +54,36 @@ The tables come from `anistak_tables.svh`, which the model bench of the sign-off
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on commit d1724e8 in a fresh clone (`build/signoff/anistak`, SIGNOFF OPEN with two project rows pending), unless the row says otherwise. "Extracted" means that the branch, both mirrors and the DAC were simulated from their extracted layouts (Magic, capacitance only) and the passives from the schematic. "Model" means the real-number model built from that run's characterisation at the same corner. The compression figures come from the converged sweep: qco = 0 on every npn13G2 model and trapezoidal integration at 0.75 ps (design notes, "AM-PM against the simulator's time step").
+Every figure below comes from the whole sign-off run of `.ci/run` on commit 3dc12da in a fresh clone (`build/signoff/anistak`, SIGNOFF OPEN with two project rows pending), unless the row says otherwise. "Extracted" means that the branch, both mirrors and the DAC were simulated from their extracted layouts (Magic, capacitance only) and the passives from the schematic. "Model" means the real-number model built from that run's characterisation at the same corner. The compression figures come from the converged sweep: qco = 0 on every npn13G2 model and trapezoidal integration at 0.75 ps (design notes, "AM-PM against the simulator's time step").
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain, -15 dBm into each input (dB) | 10.08 | 7.07 | 9.54 | 13.30 | 5 or more | extracted |
-| Small-signal gain (dB) | 10.24 | 7.36 | 9.68 | 13.37 | 5 or more | extracted |
-| Output P1dB (dBm) | 14.02 | 14.51 | 14.30 | 11.91 | 5 or more | extracted |
-| AM-PM, P1dB - 10 dB to P1dB, 28 GHz (deg) | 1.81 | 2.38 | 2.76 | 1.59 | 3 or less | extracted |
-| AM-PM at 26.5 GHz (deg) | 2.61 | 1.24 | 2.11 | 2.17 | 3 or less (tt binding, others project) | extracted |
-| AM-PM at 29.5 GHz (deg) | 2.58 | 3.68 | 3.34 | 2.90 | 3 or less (tt binding, others project) | extracted |
-| PAE at P1dB (%) | 17.1 | | | | 10 or more at tt | extracted |
-| Peak collector-base voltage at P1dB (V) | 2.34 | 2.36 | 2.16 | 1.96 | 3.8 or less | extracted |
-| Least common-base DC base current, P1dB and top level (uA) | 41.6 | 93.7 | 37.5 | -13.7 | above 0 (project) | extracted |
-| Quiescent power (mW) | 22.3 | | | | 25 or less at tt | extracted |
-| Main-to-auxiliary quiescent ratio, spread of 30 mismatch samples (sigma/mean) | 0.122 | | | | 0.15 or less | extracted |
-| Ripple attenuation, vcc to either common-emitter base, 1 kHz to 100 MHz (dB) | 44.6 | 43.7 | 45.9 | 46.9 | 40 or more | extracted |
-| Rollett K, 1 to 60 GHz, least | 1.65 | 2.29 | 1.82 | 1.09 | above 1 | extracted |
-| Rollett K, 60 to 200 GHz, least | 17.0 | 25.7 | 19.1 | 11.1 | | extracted |
+| Gain, -15 dBm into each input (dB) | 10.12 | 7.12 | 9.59 | 13.34 | 5 or more | extracted |
+| Small-signal gain (dB) | 10.27 | 7.40 | 9.72 | 13.40 | 5 or more | extracted |
+| Output P1dB (dBm) | 13.67 | 14.49 | 14.07 | 11.36 | 5 or more | extracted |
+| AM-PM, P1dB - 10 dB to P1dB, 28 GHz (deg) | 1.66 | 2.23 | 2.62 | 1.44 | 3 or less | extracted |
+| AM-PM at 26.5 GHz (deg) | 2.47 | 0.98 | 1.94 | 2.21 | 3 or less (tt binding, others project) | extracted |
+| AM-PM at 29.5 GHz (deg) | 2.37 | 3.54 | 3.17 | 2.75 | 3 or less (tt binding, others project) | extracted |
+| PAE at P1dB (%) | 16.5 |  |  |  | 10 or more at tt | extracted |
+| Peak collector-base voltage at P1dB (V) | 2.22 | 2.34 | 2.06 | 1.80 | 3.8 or less | extracted |
+| Least common-base DC base current, P1dB and top level (uA) | 47.7 | 124.9 | 41.4 | -1.2 | above 0 (project) | extracted |
+| Quiescent power (mW) | 22.4 |  |  |  | 25 or less at tt | extracted |
+| Main-to-auxiliary quiescent ratio, spread of 30 mismatch samples (sigma/mean) | 0.123 |  |  |  | 0.15 or less | extracted |
+| Ripple attenuation, vcc to either common-emitter base, 1 kHz to 100 MHz (dB) | 44.4 | 43.5 | 45.8 | 46.8 | 40 or more | extracted |
+| Rollett K, 1 to 60 GHz, least | 1.63 | 2.27 | 1.80 | 1.07 | above 1 | extracted |
+| Rollett K, 60 to 200 GHz, least | 16.9 | 25.7 | 19.1 | 11.0 | | extracted |
 | Rollett \|delta\|, 1 to 60 GHz, greatest | 0.998 | 0.998 | 0.998 | 0.998 | below 1 | extracted |
-| Beta-helper phase margin at codes 0, 8, 15 (deg) | 75.9, 72.2, 76.4 | 71.7, 67.7, 73.5 | 80.8, 80.6, 82.2 | 81.8, 79.8, 81.3 | 45 or more | extracted |
+| Beta-helper phase margin at codes 0, 8, 15 (deg) | 75.9, 72.1, 76.4 | 71.7, 67.6, 73.4 | 80.8, 80.6, 82.2 | 81.8, 79.7, 81.3 | 45 or more | extracted |
 | Bias time constant after a 5 % reference step, mid code (ns) | 2.05 | 2.67 | 2.02 | 1.52 | 3 or less (project) | extracted |
-| Cascode base ring decay within 200 ps (dB) | 54.0 | 54.8 | 54.6 | 52.9 | 20 or more (project) | extracted |
-| Model output P1dB (dBm) | 13.77 | 14.45 | 14.14 | 11.92 | | model |
-| Model P1dB against the compression deck (dB) | 0.25 | 0.06 | 0.16 | 0.01 | 0.5 or less | model |
-| Model AM-PM to its own P1dB (deg) | 2.01 | 2.41 | 2.93 | 1.62 | 3 or less at tt (project) | model |
-| EVM, 64-QAM OFDM at -3 dBm average output (%) | 1.00 | | | | 8 or less at tt (stretch) | model |
+| Cascode base ring decay within 200 ps (dB) | 53.9 | 54.7 | 54.5 | 52.8 | 20 or more (project) | extracted |
+| Model output P1dB (dBm) | 13.42 | 14.42 | 13.87 | 11.40 | | model |
+| Model P1dB against the compression deck (dB) | 0.25 | 0.07 | 0.20 | 0.03 | 0.5 or less | model |
+| Model AM-PM to its own P1dB (deg) | 1.83 | 2.23 | 2.80 | 1.47 | 3 or less at tt (project) | model |
+| EVM, 64-QAM OFDM at -3 dBm average output (%) | 0.94 | 1.57 | 1.12 | 0.63 | 8 or less at tt (stretch) | model |
 
-The stretch row of 1 degree of AM-PM at tt is missed (1.81 degrees). The band edges at 29.5 GHz miss the project's 3 degrees at ss_hot and ss_cold, and the common-base base current reverses at ff_cold. Both stand open after three attempts (design notes, "AM-PM on the converged sweep"), so n257 is held to 3 degrees at every corner from 26.5 GHz to somewhat below 29.5 GHz only.
+The stretch row of 1 degree of AM-PM at tt is missed (1.66 degrees). The band edges at 29.5 GHz miss the project's 3 degrees at ss_hot and ss_cold, and the common-base base current reverses at ff_cold. Both stand open after four attempts (design notes, "AM-PM on the converged sweep"), so n257 is held to 3 degrees at every corner from 26.5 GHz to somewhat below 29.5 GHz only.
 
-AM-PM figures carry two kinds of uncertainty. The step setting agrees within 0.08 degrees with 0.1 ps runs, and within 0.09 degrees with half-cap and gear runs of the kept circuit (design notes). The grid does more: AM-PM is read from the eight sampled levels, and on the previous circuit a grid moved by 0.9 dB moved one figure by 0.3 degrees, because a phase peak between levels is read low. The figures signed off before the converged sweep rested on a simulator artefact, which read tt 26.5 GHz at 2.55 degrees where the converged sweep reads 4.69 on the same circuit.
+AM-PM figures carry two kinds of uncertainty. The step setting agrees within 0.08 degrees with 0.1 ps runs on the retuned circuit, and within 0.09 degrees with half-cap and gear runs of attempt 3 (design notes). The grid does more: AM-PM is read from the eight sampled levels, and a phase peak between levels is read low. On the previous circuit a grid moved by 0.9 dB moved one figure by 0.3 degrees, and dense sweeps of the kept circuit (0.5 dB steps) read ss_cold at 28 GHz at 2.82 degrees and ss_hot at 2.36, 0.20 and 0.13 degrees above the table. The figures signed off before the converged sweep rested on a simulator artefact, which read tt 26.5 GHz at 2.55 degrees where the converged sweep reads 4.69 on the same circuit.
 
 ## Curves
 
@@ -114,24 +114,24 @@ The compression bench prints, for each of the four devices, the peak collector-b
 
 | Corner | Device | Vcb at P1dB / top (V) | Vce at P1dB / top (V) | Reverse Vbe at P1dB / top (V) | DC base current at P1dB / top (uA) |
 |---|---|---|---|---|---|
-| tt | main common-emitter | 0.76 / 0.82 | 1.50 / 1.56 | -0.57 / -0.52 | 55.8 / 71.3 |
-| tt | main common-base | 2.34 / 2.60 | 3.09 / 3.37 | -0.68 / -0.67 | 52.5 / 50.3 |
-| tt | aux common-emitter | 0.79 / 0.84 | 1.41 / 1.45 | -0.41 / -0.36 | 40.9 / 56.5 |
-| tt | aux common-base | 1.72 / 1.99 | 2.56 / 2.85 | -0.65 / -0.64 | 41.6 / 59.8 |
-| ss_hot | main common-emitter | 0.61 / 0.67 | 1.25 / 1.30 | -0.41 / -0.33 | 191.7 / 285.9 |
-| ss_hot | main common-base | 2.36 / 2.55 | 3.12 / 3.32 | -0.61 / -0.59 | 100.0 / 93.7 |
-| ss_hot | aux common-emitter | 0.72 / 0.80 | 1.22 / 1.26 | -0.22 / -0.12 | 140.7 / 221.7 |
-| ss_hot | aux common-base | 1.89 / 2.11 | 2.73 / 2.96 | -0.57 / -0.55 | 104.6 / 117.0 |
-| ss_cold | main common-emitter | 0.48 / 0.52 | 1.27 / 1.31 | -0.61 / -0.56 | 55.8 / 73.2 |
-| ss_cold | main common-base | 2.16 / 2.34 | 3.02 / 3.21 | -0.76 / -0.74 | 48.6 / 38.7 |
-| ss_cold | aux common-emitter | 0.53 / 0.57 | 1.23 / 1.25 | -0.48 / -0.42 | 44.0 / 59.8 |
-| ss_cold | aux common-base | 1.69 / 1.90 | 2.61 / 2.84 | -0.73 / -0.72 | 37.5 / 57.8 |
-| ff_cold | main common-emitter | 0.78 / 0.84 | 1.59 / 1.66 | -0.74 / -0.71 | 8.3 / 10.8 |
-| ff_cold | main common-base | 1.96 / 2.15 | 2.75 / 2.94 | -0.77 / -0.76 | -5.0 / -13.7 |
-| ff_cold | aux common-emitter | 0.76 / 0.81 | 1.49 / 1.54 | -0.62 / -0.59 | 5.9 / 8.7 |
-| ff_cold | aux common-base | 1.34 / 1.54 | 2.17 / 2.40 | -0.75 / -0.74 | -1.9 / -0.8 |
+| tt | main common-emitter | 0.80 / 0.83 | 1.54 / 1.58 | -0.58 / -0.54 | 53.0 / 66.6 |
+| tt | main common-base | 2.22 / 2.48 | 2.97 / 3.24 | -0.69 / -0.67 | 71.4 / 74.6 |
+| tt | aux common-emitter | 0.84 / 0.86 | 1.46 / 1.47 | -0.43 / -0.38 | 38.7 / 51.1 |
+| tt | aux common-base | 1.60 / 1.85 | 2.44 / 2.71 | -0.66 / -0.64 | 47.7 / 70.5 |
+| ss_hot | main common-emitter | 0.63 / 0.69 | 1.28 / 1.32 | -0.41 / -0.34 | 189.7 / 278.3 |
+| ss_hot | main common-base | 2.34 / 2.54 | 3.10 / 3.30 | -0.62 / -0.60 | 132.1 / 124.9 |
+| ss_hot | aux common-emitter | 0.74 / 0.82 | 1.25 / 1.28 | -0.23 / -0.13 | 139.2 / 216.0 |
+| ss_hot | aux common-base | 1.86 / 2.09 | 2.69 / 2.94 | -0.58 / -0.55 | 126.2 / 144.3 |
+| ss_cold | main common-emitter | 0.53 / 0.55 | 1.33 / 1.34 | -0.62 / -0.58 | 53.2 / 67.4 |
+| ss_cold | main common-base | 2.06 / 2.27 | 2.92 / 3.14 | -0.76 / -0.75 | 62.6 / 62.3 |
+| ss_cold | aux common-emitter | 0.58 / 0.60 | 1.28 / 1.29 | -0.50 / -0.44 | 42.2 / 55.1 |
+| ss_cold | aux common-base | 1.59 / 1.82 | 2.51 / 2.75 | -0.74 / -0.72 | 41.4 / 66.4 |
+| ff_cold | main common-emitter | 0.82 / 0.87 | 1.63 / 1.69 | -0.74 / -0.72 | 7.8 / 9.2 |
+| ff_cold | main common-base | 1.80 / 1.99 | 2.59 / 2.78 | -0.78 / -0.77 | -0.8 / -0.5 |
+| ff_cold | aux common-emitter | 0.81 / 0.85 | 1.54 / 1.58 | -0.63 / -0.60 | 5.1 / 7.1 |
+| ff_cold | aux common-base | 1.19 / 1.38 | 2.01 / 2.24 | -0.75 / -0.74 | -1.2 / 1.8 |
 
-Every Vcb stays under BVcbo, which is the rating that the specification binds. No base-emitter junction is reverse biased (every reverse peak is negative). The common-base devices see up to 3.37 V collector to emitter, and the main common-emitter device 1.50 V at tt and 1.59 V at ff_cold at P1dB (1.66 V at the top level), above the open-base BVceo and, at the top level of ff_cold, above the model card's 1.6 V. The 0.82 divider raised the common-emitter collectors by about 0.1 V against the 0.78 one (1.41 V at ff_cold before). Neither base is open: the common-emitter base sits on the beta helper through the input transformer, and the common-base base on 100 ohm to a decoupled tap, so the breakdown that applies lies between BVceo and BVcbo. The common-base base current shows where that holds: it stays positive at tt, ss_hot and ss_cold, and at ff_cold, where beta is near 2000 and the forward base current only 7 to 15 uA, the avalanche current of the common-base devices reverses it (-5.0 and -1.9 uA at P1dB, -13.7 and -0.8 uA at the top level, main and auxiliary). Through the divider's 1.5 kohm that lifts the cascode base by about 20 mV. These cases are open in the design review (C2, W5).
+Every Vcb stays under BVcbo, which is the rating that the specification binds. No base-emitter junction is reverse biased (every reverse peak is negative). The common-base devices see up to 3.30 V collector to emitter, and the main common-emitter device 1.54 V at tt and 1.63 V at ff_cold at P1dB (1.69 V at the top level), above the open-base BVceo and, at ff_cold, above the model card's 1.6 V. The 0.85 divider raised the common-emitter collectors against the 0.78 one (1.41 V at ff_cold before). Neither base is open: the common-emitter base sits on the beta helper through the input transformer, and the common-base base on 100 ohm to a decoupled tap, so the breakdown that applies lies between BVceo and BVcbo. The common-base base current shows where that holds: it stays positive at tt, ss_hot and ss_cold, and at ff_cold, where beta is near 2000 and the forward base current only 5 to 9 uA, the avalanche current of the common-base devices about cancels it at 28 GHz (-0.8 and -1.2 uA at P1dB, main and auxiliary) and reverses it at 29.5 GHz. Through the divider's 1.3 kohm the 28 GHz figure moves the cascode base by under 2 mV. These cases are open in the design review (C2, W5).
 
 ## Area
 
@@ -151,9 +151,9 @@ The macro is not drawn as one cell yet. Its passives add about 20800 um2 of cap_
 
 The design review (`doc/design_review.rst`) keeps every case with its status. The ones an integrator should know:
 
-- AM-PM at 29.5 GHz is 3.68 degrees at ss_hot and 3.34 at ss_cold, over the 3 degrees that the project holds at every corner's band edges (W2). The specification binds the band edges at tt only, where they are met.
-- The common-base DC base current reverses at ff_cold, by up to 13.7 uA at the top level (W5).
-- The main common-emitter device sees up to 1.59 V collector to emitter at P1dB at ff_cold and 1.66 V at the top level, against the open-base BVceo of 1.4 V and the model card's 1.6 V (C2).
-- AM-PM is read from eight sampled levels, and a phase peak between two of them is read low, by up to 0.3 degrees on one grid of the previous circuit (Q1).
+- AM-PM at 29.5 GHz is 3.54 degrees at ss_hot and 3.17 at ss_cold, over the 3 degrees that the project holds at every corner's band edges (W2). The specification binds the band edges at tt only, where they are met.
+- The common-base DC base current reverses at ff_cold, by 1.2 uA at 28 GHz and by up to 31 uA at 29.5 GHz (W5).
+- The main common-emitter device sees up to 1.63 V collector to emitter at P1dB at ff_cold and 1.69 V at the top level, against the open-base BVceo of 1.4 V and the model card's 1.6 V (C2).
+- AM-PM is read from eight sampled levels, and a phase peak between two of them is read low: dense sweeps read ss_cold at 28 GHz 0.20 degrees higher, at 2.82 degrees (Q1).
 - Ripple from vcc to the auxiliary base at DAC code 0 is 38 to 39 dB, under the 40 dB that the specification holds at mid code (C5).
 - Rollett K is checked at the quiescent bias only, not at the bias currents of a driven stage (C4).

@@ -155,7 +155,7 @@ The cause is in ngspice's VBIC, not in the circuit. `src/spicelib/devices/vbic/v
 | 0.1 | 41.30 | 38.34 |
 | 0.05 | 43.53 | 38.34 |
 
-The kit's qco is 1e-18 C, under 0.1 fF of Cbcx at 0.9 V of forward bias, so the charge itself is physically negligible. The stepped decks (compression sweep, model characterisation and reference) therefore set qco = 0 on every npn13G2 model at run time. `benches/staircase.py` asks ngspice for the expanded listing of the very deck it will run, takes the name of each npn13G2 model from it (one a device, for example `xpa.xcore.xmain.x8:npn13g2_nx_vbic`), and writes one `altermod NAME qco=0` a model into a control block that runs before the analysis. A run whose log shows an altermod that found no model fails. Nothing of the kit is copied or edited, and no other parameter changes. The epi_charge bench of the branch's own configuration (`signoff/branch.toml`) holds the charge negligible on the extracted branch. At 40 bias points, with the mirror reference set for about 25 and 50 mA and the common-emitter and common-base Vce each brought down to 0.02 to 0.04 V and up to 0.5 V (4 to 46 mA over the corners), the forward and input transfers from 1 to 100 GHz move by at most 0.0032 dB and 0.022 degrees at any corner when qco goes to 0, and the DC current does not move (rows epi_gain, epi_phase and epi_current, at most 0.01 dB, 0.05 degrees and 0.1 %, in the clean-clone sign-off run of d1724e8). The bench also fails unless ngspice's own model table shows qco = 0 on every npn13G2 model of the run without it and the kit's value on every model of the other.
+The kit's qco is 1e-18 C, under 0.1 fF of Cbcx at 0.9 V of forward bias, so the charge itself is physically negligible. The stepped decks (compression sweep, model characterisation and reference) therefore set qco = 0 on every npn13G2 model at run time. `benches/staircase.py` asks ngspice for the expanded listing of the very deck it will run, takes the name of each npn13G2 model from it (one a device, for example `xpa.xcore.xmain.x8:npn13g2_nx_vbic`), and writes one `altermod NAME qco=0` a model into a control block that runs before the analysis. A run whose log shows an altermod that found no model fails. Nothing of the kit is copied or edited, and no other parameter changes. The epi_charge bench of the branch's own configuration (`signoff/branch.toml`) holds the charge negligible on the extracted branch. At 40 bias points, with the mirror reference set for about 25 and 50 mA and the common-emitter and common-base Vce each brought down to 0.02 to 0.04 V and up to 0.5 V (4 to 46 mA over the corners), the forward and input transfers from 1 to 100 GHz move by at most 0.0032 dB and 0.022 degrees at any corner when qco goes to 0, and the DC current does not move (rows epi_gain, epi_phase and epi_current, at most 0.01 dB, 0.05 degrees and 0.1 %, in the clean-clone sign-off runs of d1724e8 and 3dc12da). The bench also fails unless ngspice's own model table shows qco = 0 on every npn13G2 model of the run without it and the kit's value on every model of the other.
 
 With qco = 0 the sweep converges. The table holds the sign-off's own sweeps of commit 846240c (same grid, header and extracted cells), rerun with qco = 0 at each cap and method: ss_hot at 28 GHz and tt at 26.5 GHz, the eight per-level phases and AM-PM.
 
@@ -311,16 +311,16 @@ The model reads small-signal gain 0.06 to 0.08 dB high at three corners, most li
 
 With the input networks' tuning swapped (the planted fault), the model's AM-PM at tt rose to 4.09 degrees in the sign-off's fault run, and its P1dB to 16.55 dBm.
 
-On the converged sweep and the retuned circuit (the clean-clone sign-off run of d1724e8, tables from qco = 0 and trap at 0.75 ps), the same comparison reads:
+On the converged sweep and the retuned circuit (the clean-clone sign-off run of 3dc12da, tables from qco = 0 and trap at 0.75 ps), the same comparison reads:
 
 | Corner | op1db, model / reference (dBm) | gain_ss, model / compression bench (dB) | AM-PM, model / compression bench (deg) | EVM (%) |
 |---|---|---|---|---|
-| tt | 13.77 / 14.02 | 10.29 / 10.24 | 2.01 / 1.81 | 1.00 |
-| ss_hot | 14.45 / 14.51 | 7.44 / 7.36 | 2.41 / 2.38 | 1.62 |
-| ss_cold | 14.14 / 14.30 | 9.73 / 9.68 | 2.93 / 2.76 | 1.16 |
-| ff_cold | 11.92 / 11.91 | 13.36 / 13.37 | 1.62 / 1.59 | 0.65 |
+| tt | 13.42 / 13.67 | 10.30 / 10.27 | 1.83 / 1.66 | 0.94 |
+| ss_hot | 14.42 / 14.49 | 7.47 / 7.40 | 2.23 / 2.23 | 1.57 |
+| ss_cold | 13.87 / 14.07 | 9.76 / 9.72 | 2.80 / 2.62 | 1.12 |
+| ff_cold | 11.40 / 11.37 | 13.39 / 13.40 | 1.47 / 1.44 | 0.63 |
 
-The model's P1dB now reads up to 0.25 dB low (tt), against 0.13 dB before, which leaves half of the 0.5 dB of the row. The likely cause is that the model interpolates linearly between its table levels at -1, 0 and +1.5 dB, where the retuned load compresses more sharply, while the compression bench fits a quadratic through the sweep's levels; no run has separated the two. With the tuning fault the model's AM-PM at tt reads 4.31 degrees in the fault run of the same sign-off, against 2.01 without it.
+The model's P1dB now reads up to 0.25 dB low (tt), against 0.13 dB before, which leaves half of the 0.5 dB of the row. The likely cause is that the model interpolates linearly between its table levels at -1, 0 and +1.5 dB, where the retuned load compresses more sharply, while the compression bench fits a quadratic through the sweep's levels; no run has separated the two. With the tuning fault the model's AM-PM at tt reads 4.27 degrees in the fault run of the same sign-off, against 1.83 without it.
 
 ## Ripple at the ends of the code range
 
