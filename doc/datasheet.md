@@ -99,10 +99,10 @@ Small-signal gain and AM-PM across n257 at tt, from seven compression runs of `m
 
 | Frequency (GHz) | 26.5 | 27.0 | 27.5 | 28.0 | 28.5 | 29.0 | 29.5 |
 |---|---|---|---|---|---|---|---|
-| Small-signal gain (dB) | 11.27 | 10.92 | 10.58 | 10.24 | 9.91 | 9.59 | 9.29 |
-| Output P1dB (dBm) | 12.75 | 13.21 | 13.62 | 14.02 | 14.34 | 14.61 | 14.83 |
-| AM-PM (deg) | 2.61 | 2.20 | 1.95 | 1.81 | 2.07 | 2.33 | 2.58 |
-| PAE at P1dB (%) | 18.6 | 18.1 | 17.6 | 17.1 | 16.6 | 16.2 | 15.7 |
+| Small-signal gain (dB) | 11.31 | 10.95 | 10.60 | 10.27 | 9.94 | 9.62 | 9.31 |
+| Output P1dB (dBm) | 12.19 | 12.75 | 13.22 | 13.67 | 14.00 | 14.39 | 14.66 |
+| AM-PM (deg) | 2.47 | 2.04 | 1.77 | 1.66 | 1.92 | 2.16 | 2.37 |
+| PAE at P1dB (%) | 17.6 | 17.3 | 16.9 | 16.5 | 16.0 | 15.8 | 15.4 |
 
 The 4-symbol OFDM record through the model of tt (model): spectrum of the input and the output, and the output constellation after the best-fit complex gain:
 
