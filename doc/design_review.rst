@@ -403,7 +403,7 @@ this project that covers it. Where that run has not been made yet, the row says 
        26.5 GHz.
      - serious
      - Project row ``ampm_band_corners`` (26.5 and 29.5 GHz at ss_hot, ss_cold, ff_cold).
-       Three attempts are recorded in the design notes; the edges still missed stand in
+       Four attempts are recorded in the design notes; the edges still missed stand in
        ``signoff/pending`` with their best figures.
      - ``compression`` bench at both edges of every corner in the sign-off.
    * - W3
