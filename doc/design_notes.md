@@ -266,7 +266,7 @@ T3 is the lever that moves the balance point across the band: its primary tunes 
 | attempt 3: attempt 1 with the divider at 0.82 | 2.61 / 1.81 / 2.58 | 1.24 / 2.38 / 3.68 | 2.11 / 2.76 / 3.34 | 2.17 / 1.59 / 2.90 | 42 / 94 / 38 / -14 | 7.36 | 11.91 | 17.1 |
 | attempt 4: attempt 3 with the divider at 0.85 (kept) | 2.47 / 1.66 / 2.37 | 0.98 / 2.23 / 3.54 | 1.94 / 2.62 / 3.17 | 2.21 / 1.44 / 2.75 | 48 / 125 / 41 / -1 | 7.40 | 11.36 | 16.5 |
 
-Attempt 3 met the specification's AM-PM rows, and the divider helped every corner and band edge, so attempt 4 raised it once more. Attempt 4 is kept. It meets the specification's AM-PM rows with 0.38 degrees or more to spare on the sign-off grid and misses the project's band-edge row at 29.5 GHz at ss_hot (3.54) and ss_cold (3.17). Attempt 2 came close there (3.29 and 3.36) but left tt at 26.5 GHz with 0.02 degrees to spare and reversed the common-base base current at tt. The divider was also aimed at that base current, which reverses at ff_cold. There beta is about 2000, so the forward base current is only 7 to 15 uA, and the avalanche current of the common-base devices is larger. Each step of the divider took about 0.17 V off the common-base Vcb peak at ff_cold and 28 GHz (2.15, 1.96 and 1.80 V at 0.78, 0.82 and 0.85) and cut the reversal there (-35, -14 and -1 uA), but it still reverses at 29.5 GHz (-31 uA). Both rows stand in `signoff/pending` with these figures. The earlier passes of the AM-PM rows came from the epi-charge artefact (W1). The kept circuit costs 3.8 points of PAE at tt (16.5 against 20.3 %), and the common-emitter collectors sit higher, to a 1.63 V peak at P1dB at ff_cold (C2).
+Attempt 3 met the specification's AM-PM rows, and the divider helped every corner and band edge, so attempt 4 raised it once more. Attempt 4 is kept. It meets the specification's AM-PM rows with 0.38 degrees or more to spare on the sign-off grid and misses the project's band-edge row at 29.5 GHz at ss_hot (3.54) and ss_cold (3.17). Attempt 2 came close there (3.29 and 3.36) but left tt at 26.5 GHz with 0.02 degrees to spare and reversed the common-base base current at tt. The divider was also aimed at that base current, which reverses at ff_cold. There beta is about 2000, so the forward base current is only 7 to 15 uA, and the avalanche current of the common-base devices is larger. Each step of the divider took about 0.17 V off the common-base Vcb peak at ff_cold and 28 GHz (2.15, 1.96 and 1.80 V at 0.78, 0.82 and 0.85) and cut the reversal there (-35, -14 and -1 uA), but it still reverses at 29.5 GHz (-31 uA). Both rows stand in `signoff/pending` with these figures. The earlier passes of the AM-PM rows came from the epi-charge artefact (W1). The kept circuit costs 3.8 points of PAE at tt (16.5 against 20.3 %), Rollett K at ff_cold fell from 1.19 to 1.07, and the common-emitter collectors sit higher, to a 1.63 V peak at P1dB at ff_cold (C2).
 
 The grid matters as much as some of these changes: the AM-PM figure is read from the eight sampled levels, and a phase peak between two of them is read low. On the circuit of 846240c at tt 26.5 GHz, the grid of the first converged run read 4.39 degrees and that of the new pre-scan, 0.9 dB higher, 4.69 (Q1 in the design review). A parabola through the highest level and its neighbours was tried as an estimate of the peak between levels, and it was dropped: next to the steep fall before P1dB it overshot, and it moved tt 26.5 GHz between 4.42 and 5.22 degrees from one step cap to the next on the same grid.
 
