@@ -420,8 +420,8 @@ this project that covers it. Where that run has not been made yet, the row says 
      - ``make tt`` in a fresh clone stopped because the drawn cells did not exist yet.
      - minor
      - ``make tt`` draws the cells first.
-     - The README's two commands in a fresh clone of afb21ae with an empty HOME: ``make tt``
-       ended with its rows met, and ``make test`` passed 312 tests.
+     - The README's two commands in fresh clones of afb21ae and 9d42ba5 with an empty HOME:
+       ``make tt`` ended with its rows met, and ``make test`` passed 312 tests.
    * - W5
      - No run showed the common-base devices' DC base current, which the datasheet's BVcer
        argument relies on; the base sits behind about 1.6 kohm at DC.
