@@ -202,13 +202,14 @@ The same check on the retuned circuit of attempt 1 below (T3 at 210 and 500 pH),
 | ss_cold 28 GHz, trap, 0.5 | 115.27 117.61 119.92 119.70 118.97 118.59 118.23 117.69 | 2.934 | 9.637 | 14.434 |
 | ss_cold 28 GHz, trap, 0.25 | 115.42 117.76 120.06 119.84 119.07 118.57 118.20 117.66 | 2.943 | 9.650 | 14.417 |
 | ss_cold 28 GHz, trap, 0.1 | 115.47 117.80 120.07 119.81 119.00 118.59 118.18 117.69 | 2.931 | 9.663 | 14.407 |
+| ss_cold 28 GHz, gear, 0.1 | 115.44 117.77 120.06 119.82 119.05 118.66 118.27 117.81 | 2.930 | 9.659 | 14.420 |
 | tt 26.5 GHz, trap, 0.75 (kept) | 143.29 144.01 144.99 143.96 143.18 142.65 141.99 141.36 | 2.786 | 11.223 | 13.310 |
 | tt 26.5 GHz, trap, 0.5 | 143.55 144.27 145.24 144.14 143.34 142.81 142.16 141.53 | 2.838 | 11.243 | 13.284 |
 | tt 26.5 GHz, trap, 0.25 | 143.71 144.42 145.39 144.26 143.45 142.89 142.25 141.49 | 2.887 | 11.255 | 13.264 |
 | tt 26.5 GHz, trap, 0.1 | 143.74 144.44 145.35 144.23 143.41 142.79 142.13 141.46 | 2.860 | 11.262 | 13.130 |
 | tt 26.5 GHz, gear, 0.1 | 143.72 144.42 145.34 144.25 143.45 142.84 142.19 141.54 | 2.841 | 11.260 | 13.191 |
 
-The kept setting lies within 0.08 degrees of the 0.1 ps runs in every case (0.02 at tt 28 GHz, 0.08 at ss_hot, 0.00 at ss_cold against trap and 0.07 at tt 26.5 GHz). On the kept circuit of attempt 3, the sweeps closest to a limit were rerun at half the cap and with gear at half the cap, on the sign-off's own grid:
+The kept setting lies within 0.08 degrees of the 0.1 ps runs in every case (0.02 at tt 28 GHz, 0.08 at ss_hot, 0.00 at ss_cold and 0.07 at tt 26.5 GHz). On the kept circuit of attempt 3, the sweeps closest to a limit were rerun at half the cap and with gear at half the cap, on the sign-off's own grid:
 
 | Case | trap 0.75 ps (kept) | trap 0.375 ps | gear 0.375 ps |
 |---|---|---|---|
