@@ -83,7 +83,7 @@ Every figure below comes from the whole sign-off run of `.ci/run` on commit 3dc1
 
 The stretch row of 1 degree of AM-PM at tt is missed (1.66 degrees). The band edges at 29.5 GHz miss the project's 3 degrees at ss_hot and ss_cold, and the common-base base current reverses at ff_cold. Both stand open after four attempts (design notes, "AM-PM on the converged sweep"), so n257 is held to 3 degrees at every corner from 26.5 GHz to somewhat below 29.5 GHz only.
 
-AM-PM figures carry two kinds of uncertainty. The step setting agrees within 0.08 degrees with 0.1 ps runs on the retuned circuit, and within 0.09 degrees with half-cap and gear runs of attempt 3 (design notes). The grid does more: AM-PM is read from the eight sampled levels, and a phase peak between levels is read low. On the previous circuit a grid moved by 0.9 dB moved one figure by 0.3 degrees, and dense sweeps of the kept circuit (0.5 dB steps) read ss_cold at 28 GHz at 2.82 degrees and ss_hot at 2.36, 0.20 and 0.13 degrees above the table. The figures signed off before the converged sweep rested on a simulator artefact, which read tt 26.5 GHz at 2.55 degrees where the converged sweep reads 4.69 on the same circuit.
+AM-PM figures carry two kinds of uncertainty. The step setting agrees within 0.08 degrees with 0.1 ps runs on the retuned circuit, and within 0.09 degrees with half-cap and gear runs of the kept circuit's closest cases (design notes). The grid does more: AM-PM is read from the eight sampled levels, and a phase peak between levels is read low. On the previous circuit a grid moved by 0.9 dB moved one figure by 0.3 degrees, and dense sweeps of the kept circuit (0.5 dB steps) read ss_cold at 28 GHz at 2.82 degrees and ss_hot at 2.36, 0.20 and 0.13 degrees above the table. The figures signed off before the converged sweep rested on a simulator artefact, which read tt 26.5 GHz at 2.55 degrees where the converged sweep reads 4.69 on the same circuit.
 
 ## Curves
 

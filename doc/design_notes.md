@@ -209,7 +209,7 @@ The same check on the retuned circuit of attempt 1 below (T3 at 210 and 500 pH),
 | tt 26.5 GHz, trap, 0.1 | 143.74 144.44 145.35 144.23 143.41 142.79 142.13 141.46 | 2.860 | 11.262 | 13.130 |
 | tt 26.5 GHz, gear, 0.1 | 143.72 144.42 145.34 144.25 143.45 142.84 142.19 141.54 | 2.841 | 11.260 | 13.191 |
 
-The kept setting lies within 0.08 degrees of the 0.1 ps runs in every case (0.02 at tt 28 GHz, 0.08 at ss_hot, 0.00 at ss_cold and 0.07 at tt 26.5 GHz). On the kept circuit of attempt 3, the sweeps closest to a limit were rerun at half the cap and with gear at half the cap, on the sign-off's own grid:
+The kept setting lies within 0.08 degrees of the 0.1 ps runs in every case (0.02 at tt 28 GHz, 0.08 at ss_hot, 0.00 at ss_cold and 0.07 at tt 26.5 GHz). On the circuit of attempt 3, the sweeps closest to a limit were rerun at half the cap and with gear at half the cap, on the sign-off's own grid:
 
 | Case | trap 0.75 ps (kept) | trap 0.375 ps | gear 0.375 ps |
 |---|---|---|---|
@@ -218,6 +218,15 @@ The kept setting lies within 0.08 degrees of the 0.1 ps runs in every case (0.02
 | tt 29.5 GHz | 2.579 | 2.548 | 2.580 |
 | ss_cold 28 GHz | 2.757 | 2.763 | 2.767 |
 | ff_cold 29.5 GHz | 2.902 | 2.856 | 2.881 |
+
+The same reruns on the kept circuit of attempt 4 (the divider at 0.85), on the grid of its clean-clone sign-off run (3dc12da):
+
+| Case | trap 0.75 ps (kept) | trap 0.375 ps | gear 0.375 ps |
+|---|---|---|---|
+| tt 26.5 GHz | 2.467 | 2.550 | 2.490 |
+| tt 29.5 GHz | 2.372 | 2.355 | 2.382 |
+| ss_cold 28 GHz | 2.624 | 2.615 | 2.625 |
+| ff_cold 29.5 GHz | 2.753 | 2.721 | 2.746 |
 
 Two things follow for the figures. Every AM-PM figure signed off before this change rested on the artefact, which held the phase up over the top levels, so the circuit was tuned on it (next note). And the grid itself moves AM-PM by a few tenths of a degree: the same circuit read 4.39 degrees at tt 26.5 GHz on the old run's grid and 4.69 degrees on the grid of the new pre-scan, because the phase is interpolated between levels 1 to 4 dB apart where it bends.
 
