@@ -23,8 +23,8 @@ def start(folder, names):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_for_run(DECK, corner_params("vdd")))
     write_epi_charge(folder, names)
-    log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / "run.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
 
 
 def main():

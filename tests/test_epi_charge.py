@@ -18,6 +18,14 @@ def write_point(folder, point, ic=0.025, forward_db=(1.0, 0.5, -3.0), forward_de
     (folder / f"ac_{point}").write_text("\n".join(rows) + "\n")
 
 
+def matching_points(tmp_path):
+    """Folders of the kit's run and the other one, each holding the same bias point 1."""
+    kit, zero = tmp_path / "kit", tmp_path / "zero"
+    write_point(kit, 1)
+    write_point(zero, 1)
+    return kit, zero
+
+
 def test_known_changes(tmp_path):
     kit, zero = tmp_path / "kit", tmp_path / "zero"
     write_point(kit, 1)
@@ -49,26 +57,20 @@ def test_largest_change_over_points_in_either_order(tmp_path, worse):
 
 
 def test_missing_point_fails(tmp_path):
-    kit, zero = tmp_path / "kit", tmp_path / "zero"
-    write_point(kit, 1)
-    write_point(zero, 1)
+    kit, zero = matching_points(tmp_path)
     with pytest.raises(MeasureError, match="dc_2"):
         differences(kit, zero, 2)
 
 
 def test_garbled_sweep_fails(tmp_path):
-    kit, zero = tmp_path / "kit", tmp_path / "zero"
-    write_point(kit, 1)
-    write_point(zero, 1)
+    kit, zero = matching_points(tmp_path)
     (zero / "ac_1").write_text(" frequency forward_db forward_deg input_db input_deg\n 1e9 0.1 x 0 0\n 1e10 0.1 0 0 0\n")
     with pytest.raises(MeasureError, match="not a finite number"):
         differences(kit, zero, 1)
 
 
 def test_other_frequencies_fail(tmp_path):
-    kit, zero = tmp_path / "kit", tmp_path / "zero"
-    write_point(kit, 1)
-    write_point(zero, 1)
+    kit, zero = matching_points(tmp_path)
     text = (zero / "ac_1").read_text().replace("1.000000e+10", "2.000000e+10")
     (zero / "ac_1").write_text(text)
     with pytest.raises(MeasureError, match="other frequencies"):
