@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anistak.toml
 
-.PHONY: deps test tt model signoff combiner-z qco-artefact layout layout-pictures crossings band evm-long datasheet
+.PHONY: deps test tt model signoff combiner-z qco-artefact layout layout-pictures crossings band offset-map evm-long datasheet
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -27,6 +27,12 @@ signoff: deps
 BAND_RUN ?= build/band
 band: deps
 	signoff sim $(CONFIG) compression --corner tt --at freq=26.5e9,27e9,27.5e9,28e9,28.5e9,29e9,29.5e9 -j 7 --out $(BAND_RUN)
+
+# AM-PM against the auxiliary offset and drive, every corner and band edge and the capacitor crossings
+# (design record, not in CI); MAP_ONLY picks cases by name, and doc/offset_map.md keeps every case's latest run
+MAP_ONLY ?=
+offset-map: deps layout
+	$(PYTHON) benches/offset_map.py -j 6 --only '$(MAP_ONLY)'
 
 # EVM of a 56-symbol OFDM record through the model that a sign-off run characterised at typical
 RUN ?= build/signoff/anistak

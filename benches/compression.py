@@ -16,6 +16,7 @@ RECORD = "tone.txt"
 PERIODS = 10
 DEVICES = ("main_ce", "main_cb", "aux_ce", "aux_cb")
 COMMON_BASE = ("main_cb", "aux_cb")
+AUX_PARAMS = ("aux_phase", "aux_db")
 
 # Pre-scan: the small-signal reference, then 3 dB steps up past any corner's 1 dB point
 PRESCAN_LEVELS_DBM = (-25.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
@@ -90,6 +91,9 @@ def start_reference(work, p1db_in, freq, params):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     params = corner_params("vdd", "vdig", "freq")
+
+    # auxiliary offset and drive, set only by the offset map
+    params.update({name: os.environ[f"SIGNOFF_{name.upper()}"] for name in AUX_PARAMS if f"SIGNOFF_{name.upper()}" in os.environ})
     freq = float(params["freq"])
     try:
         figures = sweep(work, prescan(work, freq, params), freq, params)

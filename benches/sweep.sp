@@ -2,6 +2,10 @@
 .include ../circuits/anistak.sp
 .include fixture.sp
 .param freq=28e9 vdd=2.5 vdig=1.2 code=8
+
+* auxiliary source against the main one, phase in degrees and available power in dB
+* The sign-off runs keep -90 deg and equal power. The offset map moves them.
+.param aux_phase=-90 aux_db=0
 .option klu
 
 * Trapezoidal integration with the schedule's step cap: AM-PM agrees within 0.1 deg with runs at
@@ -23,7 +27,7 @@ xharness supply vcc iref_main iref_aux code3 code2 code1 code0 harness level={vd
 * RF ports
 bsrc_main src_main 0 v=v(drive)*sin(2*pi*freq*time)
 rsrc_main src_main in_main 50
-bsrc_aux src_aux 0 v=v(drive)*sin(2*pi*freq*time-pi/2)
+bsrc_aux src_aux 0 v=v(drive)*pow(10,aux_db/20)*sin(2*pi*freq*time+aux_phase*pi/180)
 rsrc_aux src_aux in_aux 50
 rload out 0 50
 
