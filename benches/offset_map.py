@@ -60,13 +60,14 @@ def run(case, config, commit):
 
 
 def collect(case):
-    """Figures of a case from its latest log, the commit it ran on, and why it has none."""
+    """Figures of a case from its latest run, the commit it ran on, and why it has none."""
     path = log_path(case)
     if not path.exists():
         return case, {}, None, "not run"
     lines = path.read_text().splitlines()
+    printed = sorted((BUILD / case_name(*case)).glob("spec/compression/*/command.log"))
     figures = {}
-    for line in lines:
+    for line in printed[0].read_text().splitlines() if len(printed) == 1 else []:
         match = PRINTED.match(line.strip())
         if match and match.group(1) in FIGURES:
             figures[match.group(1)] = float(match.group(2))
