@@ -7,18 +7,27 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.staircase import STEP_CAP, Run, Schedule, Step, corner_params, drive  # noqa: E402
+from benches.staircase import STEP_CAP, LevelRun, Run, Schedule, Step, corner_params, drive  # noqa: E402
 from measure import MeasureError, print_figures  # noqa: E402
-from measure.compression import p1db_prescan, read_levels, sweep_figures, sweep_grid  # noqa: E402
+from measure.compression import (  # noqa: E402
+    p1db_prescan,
+    prescan_complete,
+    read_levels,
+    sweep_figures,
+    sweep_grid,
+)
 
 DECK = ROOT / "benches" / "sweep.sp"
+RECORD_DECK = ROOT / "benches" / "record.sp"
 RECORD = "tone.txt"
 PERIODS = 10
 DEVICES = ("main_ce", "main_cb", "aux_ce", "aux_cb")
 COMMON_BASE = ("main_cb", "aux_cb")
 AUX_PARAMS = ("aux_phase", "aux_db")
 
-# Pre-scan: the small-signal reference, then 3 dB steps up past any corner's 1 dB point
+# Pre-scan: the small-signal reference, then 3 dB steps up past any corner's 1 dB point. It
+# stops at the first level compressed 2 dB, since the levels above cost the most time steps
+# and can stop ngspice (timestep too small) at a crossing corner.
 PRESCAN_LEVELS_DBM = (-25.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
 PRESCAN_FIRST_SETTLE = 3e-9
 PRESCAN_SETTLE = 1.5e-9
@@ -38,10 +47,14 @@ REFERENCE_UPPER = 4
 REFERENCE_FIRST_SETTLE = 20e-9
 
 
+def staircase(levels, first_settle, settle, freq):
+    steps = [Step(pavail, first_settle if index == 0 else settle) for index, pavail in enumerate(levels)]
+    return Schedule(steps, freq, PERIODS)
+
+
 def start_staircase(folder, levels, first_settle, settle, freq, params, step_cap=STEP_CAP):
     """Start one stepped run of the sweep deck; the run and each level's window end."""
-    steps = [Step(pavail, first_settle if index == 0 else settle) for index, pavail in enumerate(levels)]
-    schedule = Schedule(steps, freq, PERIODS)
+    schedule = staircase(levels, first_settle, settle, freq)
     run = Run(folder, DECK, params, schedule, [("vdrive", "drive", drive)], RECORD, step_cap)
     return run, list(zip(levels, schedule.ends))
 
@@ -57,13 +70,20 @@ def levels_of(started, freq):
 
 def prescan(work, freq, params):
     """Available power per input at 1 dB compression, roughly."""
-    started = start_staircase(
-        work / "prescan", PRESCAN_LEVELS_DBM, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq, params, PRESCAN_STEP_CAP
-    )
-    levels = levels_of([started], freq)
-    for level in levels:
-        print(f"* prescan {level.pavail_dbm:.2f} dBm: gain {level.gain_db:.3f} dB", file=sys.stderr)
-    return p1db_prescan(PRESCAN_LEVELS_DBM, [level.gain_db for level in levels])
+    schedule = staircase(PRESCAN_LEVELS_DBM, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq)
+    sources = [("vdrive", "drive", drive)]
+    run = LevelRun(work / "prescan", DECK, RECORD_DECK, params, schedule, sources, RECORD, PRESCAN_STEP_CAP)
+    gains = []
+    try:
+        for pavail, end in zip(PRESCAN_LEVELS_DBM, schedule.ends):
+            (level,) = read_levels(run.advance(end), [(pavail, end)], freq, PERIODS, devices=DEVICES)
+            print(f"* prescan {level.pavail_dbm:.2f} dBm: gain {level.gain_db:.3f} dB", file=sys.stderr)
+            gains.append(level.gain_db)
+            if prescan_complete(PRESCAN_LEVELS_DBM, gains):
+                break
+    finally:
+        run.stop()
+    return p1db_prescan(PRESCAN_LEVELS_DBM[: len(gains)], gains)
 
 
 def start_sweep(work, p1db_in, freq, params):

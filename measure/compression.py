@@ -18,6 +18,7 @@ SWEEP_OFFSETS_DB = (-15.0, -10.0, -6.0, -3.0, -1.5, -0.5, 0.5, 1.5)
 LINEAR_LIMIT_DB = 0.2
 TOP_COMPRESSION_MIN_DB = 1.2
 AMPM_SPAN_DB = 10.0
+PRESCAN_STOP_DB = 2.0
 TWO_INPUTS_DB = 10.0 * math.log10(2.0)
 
 SIGNAL_COLUMNS = (
@@ -258,9 +259,34 @@ def _sorted_levels(pavail_dbm, values):
     return pavail_dbm, values
 
 
+def prescan_complete(pavail_dbm, gains_db):
+    """Whether a pre-scan over the levels pavail_dbm can stop, given the gains of its first levels.
+
+    It can once its lowest level has run, and a level is compressed PRESCAN_STOP_DB against it,
+    and at least the three levels that the 1 dB fit needs have run.
+    """
+    pavail_dbm = np.asarray(pavail_dbm, dtype=float)
+    gains_db = np.asarray(gains_db, dtype=float)
+    lowest = int(np.argmin(pavail_dbm))
+    if gains_db.size < 3 or lowest >= gains_db.size:
+        return False
+    return bool((gains_db[lowest] - gains_db >= PRESCAN_STOP_DB).any())
+
+
 def p1db_prescan(pavail_dbm, gains_db):
-    """Available power per input at 1 dB compression, against the gain of the lowest level."""
+    """Available power per input at 1 dB compression, against the gain of the lowest level.
+
+    The first level past 1 dB usually has a level above it in the fit, because the pre-scan runs
+    on to 2 dB. Where one level passes both, the fit takes the three levels up to it.
+    """
     pavail_dbm, gains_db = _sorted_levels(pavail_dbm, gains_db)
+    compression = gains_db[0] - gains_db
+    if not (compression >= PRESCAN_STOP_DB).any():
+        most = int(np.argmax(compression))
+        raise MeasureError(
+            f"no pre-scan level is compressed {PRESCAN_STOP_DB:g} dB against {gains_db[0]:.4f} dB at "
+            f"{pavail_dbm[0]:g} dBm; the most is {compression[most]:.3f} dB, at {pavail_dbm[most]:g} dBm"
+        )
     return float(compression_crossing(pavail_dbm, gains_db, gains_db[0])[1])
 
 

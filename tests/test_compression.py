@@ -10,6 +10,7 @@ from measure.compression import (
     measure_level,
     p1db_prescan,
     pae_pct,
+    prescan_complete,
     read_level,
     reference_op1db_dbm,
     sweep_figures,
@@ -143,8 +144,71 @@ def test_prescan():
     gains = [pa.level(level).gain_db for level in pavail]
     assert p1db_prescan(pavail, gains) == pytest.approx(pa.pavail_p1db_dbm, abs=0.1)
     assert p1db_prescan(pavail[::-1], gains[::-1]) == pytest.approx(pa.pavail_p1db_dbm, abs=0.1)
-    with pytest.raises(MeasureError, match="never falls 1 dB"):
+    with pytest.raises(MeasureError, match="no pre-scan level is compressed 2 dB"):
         p1db_prescan(pavail[:6], gains[:6])
+
+
+# Pre-scan stop at 2 dB of compression
+
+PRESCAN_LEVELS = (-25.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
+
+
+def levels_run(pavail, gains):
+    """How many levels a pre-scan runs, in the given order, before it may stop."""
+    return next((count for count in range(1, len(gains) + 1) if prescan_complete(pavail, gains[:count])), None)
+
+
+def test_prescan_stops_past_2db():
+    # 1.6 dB at 0 dBm and 4.1 dB at 3 dBm, so the fit's three levels have all run at the stop
+    pa = RappPA(smoothness=3.0)
+    gains = [pa.level(level).gain_db for level in PRESCAN_LEVELS]
+    count = levels_run(PRESCAN_LEVELS, gains)
+    assert PRESCAN_LEVELS[count - 1] == 3.0
+    stopped = p1db_prescan(PRESCAN_LEVELS[:count], gains[:count])
+    assert stopped == pytest.approx(p1db_prescan(PRESCAN_LEVELS, gains), abs=1e-12)
+    assert stopped == pytest.approx(pa.pavail_p1db_dbm, abs=0.1)
+
+
+def test_prescan_stops_at_a_level_past_1db_and_2db():
+    # 0.7 dB at -3 dBm and 2.1 dB at 0 dBm, so the fit takes the three levels up to 0 dBm
+    pa = RappPA(smoothness=2.0)
+    gains = [pa.level(level).gain_db for level in PRESCAN_LEVELS]
+    count = levels_run(PRESCAN_LEVELS, gains)
+    assert PRESCAN_LEVELS[count - 1] == 0.0
+    assert p1db_prescan(PRESCAN_LEVELS[:count], gains[:count]) == pytest.approx(pa.pavail_p1db_dbm, abs=0.1)
+
+
+def test_prescan_short_of_2db_fails():
+    # 1.6 dB at the top level, enough for a 1 dB point and not for the stop
+    pa = RappPA(smoothness=3.0)
+    levels = PRESCAN_LEVELS[:5]
+    gains = [pa.level(level).gain_db for level in levels]
+    assert levels_run(levels, gains) is None
+    with pytest.raises(MeasureError, match="compressed 2 dB against 14.0000 dB at -25 dBm; the most is 1.59"):
+        p1db_prescan(levels, gains)
+
+
+@pytest.mark.parametrize(
+    "levels, stop_dbm",
+    [
+        (PRESCAN_LEVELS, 3.0),
+        (PRESCAN_LEVELS[::-1], -25.0),
+        ((-9.0, -25.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0), 3.0),
+    ],
+)
+def test_prescan_stop_judged_against_the_lowest_level(levels, stop_dbm):
+    # Run from the top down, the reference comes last, so every level runs.
+    pa = RappPA(smoothness=3.0)
+    gains = [pa.level(level).gain_db for level in levels]
+    count = levels_run(levels, gains)
+    assert levels[count - 1] == stop_dbm
+    full = p1db_prescan(PRESCAN_LEVELS, [pa.level(level).gain_db for level in PRESCAN_LEVELS])
+    assert p1db_prescan(levels[:count], gains[:count]) == pytest.approx(full, abs=1e-12)
+
+
+def test_prescan_needs_three_levels():
+    assert not prescan_complete((-25.0, -9.0, -6.0), [14.0, 11.0])
+    assert prescan_complete((-25.0, -9.0, -6.0), [14.0, 11.0, 10.0])
 
 
 # AM-PM

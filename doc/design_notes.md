@@ -142,6 +142,14 @@ The whole sign-off run with 10 ns levels (commit e27604a) against the last one w
 
 A compression run now takes 10 to 13 minutes on the loaded machine of the sign-off, and about 6 alone, against 18 to 22 before. The 2.43 degrees of the earlier run came from separate levels on another grid (its own pre-scan), and its per-level figures were not kept, so the step from 2.43 to 2.51 degrees is not traced.
 
+## Pre-scan stops at 2 dB of compression
+
+The pre-scan used to run all eight of its levels, up to 9 dBm per input, in one batch transient. The levels past P1dB take the most time steps, and at one crossing corner with the auxiliary source at -75 degrees ngspice stopped with "timestep too small" at 6 and 9 dBm. The pre-scan now holds ngspice in pipe mode (`ngspice -p`) and stops the transient at the end of each level's window (`stop when time > T`, then `resume`). The bench writes the record at each stop, reads that level's gain and ends the run at the first level whose gain is 2 dB or more below the lowest level's. The bench fails when no level gets there. The 1 dB fit goes through the first level past 1 dB and its two neighbours, so it sees the same three levels as before unless one level passes both 1 and 2 dB, in which case it takes the three levels up to that one. Each stop falls on a breakpoint of the drive's PWL, where ngspice puts a time point anyway, so the time steps are those of an uninterrupted run.
+
+Two things of ngspice 45 shaped the run. In pipe mode ngspice carries out a deck's control blocks as it loads it, so the pre-scan deck goes without the record include, and `benches/staircase.py` sends the record's commands through the pipe, read from `benches/record.sp`. The epi-charge block still runs at load, before the analysis. And after a `resume`, some of the currents that the record's `save` names come back with garbled names (three or four of the nine in each of our tries, whether they were named as `i(...)` or `...#branch`, by a `save` command or a `.save` card). `let i_main = -i(...)` then fails with "not available", and the vector of the last stop, shorter than the others, stays in place for `wrdata`. Without a save every name held. The pipe run therefore leaves out the record's `save` line and keeps every vector, and it fails on any line of ngspice's output that starts with "error".
+
+At tt and 28 GHz the pre-scan now stops at 6 dBm. Its record is identical, row for row, to the first 13893 rows of the batch run's record, and all 143 figures of the compression bench are unchanged. The pre-scan alone took 57 s of ngspice CPU against 68 to 70 s for the batch version (scratch runs of `prescan()` on the same header and cells, two at a time). Keeping every vector takes back part of what the skipped top level saves: over the first four levels a pipe run took 22.7 s of CPU with every vector and 18.9 s with the record's saves.
+
 ## AM-PM against the simulator's time step
 
 The first stepped sweeps capped ngspice's step at 0.75 ps with gear integration, and AM-PM moved by up to 0.45 degrees between caps of 0.35 and 1.5 ps without a trend. A finer study (W1 in the design review) showed that it does not converge at all: at ss_hot and 28 GHz the same deck read 2.84, 2.66, 3.87 and 5.35 degrees at 0.75, 0.25, 0.1 and 0.05 ps. The three lowest levels converged, and from the level where the cascodes reach a Vce of 0.2 to 0.3 V every halving of the step raised the phase by more.
