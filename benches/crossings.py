@@ -17,7 +17,11 @@ DOC = Path("doc/crossings.md")
 # Two signoff runs at once, because a bench with several points already runs them in parallel.
 WORKERS = 2
 
-# configuration, bench, block, extra arguments
+# The capacitor crossings move the auxiliary input network against the transistors, so the
+# compression sweep runs there at both band edges.
+CAPACITOR_CROSSINGS = ("ss_passive_bcs", "ff_passive_wcs")
+
+# configuration, bench, block, extra arguments, and the corners where not every crossing
 RUNS = [
     ("branch", "cell", "branch", []),
     ("bias_mirror", "bias_mirror_cell", "bias_mirror", []),
@@ -29,6 +33,7 @@ RUNS = [
     ("anistak", "stability", "input_match, combiner, whole PA", []),
     ("anistak", "ripple", "supply_decap", []),
     ("anistak", "quiescent", "quiescent point", ["--samples", "0"]),
+    ("anistak", "compression", "whole PA, band edges", ["--at", "freq=26.5e9,29.5e9", "-j", "2"], CAPACITOR_CROSSINGS),
 ]
 
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")
@@ -62,7 +67,7 @@ def condition(text):
 
 
 def run(job, corner):
-    name, bench, block, extra = job
+    name, bench, block, extra = job[:4]
     command = ["signoff", "sim", str(BUILD / f"{name}.toml"), bench, "--corner", corner, *extra]
     result = subprocess.run(command, capture_output=True, text=True)
     log = BUILD / "logs" / f"{name}.{bench}.{corner}.log"
@@ -84,7 +89,7 @@ def run(job, corner):
 
 
 def table_lines(job, corner, rows, failure, specs):
-    _, bench, block, _ = job
+    bench, block = job[1:3]
     lines = []
     for row, status, text in rows:
         spec = specs.get(row, {})
@@ -113,12 +118,12 @@ def main():
     definitions = tomllib.loads(Path(CROSSINGS).read_text())["corner"]
     corners = [corner["name"] for corner in definitions]
     (BUILD / "logs").mkdir(parents=True, exist_ok=True)
-    configs = {name: write_config(name) for name, *_ in RUNS}
+    configs = {job[0]: write_config(job[0]) for job in RUNS}
     specs = {name: read_config(path) for name, path in configs.items()}
 
     # Corners of one bench in turn, because each run empties its bench's folder first.
     def bench_runs(job):
-        return [run(job, corner) for corner in corners]
+        return [run(job, corner) for corner in (job[4] if len(job) > 4 else corners)]
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = [result for group in pool.map(bench_runs, RUNS) for result in group]
@@ -155,7 +160,8 @@ def main():
         f"says so. Its last line was {said}. Where that line names schematics, the other cells "
         "are extracted and signoff marks the rows as met or missed \"on the schematic\". "
         "Rows that the specification holds at fewer corners are printed for information only. "
-        "The compression sweep is not run here because it takes too long for a once-off check.\n\n"
+        "The compression sweep runs at both band edges at the capacitor crossings only "
+        f"({', '.join(CAPACITOR_CROSSINGS)}), because it takes too long for the others.\n\n"
         "| Corner | Block | Bench | Figure | Value | Limit | Status |\n"
         "|---|---|---|---|---|---|---|\n" + "\n".join(rows) + "\n"
     )
