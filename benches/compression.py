@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.staircase import STEP_CAP, LevelRun, Run, Schedule, Step, corner_params, drive  # noqa: E402
+from benches.staircase import STEP_CAP, Run, Schedule, Step, corner_params, drive  # noqa: E402
 from measure import MeasureError, print_figures  # noqa: E402
 from measure.compression import (  # noqa: E402
     p1db_prescan,
@@ -18,7 +18,6 @@ from measure.compression import (  # noqa: E402
 )
 
 DECK = ROOT / "benches" / "sweep.sp"
-RECORD_DECK = ROOT / "benches" / "record.sp"
 RECORD = "tone.txt"
 PERIODS = 10
 DEVICES = ("main_ce", "main_cb", "aux_ce", "aux_cb")
@@ -27,8 +26,10 @@ AUX_PARAMS = ("aux_phase", "aux_db")
 
 # Pre-scan: the small-signal reference, then 3 dB steps up past any corner's 1 dB point. It
 # stops at the first level compressed 2 dB, since the levels above cost the most time steps
-# and can stop ngspice (timestep too small) at a crossing corner.
+# and can stop ngspice (timestep too small) at a crossing corner. Levels up to 0 dBm run in one
+# staircase, and each higher one in a short run of its own that first settles at the level below.
 PRESCAN_LEVELS_DBM = (-25.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
+PRESCAN_FIRST_RUN = 5
 PRESCAN_FIRST_SETTLE = 3e-9
 PRESCAN_SETTLE = 1.5e-9
 
@@ -70,20 +71,26 @@ def levels_of(started, freq):
 
 def prescan(work, freq, params):
     """Available power per input at 1 dB compression, roughly."""
-    schedule = staircase(PRESCAN_LEVELS_DBM, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq)
-    sources = [("vdrive", "drive", drive)]
-    run = LevelRun(work / "prescan", DECK, RECORD_DECK, params, schedule, sources, RECORD, PRESCAN_STEP_CAP)
     gains = []
-    try:
-        for pavail, end in zip(PRESCAN_LEVELS_DBM, schedule.ends):
-            (level,) = read_levels(run.advance(end), [(pavail, end)], freq, PERIODS, devices=DEVICES)
+    for index, levels in enumerate(prescan_runs()):
+        started = start_staircase(
+            work / f"prescan{index}", levels, PRESCAN_FIRST_SETTLE, PRESCAN_SETTLE, freq, params, PRESCAN_STEP_CAP
+        )
+        figures = levels_of([started], freq)
+
+        # A later run's first level only settles it, and its gain is taken from the run before.
+        for level in figures if index == 0 else figures[1:]:
             print(f"* prescan {level.pavail_dbm:.2f} dBm: gain {level.gain_db:.3f} dB", file=sys.stderr)
             gains.append(level.gain_db)
-            if prescan_complete(PRESCAN_LEVELS_DBM, gains):
-                break
-    finally:
-        run.stop()
+        if prescan_complete(PRESCAN_LEVELS_DBM, gains):
+            break
     return p1db_prescan(PRESCAN_LEVELS_DBM[: len(gains)], gains)
+
+
+def prescan_runs():
+    """Levels of each pre-scan run: the low levels together, then each higher one behind the one below."""
+    levels = PRESCAN_LEVELS_DBM
+    return [levels[:PRESCAN_FIRST_RUN]] + [levels[k - 1 : k + 1] for k in range(PRESCAN_FIRST_RUN, len(levels))]
 
 
 def start_sweep(work, p1db_in, freq, params):

@@ -24,11 +24,6 @@ EPI_CHARGE = "epi_charge.sp"
 NPN_MODEL = re.compile(r"^\s*\d+\s*:\s*\.model\s+(\S+:npn13g2_nx_vbic)\s", re.IGNORECASE | re.MULTILINE)
 ALTERMOD_FAILED = re.compile(r"no such device or model name", re.IGNORECASE)
 
-# Pipe-mode messages
-# ngspice ends a failed analysis with "run simulation(s) aborted", or "simulation aborted" on resume.
-SIMULATION_ABORTED = re.compile(r"simulation(\(s\))? aborted", re.IGNORECASE)
-COMMAND_ERROR = re.compile(r"^\s*error", re.IGNORECASE | re.MULTILINE)
-
 
 @dataclass(frozen=True)
 class Step:
@@ -144,23 +139,17 @@ def write_epi_charge(folder, names):
     (Path(folder) / EPI_CHARGE).write_text("\n".join(lines) + "\n")
 
 
-def prepare(folder, deck_text, schedule, sources, step_cap):
-    """Write a run's deck, schedule and epi-charge block into folder; the npn13G2 models it sets."""
-    folder.mkdir(parents=True, exist_ok=True)
-    schedule.write(folder / "schedule.sp", sources, step_cap)
-    (folder / "run.sp").write_text(deck_text)
-    (folder / EPI_CHARGE).write_text("* written once the listing has named the models\n")
-    models = npn_models(folder)
-    write_epi_charge(folder, models)
-    return models
-
-
 class Run:
     """One ngspice run of a stepped deck, started in its own folder, with qco = 0 on every npn13G2."""
 
     def __init__(self, folder, deck, params, schedule, sources, record, step_cap=STEP_CAP):
         self.folder = Path(folder)
-        self.models = prepare(self.folder, deck_for_run(deck, params), schedule, sources, step_cap)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        schedule.write(self.folder / "schedule.sp", sources, step_cap)
+        (self.folder / "run.sp").write_text(deck_for_run(deck, params))
+        (self.folder / EPI_CHARGE).write_text("* written once the listing has named the models\n")
+        self.models = npn_models(self.folder)
+        write_epi_charge(self.folder, self.models)
         self.record = self.folder / record
         with open(self.folder / "run.log", "w") as log:
             self.process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
@@ -178,146 +167,6 @@ class Run:
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait()
-
-
-def without_include(deck_text, included):
-    """A deck from deck_for_run without its one include of the file included."""
-    line = f".include {Path(included).resolve()}"
-    lines = deck_text.splitlines()
-    if lines.count(line) != 1:
-        raise MeasureError(f"the deck includes {included} {lines.count(line)} times, once expected")
-    lines.remove(line)
-    return "\n".join(lines) + "\n"
-
-
-def record_commands(path):
-    """The commands of a record deck's control block, those before its run and those after it."""
-    commands, control = [], False
-    for line in Path(path).read_text().splitlines():
-        word = line.strip()
-        if word.lower().startswith(".control"):
-            control = True
-        elif word.lower().startswith(".endc"):
-            control = False
-        elif control and word.startswith("+") and commands:
-            commands[-1] += " " + word[1:].strip()
-        elif control and word and not word.startswith("*"):
-            commands.append(word)
-    if commands.count("run") != 1:
-        raise MeasureError(f"{path}: the control block holds {commands.count('run')} run commands, one expected")
-    split = commands.index("run")
-    return commands[:split], commands[split + 1:]
-
-
-class LevelRun:
-    """One ngspice run of a stepped deck, held in pipe mode and run on one level at a time.
-
-    ngspice -p carries out a deck's control blocks as it loads it, so the deck goes without its
-    record include. The record's commands come through the pipe instead: its settings ahead of
-    the analysis, and its let and wrdata lines at every stop.
-    """
-
-    def __init__(self, folder, deck, record_deck, params, schedule, sources, record, step_cap=STEP_CAP):
-        self.folder = Path(folder)
-        deck_text = without_include(deck_for_run(deck, params), record_deck)
-        self.models = prepare(self.folder, deck_text, schedule, sources, step_cap)
-        self.record = self.folder / record
-        self.log_path = self.folder / "run.log"
-
-        # The run keeps every vector, without the record's saves. After a resume, ngspice 45
-        # garbles the names of some saved currents, and the record's let lines then miss them.
-        setup, self.readout = record_commands(record_deck)
-        self.setup = [command for command in setup if not command.startswith("save ")]
-
-        # ngspice
-        self.log = open(self.log_path, "w")
-        self.process = subprocess.Popen(
-            ["ngspice", "-p", "run.sp"],
-            cwd=self.folder,
-            stdin=subprocess.PIPE,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-        )
-        self.exchanges = 0
-        self.started = False
-        self.busy = False
-
-        # The epi-charge block runs as the deck loads, so its altermod errors come back here.
-        try:
-            output = self.exchange(self.setup)
-            if ALTERMOD_FAILED.search(output):
-                raise MeasureError(f"an npn13G2 model kept its qco, see {self.log_path}")
-            self.check(output)
-        except MeasureError:
-            self.stop()
-            raise
-
-    def exchange(self, commands):
-        """Send commands, then an echo of a marker; ngspice's output up to the marker."""
-        self.exchanges += 1
-        marker = f"@exchange{self.exchanges}"
-        self.busy = True
-        try:
-            self.process.stdin.write("".join(f"{command}\n" for command in commands + [f"echo {marker}"]))
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise MeasureError(f"ngspice failed, see {self.log_path}") from None
-
-        output = []
-        for line in self.process.stdout:
-            self.log.write(line)
-            if line.strip() == marker:
-                self.log.flush()
-                self.busy = False
-                return "".join(output)
-            output.append(line)
-        self.log.flush()
-        raise MeasureError(f"ngspice failed, see {self.log_path}")
-
-    def check(self, output):
-        """Fail on any command error.
-
-        ngspice carries on after one, and a let that fails keeps the vector of the last stop,
-        which wrdata then writes beside longer ones.
-        """
-        if COMMAND_ERROR.search(output):
-            raise MeasureError(f"ngspice reported an error, see {self.log_path}")
-
-    def advance(self, end):
-        """Run on to the first time point past end, and write the record; its path.
-
-        end must be a breakpoint of the schedule, where ngspice puts a time point anyway, so that
-        the stop leaves every time step as in a run without it.
-        """
-        self.record.unlink(missing_ok=True)
-        stop = f"stop when time > {end:.15e}"
-        commands = ["delete all", stop, "resume"] if self.started else [stop, "run"]
-        self.started = True
-
-        output = self.exchange(commands + self.readout)
-        if SIMULATION_ABORTED.search(output):
-            raise MeasureError(f"ngspice stopped before {end:.6g} s, see {self.log_path}")
-        self.check(output)
-        if not self.record.exists():
-            raise MeasureError(f"ngspice wrote no record at {end:.6g} s, see {self.log_path}")
-        return self.record
-
-    def stop(self):
-        """Quit ngspice between levels, or end it in the middle of one."""
-        if self.process.poll() is None and self.busy:
-            self.process.kill()
-        elif self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-        try:
-            self.process.stdin.close()
-        except BrokenPipeError:
-            pass
-        for line in self.process.stdout:
-            self.log.write(line)
-        self.process.stdout.close()
-        self.process.wait()
-        self.log.close()
 
 
 def run(folder, deck, params, schedule, sources, record, step_cap=STEP_CAP):

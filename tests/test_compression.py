@@ -4,6 +4,7 @@ import math
 import numpy as np
 import pytest
 
+from benches.compression import PRESCAN_LEVELS_DBM, prescan_runs
 from measure import MeasureError
 from measure.compression import (
     SWEEP_OFFSETS_DB,
@@ -484,3 +485,9 @@ def test_level_figure_names():
         assert figures[f"level{k}_gain_db"] == pytest.approx(gain)
     assert figures["level0_idc_main_ma"] == pytest.approx(1e3 * pa.level(pa.pavail_p1db_dbm - 15.0).idc_main_a)
     assert "level8_pin_dbm" not in figures
+
+
+def test_prescan_runs():
+    runs = prescan_runs()
+    assert runs[0] == PRESCAN_LEVELS_DBM[:5]
+    assert runs[1:] == [(0.0, 3.0), (3.0, 6.0), (6.0, 9.0)]

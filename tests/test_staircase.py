@@ -1,6 +1,5 @@
 import re
 import shutil
-from pathlib import Path
 
 import pytest
 
@@ -14,13 +13,10 @@ from benches.staircase import (
     listing_deck,
     npn_models,
     peak_volts,
-    record_commands,
-    without_include,
     write_epi_charge,
 )
 from measure import MeasureError
 
-ROOT = Path(__file__).resolve().parents[1]
 FREQ = 26.5e9
 
 
@@ -107,37 +103,3 @@ def test_deck_without_npn_fails(tmp_path):
     (tmp_path / "run.sp").write_text("* no bipolar\nv1 a 0 1\nr1 a 0 1k\n.end\n")
     with pytest.raises(MeasureError, match="names no npn13G2 model"):
         npn_models(tmp_path)
-
-
-# Record commands sent through ngspice's pipe
-
-def test_record_commands_split_at_run(tmp_path):
-    path = tmp_path / "record.sp"
-    path.write_text(
-        "* record\n.control\nset wr_vecnames\nsave v(out)\n+ v(in)\nrun\n\n* level\n"
-        "let gain = v(out) / v(in)\nwrdata rec.txt gain\n.endc\n"
-    )
-    setup, readout = record_commands(path)
-    assert setup == ["set wr_vecnames", "save v(out) v(in)"]
-    assert readout == ["let gain = v(out) / v(in)", "wrdata rec.txt gain"]
-
-
-def test_record_without_run_fails(tmp_path):
-    path = tmp_path / "record.sp"
-    path.write_text(".control\nsave v(out)\n.endc\n")
-    with pytest.raises(MeasureError, match="0 run commands"):
-        record_commands(path)
-
-
-def test_sweep_record_commands():
-    setup, readout = record_commands(ROOT / "benches" / "record.sp")
-    assert setup[-1].startswith("save v(out) ") and "i(l.xpa.xcore.xmatch_aux.lsecondary)" in setup[-1]
-    assert readout[-1].startswith("wrdata tone.txt ") and readout[-1].endswith(" ib_aux_cb")
-
-
-def test_deck_without_its_record_include(tmp_path):
-    folder = tmp_path.resolve()
-    deck = f"* title\n.include {folder / 'parts.sp'}\n.include {folder / 'record.sp'}\n.end\n"
-    assert without_include(deck, folder / "record.sp") == f"* title\n.include {folder / 'parts.sp'}\n.end\n"
-    with pytest.raises(MeasureError, match="0 times, once expected"):
-        without_include(deck, folder / "other.sp")

@@ -144,11 +144,11 @@ A compression run now takes 10 to 13 minutes on the loaded machine of the sign-o
 
 ## Pre-scan stops at 2 dB of compression
 
-The pre-scan used to run all eight of its levels, up to 9 dBm per input, in one batch transient. The levels past P1dB take the most time steps, and at one crossing corner with the auxiliary source at -75 degrees ngspice stopped with "timestep too small" at 6 and 9 dBm. The pre-scan now holds ngspice in pipe mode (`ngspice -p`) and stops the transient at the end of each level's window (`stop when time > T`, then `resume`). The bench writes the record at each stop, reads that level's gain and ends the run at the first level whose gain is 2 dB or more below the lowest level's. The bench fails when no level gets there. The 1 dB fit goes through the first level past 1 dB and its two neighbours, so it sees the same three levels as before unless one level passes both 1 and 2 dB, in which case it takes the three levels up to that one. Each stop falls on a breakpoint of the drive's PWL, where ngspice puts a time point anyway, so the time steps are those of an uninterrupted run.
+The pre-scan used to run all eight of its levels, up to 9 dBm per input, in one batch transient. The levels past P1dB take the most time steps, and at one crossing corner with the auxiliary source at -75 degrees ngspice stopped with "timestep too small" at 6 and 9 dBm. The pre-scan now stops at the first level whose gain is 2 dB or more below the lowest level's, and the bench fails when no level gets there.
 
-Two things of ngspice 45 shaped the run. In pipe mode ngspice carries out a deck's control blocks as it loads it, so the pre-scan deck goes without the record include, and `benches/staircase.py` sends the record's commands through the pipe, read from `benches/record.sp`. The epi-charge block still runs at load, before the analysis. And after a `resume`, some of the currents that the record's `save` names come back with garbled names (three or four of the nine in each of our tries, whether they were named as `i(...)` or `...#branch`, by a `save` command or a `.save` card). `let i_main = -i(...)` then fails with "not available", and the vector of the last stop, shorter than the others, stays in place for `wrdata`. Without a save every name held. The pipe run therefore leaves out the record's `save` line and keeps every vector, and it fails on any line of ngspice's output that starts with "error".
+The first try held one ngspice run in pipe mode (`ngspice -p`) and stopped its transient at the end of each level's window (`stop when time > T`, then `resume`), reading each level's gain between stops. At tt and 28 GHz its record matched the batch run's row for row and every figure of the bench was unchanged. But ngspice 45 does not survive it reliably. After a `resume`, some of the currents that the record's `save` names came back with garbled names (three or four of nine), and in the sign-off run of the new auxiliary network the pre-scan at ss_hot and 28 GHz ended with "malloc_consolidate(): unaligned fastbin chunk detected" on the second resume. A heap error is no basis for a sign-off, so that mechanism was dropped.
 
-At tt and 28 GHz the pre-scan now stops at 6 dBm. Its record is identical, row for row, to the first 13893 rows of the batch run's record, and all 143 figures of the compression bench are unchanged. The pre-scan alone took 57 s of ngspice CPU against 68 to 70 s for the batch version (scratch runs of `prescan()` on the same header and cells, two at a time). Keeping every vector takes back part of what the skipped top level saves: over the first four levels a pipe run took 22.7 s of CPU with every vector and 18.9 s with the record's saves.
+The pre-scan is now plain batch runs. Levels up to 0 dBm run in one staircase, as before. Each higher level then runs on its own, settled first at the level below for the pre-scan's first settling time (3 ns), and the next run starts only if the 2 dB point has not been passed. The low levels' gains are those of the old staircase; a higher level's differs a little, because the level below it started from rest. At tt and 28 GHz the pre-scan now runs 0, 3 dBm and 3, 6 dBm as its two short runs and never reaches 9 dBm.
 
 ## AM-PM against the simulator's time step
 
