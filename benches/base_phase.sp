@@ -29,13 +29,14 @@ let offset_hi = offset[6]
 let ratio_lo = ratio_db[0]
 let ratio_mid = ratio_db[3]
 let ratio_hi = ratio_db[6]
-let slope = (offset_hi - offset_lo)/3
+* lag gained across n257, in degrees a GHz
+let lag = (offset_lo - offset_hi)/3
 echo "offset_26g5_deg = $&offset_lo"
 echo "offset_28g_deg = $&offset_mid"
 echo "offset_29g5_deg = $&offset_hi"
 echo "ratio_26g5_db = $&ratio_lo"
 echo "ratio_28g_db = $&ratio_mid"
 echo "ratio_29g5_db = $&ratio_hi"
-echo "offset_slope_deg_per_ghz = $&slope"
+echo "offset_lag_deg_per_ghz = $&lag"
 .endc
 .end

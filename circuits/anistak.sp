@@ -18,12 +18,15 @@ xmirror_main iref_main bias_main cold_main vcc gnd bias_mirror
 xdac iref_aux iref_dac code3 code2 code1 code0 vcc gnd aux_dac
 xmirror_aux iref_dac bias_aux cold_aux vcc gnd bias_mirror_aux
 
-* input transformers, tuned apart
-* The main one sits nearer its resonance with the branch's input than the auxiliary one. The phase
-* difference this sets between the branches is the AM-PM knob: the auxiliary contribution grows
-* with drive and, leading the main one, holds up the output phase that the main branch loses near P1dB.
+* input networks, tuned apart
+* The main transformer sits nearer its resonance with the branch's input. The auxiliary one sits
+* behind aux_offset, whose coil its 13.1 um primary capacitor (0.26 pF) tunes, and its secondary
+* capacitor of 8 um adds lag toward 29.5 GHz. The auxiliary base then lags the main one by about
+* 6.6 deg/GHz more across n257, following the offset of least AM-PM from about -85 deg at 26.5 GHz
+* to -110 deg at 29.5 GHz (offset map), with the sources still at -90 deg and equal power.
 xmatch_main in_main cold_main base_main gnd input_match cp_side=7u cs_side=7u fq={coil_fq}
-xmatch_aux in_aux cold_aux base_aux gnd input_match cp_side=4.5u cs_side=1u fq={coil_fq}
+xoffset_aux in_aux offset_aux gnd aux_offset fq={coil_fq}
+xmatch_aux offset_aux cold_aux base_aux gnd input_match cp_side=13.1u cs_side=8u fq={coil_fq}
 
 * cascode bases, each capacitor joined to its branch by the estimated base wire
 xdivider vcc cas_cap_main cas_cap_aux gnd cascode_divider

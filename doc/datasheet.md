@@ -9,7 +9,7 @@ Anistak is a 28 GHz dual-input power amplifier hard macro in IHP SG13G2, one per
                 cascode_divider (vcc)                 T4 secondary ─┘
    iref_aux         │ cas_aux
   aux_dac ─ bias_mirror_aux ─┐
- in_aux ───T2──────────┴─ branch (aux) ── inverter C-Lx-C ─ T4 primary ── vcc
+ in_aux ─aux_offset─T2─┴─ branch (aux) ── inverter C-Lx-C ─ T4 primary ── vcc
    code3..0                                           supply_decap (vcc)
 ```
 
