@@ -13,7 +13,12 @@ the real-number model and the stepped compression sweep went to another fresh re
 from a convergence check of the simulator settings. A review of the drawn core, the model
 and the datasheet gave W1 to W5. The choice that answers W1 (qco = 0 in the stepped benches,
 trapezoidal integration at 0.75 ps) went to one more fresh reviewer, who ran the
-sign-off's own decks against it (Q1 to Q3). The table
+sign-off's own decks against it (Q1 to Q3). A review of the converged retune gave Y1 to Y7
+and a review of the plan that followed gave X1 to X5; the rows here hold Y1 to Y6, X1 and X2,
+which this circuit answers (Y7 and X3 to X5 belong to later work). The auxiliary offset network
+that answers Y2 went, with the specification, the offset map and its loss budget, to one more
+fresh reviewer (Z rows), who read the proposal after the candidates had been tried in scratch
+runs and before it was committed. The table
 keeps every case with its severity, the fix (or the reason for none) and the test or run of
 this project that covers it. Where that run has not been made yet, the row says so.
 
@@ -460,3 +465,134 @@ this project that covers it. Where that run has not been made yet, the row says 
        bench fails unless ngspice's own model table shows qco = 0 on every model of the
        zero run and the kit's value on every model of the other.
      - Bench ``epi_charge`` of ``signoff/branch.toml``; ``tests/test_epi_charge.py``.
+   * - Y1
+     - The CPU record put CI at 1.31 times the CPU of 846240c, but those runs shared the
+       machine with scratch ngspice runs. Alone on an idle machine, 846240c took 84.7 CPU-min
+       and eca9a75 79.8 CPU-min, a ratio of 0.94.
+     - major
+     - The record is remade with eca9a75 and the final commit run alone on the machine, one
+       after the other.
+     - ``doc/cpu.md``.
+   * - Y2
+     - A fixed input offset cannot hold AM-PM across n257: with the auxiliary source moved
+       alone, the offset of least AM-PM runs from about -75 deg at 26.5 GHz to about -105
+       deg at 29.5 GHz.
+     - serious
+     - The offset map (``make offset-map``) measured AM-PM against offset and auxiliary drive
+       at every corner, band edge and capacitor crossing. The auxiliary input network
+       (``aux_offset`` ahead of a retuned T2) now lags by more at 29.5 GHz than at 26.5 GHz
+       and gives the auxiliary branch less drive at 29.5 GHz, so the offset follows frequency
+       with the sources still at -90 deg and equal power.
+     - Rows ``ampm``, ``ampm_band`` and ``ampm_band_corners``; bench ``base_phase``;
+       ``doc/offset_map.md``; design notes, "An auxiliary offset that follows frequency".
+   * - Y3
+     - Convergence spot check of the kept setting at 0.1 ps: tt 26.5 GHz 2.497 deg against
+       2.467, ss_hot 29.5 GHz 3.426 against 3.543. Every npn13G2 gets its altermod (50 of 50).
+     - minor
+     - None needed.
+     - Convergence tables of the design notes.
+   * - Y4
+     - With the auxiliary source at -75 deg at a crossing corner and 26.5 GHz, the pre-scan
+       stopped with "timestep too small" at its top levels, far past P1dB.
+     - minor
+     - The pre-scan stops at the first level compressed 2 dB, and the bench fails when no
+       level gets there. Its levels up to 0 dBm run in one batch staircase and each higher
+       level in a short batch run behind the one below. A version that held one ngspice run
+       in pipe mode and resumed it level by level was dropped, because ngspice 45 garbled
+       saved vector names and once aborted on a heap error after a resume (design notes).
+     - ``tests/test_compression.py`` (the stop and the runs); the offset map's crossing runs at
+       -75 deg, which all finished.
+   * - Y5
+     - The common-base base current row is stricter than the hazard: the common-base emitter
+       is fed by the common-emitter collector, and a reversed base current lifts the base by
+       that current times the divider's 1.34 kohm (about 42 mV at -31 uA).
+     - minor
+     - The row stays as it is. With the offset network it is met at 28 GHz at every corner
+       (+0.4 uA at ff_cold), and the base current still reverses at ff_cold and 29.5 GHz
+       (-18.5 uA), where no row holds it.
+     - Row ``cb_base_current``.
+   * - Y6
+     - The retune cost 3.8 points of PAE at tt, and the offset network and the release's
+       splitter add loss, so the budgets have to be written before the networks are sized.
+     - minor
+     - The offset network sits on the auxiliary input only, so the main path's gain does not
+       move. Its loss and tilt on the auxiliary drive are in the design notes with the
+       rows' figures.
+     - Rows ``gain_ss`` and ``pae``.
+   * - X1
+     - A resonator of 28 ps of delay moves by about 14 deg over the cap_cmim corners while the
+       coil models stay put, so a crossing of slow transistors and bcs capacitors loses the
+       correction at 29.5 GHz.
+     - serious
+     - The map includes both capacitor crossings. It has no window at ss_passive_bcs and
+       29.5 GHz (3.37 deg at best, at -105 deg) nor at ff_passive_wcs and 26.5 GHz (4.44 deg
+       at best, at -75 deg): the slow crossing wants more lag and the fast one less, while
+       a cap_cmim network lags less at bcs and more at wcs. Not fixed; the crossings are
+       recorded.
+     - ``doc/offset_map.md``; compression at the capacitor crossings in ``doc/crossings.md``.
+   * - X2
+     - The auxiliary path's loss lowers the auxiliary drive and not the gain, and the drive is
+       the stronger lever, so a map at one drive does not hold once a network is in.
+     - serious
+     - The map was taken at equal drive and 2 dB weaker at both band edges. Less auxiliary
+       drive helps at 29.5 GHz and hurts at 26.5 GHz, and the network's drive falls with
+       frequency.
+     - ``doc/offset_map.md``; bench ``base_phase`` (ratio figures).
+   * - Z1
+     - The capacitor corner now moves the offset the other way from before and by more. On
+       ``base_phase`` at tt transistors and 28 GHz the auxiliary base reads -59.8, -53.5 and
+       -46.8 deg at wcs, typical and bcs capacitors (before: -42.2 at wcs and -49.7 at bcs).
+       Where the capacitor corner does not pair with the transistor corner as in the sign-off
+       corners, AM-PM gets worse: ff_passive_wcs reads 5.90, 5.41 and 5.63 deg at 26.5, 28 and
+       29.5 GHz (before 5.18, 3.99 and 3.87), and tt transistors with wcs capacitors 4.09 deg
+       at 26.5 GHz (before 3.59).
+     - serious
+     - Not fixed. The map shows that these cases want less lag than any offset it covers, and
+       a network tuned with cap_cmim lags more at wcs, so holding them needs a network whose
+       phase rests on the coils or on the branch's own capacitance, or a trim of about 6.5 deg
+       each way. The sign-off corners pair wcs capacitors with slow transistors, which want
+       the extra lag. Recorded in the datasheet's open cases.
+     - Compression at the capacitor crossings in ``doc/crossings.md``; review runs of
+       ``signoff sim`` at ff_passive_wcs and at tt with wcs capacitors.
+   * - Z2
+     - The ff_hot crossing (fast, 85 C, 2.375 V) was in neither the map nor the crossing
+       record, and it misses at 26.5 GHz: 3.81 deg (4.02 before). At 28 and 29.5 GHz it reads
+       1.80 and 1.08 deg.
+     - major
+     - Not fixed; recorded with its figures in the datasheet's open cases. The crossing runs
+       hold the compression sweep at the two capacitor crossings only.
+     - Review runs of ``signoff sim ... compression --corner ff_hot``.
+   * - Z3
+     - The planted fault that swaps the input networks' tuning no longer applies to the new
+       netlist, so the faults check would fail.
+     - major
+     - The patch is rewritten against the new lines. On the new circuit the swap no longer
+       raises the model's AM-PM (1.59 deg at tt), because the offset network now sets most of
+       the phase difference, so that fault is held by the lag row, which it takes to 2.53,
+       3.67, 3.43 and 1.53 deg/GHz at tt, ss_hot, ss_cold and ff_cold. A new planted fault
+       wires the offset network into the main input and takes the model's AM-PM to 14.6 deg.
+     - Faults ``input_tuning_swapped`` (row ``aux_offset_lag``) and ``offset_on_main_input``
+       (row ``model_ampm_tt``).
+   * - Z4
+     - With the network both pending project rows pass at their sign-off points, so they must
+       leave the pending list, and cb_base_current then gates on +0.40 uA at ff_cold and
+       28 GHz while ff_cold reads -0.78 uA at 27.25 GHz, -9.6 at 28.75 and -18.5 at 29.5.
+     - minor
+     - Both rows left ``signoff/pending``. The margin and the reversal off the grid are in the
+       datasheet (Y5 applies).
+     - Rows ``ampm_band_corners`` and ``cb_base_current``.
+   * - Z5
+     - The pipe-mode pre-scan crashed in 2 of 33 review runs (a heap error, and a garbled
+       vector name in a ``let``), and both reruns passed.
+     - major
+     - The pre-scan is back to batch runs (Y4).
+     - ``tests/test_compression.py``; every compression run of the sign-off.
+   * - Z6
+     - The loss budget put the coil's loss at a few tenths of a dB. From the power into T2
+       over the power into in_aux, the network loses 0.76, 0.62 and 0.50 dB at tt and 26.5,
+       28 and 29.5 GHz, and up to 0.75 dB over the corners. The better input match more than
+       makes up for it: the power into T2 is 0.90 dB under the available power at tt and
+       28 GHz, against 1.29 dB into the old input.
+     - minor
+     - The design notes give these figures.
+     - Design notes, "An auxiliary offset that follows frequency".

@@ -300,6 +300,70 @@ To see how much the eight levels miss on the retuned circuit, the closest cases 
 
 The dense sweeps read 0.02 to 0.25 degrees more, and their 8 ns levels account for a few hundredths of that (previous note). On attempt 3, ss_cold at 28 GHz would have sat at the limit on a dense reading, which is one reason attempt 4 was made; the kept circuit keeps 0.18 degrees there.
 
+## An auxiliary offset that follows frequency
+
+On the converged sweep every change to the combiner or the divider moved one band edge against the other: the phase curve's rise, as the auxiliary branch turns on, wins at 29.5 GHz, and its fall, as the main cascode saturates, wins at 26.5 GHz. Moving only the auxiliary source showed that the offset of least AM-PM follows frequency. We mapped it before sizing any network.
+
+### The map
+
+`make offset-map` runs the compression bench (the sign-off's own decks and cells, converged sweep, mid code) with the auxiliary source moved by two deck parameters of `benches/sweep.sp`, aux_phase (its phase against the main source, -90 deg in the sign-off) and aux_db (its available power against the main source's, 0 dB in the sign-off). It covers -75, -90 and -105 deg at 26.5, 28 and 29.5 GHz at every corner, the band edges with the auxiliary source 2 dB weaker, and the band edges at the two capacitor crossings of `signoff/include/crossings.toml`. All 72 cases and the window of each are in `doc/offset_map.md` (generated). The window of offsets where AM-PM holds 3 deg, at equal drive:
+
+| Case | 26.5 GHz | 28 GHz | 29.5 GHz |
+|---|---|---|---|
+| tt | -98 to -75 | -105 to -75 | -105 to -80 |
+| ss_hot | -105 to -75 | -105 to -77 | -105 to -100 |
+| ss_cold | -104 to -75 | -105 to -82 | -105 to -95 |
+| ff_cold | -105 to -75 | -105 to -75 | -105 to -83 |
+| ss_passive_bcs | -105 to -75 | not mapped | none (3.37 deg at -105) |
+| ff_passive_wcs | none (4.44 deg at -75) | not mapped | -79 to -75 |
+
+Three things follow.
+
+1. At the sign-off corners the band edges want different offsets: tt at 26.5 GHz reads 1.70, 2.47 and 3.41 deg at -75, -90 and -105 deg, and ss_hot at 29.5 GHz 4.56, 3.54 and 2.75 deg. An offset near -85 deg at 26.5 GHz and near -110 deg at 29.5 GHz holds both, which is a slope of about -8 deg/GHz.
+2. The drive is a lever of its own, in opposite directions at the two edges. 2 dB less auxiliary drive took tt at 29.5 GHz from 2.37 to 1.77 deg and ss_cold from 3.17 to 2.64 deg (at -90 deg), and it took tt at 26.5 GHz from 2.47 to 3.03 deg. So the auxiliary drive should fall with frequency too.
+3. The capacitor crossings have no window at one band edge each, and they pull the other way. Slow transistors with bcs capacitors want more lag at 29.5 GHz than ss_hot does, and fast transistors with wcs capacitors want less lag than -75 deg at 26.5 GHz. A network tuned with cap_cmim lags less at bcs and more at wcs, which is the wrong way for both. The cause lies outside the input (the combiner and T3 are tuned with cap_cmim and the branch's HBT capacitance), so no input network that we can build from the kit's capacitors holds them. We record them and do not claim them.
+
+### The network
+
+The auxiliary input gets `aux_offset` ahead of T2: a 0.29 pF series cap_cmim, then a 130 pH shunt coil (Q of 12). The coil and T2's primary capacitor, raised from 4.5 to 13.1 um (0.26 pF), form a low-Q tank near 27.5 GHz at the T2 primary, and T2's secondary capacitor goes from 1 to 8 um. The main input is unchanged, so the gain does not move.
+
+The bench `base_phase` (AC, the sources at 0 and -90 deg) prints the phase of the auxiliary common-emitter base against the main one and the ratio of their amplitudes at 26.5, 28 and 29.5 GHz, and the project row aux_offset_lag holds the lag gained across the band at 4 deg/GHz or more at every corner, so the network cannot go missing unnoticed. On the sign-off's decks (extracted branch, mirror and DAC cells):
+
+| Corner | Phase before (deg) | Ratio before (dB) | Phase now (deg) | Ratio now (dB) |
+|---|---|---|---|---|
+| tt | -45.3 / -45.8 / -46.3 | 2.04 / 2.55 / 3.14 | -43.1 / -53.5 / -62.9 | 2.10 / 2.66 / 2.79 |
+| ss_hot | -46.2 / -46.6 / -47.8 | 2.18 / 2.86 / 3.54 | -53.4 / -63.9 / -72.6 | 2.53 / 2.83 / 2.74 |
+| ss_cold | -49.0 / -49.5 / -50.3 | 2.17 / 2.65 / 3.17 | -54.8 / -64.2 / -71.7 | 2.19 / 2.37 / 2.28 |
+| ff_cold | -44.0 / -46.8 / -47.7 | 2.45 / 2.68 / 2.97 | -33.1 / -44.2 / -53.9 | 1.83 / 2.48 / 2.72 |
+| ss_passive_bcs | -51.9 / -53.1 / -53.9 | 2.81 / 3.10 / 3.49 | -40.1 / -50.2 / -59.4 | 2.30 / 2.85 / 3.04 |
+| ff_passive_wcs | -39.4 / -38.9 / -38.8 | 1.13 / 1.85 / 2.64 | -46.8 / -57.4 / -66.4 | 1.75 / 2.27 / 2.32 |
+
+Read against the map, the change in phase is a change of the source offset: at tt the auxiliary path now behaves as if driven at about -88, -98 and -107 deg at 26.5, 28 and 29.5 GHz. Where the ratio of the two bases was rising by 1.1 dB across the band it is now nearly flat or falling, which gives the auxiliary branch relatively less drive at 29.5 GHz. The ss corners, whose capacitors are wcs, lag about 10 deg more, which is the direction they want at 29.5 GHz, and ff_cold (bcs) lags less, which it tolerates at 26.5 GHz.
+
+### Sizing and the attempts
+
+We sized the network on the AC bench, reading each candidate's phase and ratio as a source offset and drive against the map (a quadratic through the three mapped offsets, and a straight line in drive between 0 and -2 dB where mapped), and then ran the compression bench on the candidates. Topologies tried in the AC screen were a shunt tank at T2's primary, a series coil at the auxiliary base, changes to T2's windings and coupling, and a series capacitor ahead of a shunt tank. Only the last gave both the slope and a falling drive without changing the main input. The AC screen placed AM-PM within about 0.4 deg of the compression runs, so it chose the direction and the runs chose the circuit. The row that the old circuit missed was ampm_band_corners (3.54 deg at ss_hot and 29.5 GHz). AM-PM in degrees from scratch runs of `signoff sim ... compression` on each candidate (a dash where the case was not run):
+
+| Run | tt 26.5 / 28 / 29.5 | ss_hot 26.5 / 28 / 29.5 | ss_cold 26.5 / 28 / 29.5 | ff_cold 26.5 / 28 / 29.5 |
+|---|---|---|---|---|
+| before (kept circuit of the converged retune) | 2.47 / 1.66 / 2.37 | 0.98 / 2.23 / 3.54 | 1.94 / 2.62 / 3.17 | 2.21 / 1.44 / 2.75 |
+| attempt 1: 250 pH shunt coil, tank at 28.1 GHz, 0.29 pF series cap, T2 secondary 8 um | 2.53 / 1.87 / 1.79 | 0.96 / - / 2.84 | 2.20 / 2.25 / 2.54 | 2.12 / - / 2.25 |
+| attempt 2 (kept): 130 pH shunt coil, tank at 27.5 GHz, otherwise as attempt 1 | 2.60 / 1.97 / 1.68 | 1.04 / 1.49 / 2.46 | 2.28 / 2.16 / 2.29 | 2.26 / 1.23 / 1.94 |
+
+Attempt 2's line is a whole scratch sign-off run of the network (`signoff run`, the pipe-mode pre-scan of the time, whose ss_hot 28 GHz run stopped on an ngspice heap error; that case is from a rerun with the batch pre-scan). Every band edge at every corner now reads 2.6 deg or less, against 3.54 before, and the worst case moved from ss_hot at 29.5 GHz to tt at 26.5 GHz. The aim of 2 deg is met at 28 GHz at every corner and at 29.5 GHz at tt, ss_cold and ff_cold. tt at 26.5 GHz stays near 2.6 deg because it wants less lag and more drive, while 29.5 GHz at the slow corners wants the opposite, and a network of this order cannot give 26.5 GHz any more without taking it from 29.5 GHz. The gain does not move (10.27 dB at tt and 28 GHz), PAE at tt rises from 16.5 to 17.9 %, and output P1dB at tt rises by 0.2 dB. The common-base base current at ff_cold and 28 GHz moved from -1.2 to +0.4 uA, and it still reverses at 29.5 GHz (-18.5 uA).
+
+### Loss
+
+The network sits on the auxiliary input alone. From the power into T2 over the power into in_aux (AC, the review's decks), it loses 0.76, 0.62 and 0.50 dB at tt and 26.5, 28 and 29.5 GHz, and up to 0.75 dB over the corners, most of it in the shunt coil (9 to 16 % of the input power). It also matches the auxiliary input better (return loss -14.3 dB at tt and 28 GHz, against -5.1 dB before), so the power that reaches T2 is 0.90 dB under the available power at tt and 28 GHz, against 1.29 dB before. The auxiliary input reaches the output 35 dB below the main one at small signal, so gain_ss moves by under 0.05 dB at every corner.
+
+### Stability
+
+A series capacitor on the auxiliary input reflects nearly all of the auxiliary port at 1 GHz, so |delta| of the auxiliary pair there is set by two almost lossless reflections: 0.99997 at ff_cold, where it was 0.998 before. It stays under 1 because both ports are passive at 1 GHz, and K there is 6 or more, but the row now holds with little room, and any change that makes the auxiliary input network lossless at low frequency will push it to 1.
+
+### Capacitor crossings
+
+`make crossings` now runs the compression bench at both band edges at the two capacitor crossings and records it in `doc/crossings.md`. As the map said, the network does not hold them. ss_passive_bcs reads 1.75 and 3.97 deg at 26.5 and 29.5 GHz (4.36 at 29.5 GHz before), and ff_passive_wcs 5.90 and 5.62 deg (5.18 and 3.87 before). The fresh review of the network (Z1 and Z2 in the design review) added two cases. At tt transistors the network's offset at 28 GHz moves from -59.8 deg at wcs capacitors to -46.8 at bcs, where the old input moved from -42.2 to -49.7, so a capacitor corner that does not pair with the transistor corner as the sign-off corners do now costs more: ff_passive_wcs reads 5.41 deg at 28 GHz (3.99 before), and tt transistors with wcs capacitors 4.09 deg at 26.5 GHz (3.59 before). The ff_hot crossing misses at 26.5 GHz as it did before (3.81 against 4.02 deg) and holds at 28 and 29.5 GHz (1.80 and 1.08 deg). These cases want less lag than any offset of the map, so holding them needs an offset whose phase rests on the coils or on the branches' own capacitance rather than on cap_cmim, or a trim of about 6.5 deg each way. They stand as open cases in the datasheet.
+
 ## Control-block errors pass silently
 
 The first epi-charge deck set each collector from `v(xdut.mid)[0]`, which ngspice refuses on the one-point vector of a single DC point. It printed an error for every alter, left every collector at its first value and exited with status 0, so the bench read common-base Vce of 0.13 to 0.41 V where 0.2 to 0.5 V was asked for. An `altermod` that names no model behaves the same way. The deck now indexes nothing, and the epi-charge bench fails on any line of its ngspice logs that starts with "error", as the stepped runs fail on an altermod that found no model.
