@@ -82,7 +82,7 @@ Two commands do all the set-up and runs on a fresh machine, from the project's r
     make tt      # draws the cells, then the whole PA at typical: one tone and the 28 GHz compression sweep
     make test    # the measurement code's tests
 
-`make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners and writes `doc/crossings.md`, and `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio, and `make qco-artefact` shows the simulator's epi-charge artefact on one npn13G2 (design notes, "AM-PM against the simulator's time step"). For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
+`make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners, and the compression sweep at both band edges at the capacitor crossings, and writes `doc/crossings.md`, `make offset-map` runs the compression sweep with the auxiliary source's phase and drive moved at every corner and band edge and writes `doc/offset_map.md` (design notes, "An auxiliary offset that follows frequency"), `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio, and `make qco-artefact` shows the simulator's epi-charge artefact on one npn13G2 (design notes, "AM-PM against the simulator's time step"). For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
 
 The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, Verilator 5 for the real-number model, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `.ci/run` installs make and Verilator from the distribution where they are missing. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
 
@@ -94,7 +94,7 @@ ngspice 45 loads VBIC's extrinsic base-collector epi charge with a false current
 
 `model/anistak.sv` is a real-number model on complex envelopes: AM-AM and AM-PM tables indexed by the drive and by the phase offset between the two inputs, with a linear supply-pushing term (datasheet, "Real-number model"). The model bench (`benches/model.py`) characterises the transistors at each corner in one stepped transient with the auxiliary phase stepped inside each settled level, writes the tables, builds the model under Verilator and runs a tone sweep and a 100 MHz 64-QAM OFDM record through it. Its reference P1dB comes from the compression bench's own deck at the same corner, never from the characterisation run.
 
-Two circuit faults are planted as patches that signoff applies to a copy: `tests/faults/input_tuning_swapped.patch` swaps the two input networks' tuning, which raises the model's AM-PM at tt from 1.83 to 4.27 degrees in the sign-off run (row `model_ampm_tt`), and `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
+Three circuit faults are planted as patches that signoff applies to a copy. `tests/faults/offset_on_main_input.patch` wires the offset network into the main input instead of the auxiliary one, which raises the model's AM-PM at tt to 14.6 degrees (row `model_ampm_tt`, a scratch run of the model bench). `tests/faults/input_tuning_swapped.patch` swaps the two input transformers' tuning, which lowers the lag that the auxiliary base gains against the main one across n257 to 1.5 to 3.7 deg/GHz over the corners, against at least 4 in the row `aux_offset_lag` (scratch runs of the `base_phase` bench). `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
 
 ## Drawn cells
 
