@@ -44,36 +44,37 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every figure per corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit 3dc12da on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. The verdict of that run was SIGNOFF OPEN: every row of the specification is met, and two project rows stand in `signoff/pending`. The four cell configurations ended SIGNOFF PASS. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
+The datasheet (`doc/datasheet.md`) gives every figure per corner, the band edges at every corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit 08b37d9 on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. Every row of the specification and every project row is met in that run. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, the offset network, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.119 | dB | tt freq=28000000000.0 | 10.119 | 10.119 | met on the schematic |
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.1171 | dB | ss_hot freq=28000000000.0 | 7.1171 | 13.343 | met on the schematic |
-| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.3974 | dB | ss_hot freq=28000000000.0 | 7.3974 | 13.401 | met on the schematic |
-| Output P1dB at 28 GHz | at least 5 | 11.361 | dBm | ff_cold freq=28000000000.0 | 11.361 | 14.487 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.6241 | deg | ss_cold freq=28000000000.0 | 1.4382 | 2.6241 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.4669 | deg | tt freq=26500000000.0 | 2.3716 | 2.4669 | met on the schematic |
-| PAE at P1dB, 28 GHz, typical | at least 10 | 16.495 | % | tt freq=28000000000.0 | 16.495 | 16.495 | met on the schematic |
-| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.3419 | V | ss_hot freq=28000000000.0 | 1.8023 | 2.3419 | met on the schematic |
-| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.6571 | deg | tt freq=28000000000.0 | 1.6571 | 1.6571 | missed on the schematic (stretch) |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.111 | dB | tt freq=28000000000.0 | 10.111 | 10.111 | met on the schematic |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.0919 | dB | ss_hot freq=28000000000.0 | 7.0919 | 13.328 | met on the schematic |
+| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.3869 | dB | ss_hot freq=28000000000.0 | 7.3869 | 13.391 | met on the schematic |
+| Output P1dB at 28 GHz | at least 5 | 11.194 | dBm | ff_cold freq=28000000000.0 | 11.194 | 14.749 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.145 | deg | ss_cold freq=28000000000.0 | 1.2251 | 2.145 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.6033 | deg | tt freq=26500000000.0 | 1.6942 | 2.6033 | met on the schematic |
+| PAE at P1dB, 28 GHz, typical | at least 10 | 17.889 | % | tt freq=28000000000.0 | 17.889 | 17.889 | met on the schematic |
+| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.2326 | V | ss_hot freq=28000000000.0 | 1.7633 | 2.2326 | met on the schematic |
+| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.9664 | deg | tt freq=28000000000.0 | 1.9664 | 1.9664 | missed on the schematic (stretch) |
 | Quiescent power from VCC, reference currents included, typical | at most 25 | 22.363 | mW | tt | 22.363 | 22.363 | met on the schematic |
-| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12263 |  | tt, sigma/mean of 30 samples | 0.12263 | 0.12263 | met on the schematic |
+| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.10976 |  | tt, sigma/mean of 30 samples | 0.10976 | 0.10976 | met on the schematic |
 | Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.479 | dB | ss_hot | 43.479 | 46.8 | met on the schematic |
-| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 67.608 | deg | ss_hot | 67.608 | 80.585 | met on the schematic |
-| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.0747 |  | ff_cold | 1.0747 | 2.2696 | met on the schematic |
-| Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value | at most 1 | 0.99769 |  | ff_cold | 0.99769 | 0.99769 | met on the schematic |
-| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 | 0.24561 | dB | tt | 0.032144 | 0.24561 | met on the schematic |
-| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 0.94146 | % | tt | 0.94146 | 0.94146 | met on the schematic (stretch) |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, slow and fast corners | at most 3 | 3.5427 | deg | ss_hot freq=29500000000.0 | 0.9814 | 3.5427 | missed on the schematic |
-| DC base current of the common-base devices at P1dB and at the top sweep level, 28 GHz, least of both branches | at least 0 | -1.1973 | uA | ff_cold freq=28000000000.0 | -1.1973 | 124.94 | missed on the schematic |
+| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 66.678 | deg | ss_hot | 66.678 | 79.833 | met on the schematic |
+| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.0749 |  | ff_cold | 1.0749 | 2.2717 | met on the schematic |
+| Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value | at most 1 | 0.99997 |  | ff_cold | 0.99996 | 0.99997 | met on the schematic |
+| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 | 0.26558 | dB | tt | 0.015714 | 0.26558 | met on the schematic |
+| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 0.87665 | % | tt | 0.87665 | 0.87665 | met on the schematic (stretch) |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, slow and fast corners | at most 3 | 2.4585 | deg | ss_hot freq=29500000000.0 | 1.0371 | 2.4585 | met on the schematic |
+| DC base current of the common-base devices at P1dB and at the top sweep level, 28 GHz, least of both branches | at least 0 | 0.39543 | uA | ff_cold freq=28000000000.0 | 0.39543 | 117.07 | met on the schematic |
+| Lag of the auxiliary common-emitter base against the main one gained from 26.5 to 29.5 GHz, small signal | at least 4 | 5.6407 | deg/GHz | ss_cold | 5.6407 | 6.9297 | met on the schematic |
 | Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 52.776 | dB | ff_cold | 52.776 | 54.67 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 71.679 | deg | ss_hot code=0 | 71.679 | 81.786 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 73.444 | deg | ss_hot code=15 | 73.444 | 82.17 | met on the schematic |
-| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.6741 | ns | ss_hot | 1.5202 | 2.6741 | met on the schematic |
-| AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 1.8267 | deg | tt | 1.8267 | 1.8267 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 70.868 | deg | ss_hot code=0 | 70.868 | 81.023 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 72.617 | deg | ss_hot code=15 | 72.617 | 81.718 | met on the schematic |
+| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.695 | ns | ss_hot | 1.5275 | 2.695 | met on the schematic |
+| AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 2.0152 | deg | tt | 2.0152 | 2.0152 | met on the schematic |
 
-Every AM-PM figure comes from the converged sweep (qco = 0, trapezoidal integration at 0.75 ps, "Transient settings" below), and the figures signed off before it rested on the simulator's epi-charge artefact. The project row for the band edges at the other corners misses at 29.5 GHz (3.54 degrees at ss_hot and 3.17 at ss_cold), and the common-base base current reverses at ff_cold (-1.2 uA at 28 GHz). Both stand in `signoff/pending` after four recorded attempts (`doc/design_notes.md`, "AM-PM on the converged sweep"). AM-PM is read on the eight sweep levels, and dense sweeps read the closest case, ss_cold at 28 GHz, at 2.82 degrees. The stretch row ampm_1deg (1.66 degrees at tt) gates nothing, and the stretch row evm (0.94 %, model) is met. The whole run took 17.2 minutes of wall time and 1.31 times the CPU of the run before this sign-off (`doc/cpu.md`). The crossing corners are in `doc/crossings.md`, and every design step with its figures is in `doc/design_notes.md`.
+Every AM-PM figure comes from the converged sweep (qco = 0, trapezoidal integration at 0.75 ps, "Transient settings" below). The auxiliary offset network (`aux_offset`) holds AM-PM at 3 degrees or less at 26.5, 28 and 29.5 GHz at every sign-off corner, with the sources at -90 degrees and equal power: the worst case is tt at 26.5 GHz (2.60 degrees), where ss_hot at 29.5 GHz read 3.54 before the network (design notes, "An auxiliary offset that follows frequency"). The capacitor crossings, where the capacitor corner does not pair with the transistor corner as in the sign-off corners, are not held: the crossing runs (`doc/crossings.md`) read up to 5.90 degrees, and the datasheet lists them as open cases. The stretch row ampm_1deg (1.97 degrees at tt) gates nothing, and the stretch row evm (0.88 %, model) is met. The CPU record of the whole run is in `doc/cpu.md`, the crossing corners in `doc/crossings.md`, the offset map in `doc/offset_map.md`, and every design step with its figures in `doc/design_notes.md`.
 
 ## Use
 

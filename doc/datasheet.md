@@ -1,6 +1,6 @@
 # Anistak datasheet
 
-Anistak is a 28 GHz dual-input power amplifier hard macro in IHP SG13G2, one per antenna element of a 5G FR2 phased-array transmitter (band n257, 26.5 to 29.5 GHz). It holds AM-PM to 3 degrees or less from 10 dB back-off up to output P1dB without per-element predistortion. Two cascode branches of one npn13G2 cell are driven from separate 50 ohm inputs, the auxiliary input 90 degrees behind the main one. The main branch sits near class A and self-biases into class AB under drive. The auxiliary branch sits near class B, set by a 4-bit current DAC. A series-combining transformer adds both outputs, and an impedance inverter after the auxiliary branch lets the auxiliary current and the branches' phase difference modulate the load that the main branch sees. The auxiliary input network is tuned apart from the main one, so the auxiliary contribution, which grows with drive, holds up the output phase that the main branch loses near P1dB.
+Anistak is a 28 GHz dual-input power amplifier hard macro in IHP SG13G2, one per antenna element of a 5G FR2 phased-array transmitter (band n257, 26.5 to 29.5 GHz). It holds AM-PM to 3 degrees or less from 10 dB back-off up to output P1dB without per-element predistortion. Two cascode branches of one npn13G2 cell are driven from separate 50 ohm inputs, the auxiliary input 90 degrees behind the main one. The main branch sits near class A and self-biases into class AB under drive. The auxiliary branch sits near class B, set by a 4-bit current DAC. A series-combining transformer adds both outputs, and an impedance inverter after the auxiliary branch lets the auxiliary current and the branches' phase difference modulate the load that the main branch sees. The auxiliary input network is tuned apart from the main one, so the auxiliary contribution, which grows with drive, holds up the output phase that the main branch loses near P1dB. An offset network (`aux_offset`) ahead of the auxiliary transformer makes the auxiliary base lag by more as frequency rises and gives it less drive toward 29.5 GHz, so the phase difference follows the offset that holds AM-PM across n257 with the sources still 90 degrees apart.
 
 ```
  in_main ──T1──┬─ branch (main) ───────────────────── T3 primary ── vcc
@@ -54,36 +54,67 @@ The tables come from `anistak_tables.svh`, which the model bench of the sign-off
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on commit 3dc12da in a fresh clone (`build/signoff/anistak`, SIGNOFF OPEN with two project rows pending), unless the row says otherwise. "Extracted" means that the branch, both mirrors and the DAC were simulated from their extracted layouts (Magic, capacitance only) and the passives from the schematic. "Model" means the real-number model built from that run's characterisation at the same corner. The compression figures come from the converged sweep: qco = 0 on every npn13G2 model and trapezoidal integration at 0.75 ps (design notes, "AM-PM against the simulator's time step").
+Every figure below comes from the whole sign-off run of `.ci/run` on commit 08b37d9 in a fresh clone (`build/signoff/anistak`, the run measured in `doc/cpu.md`), unless the row says otherwise. "Extracted" means that the branch, both mirrors and the DAC were simulated from their extracted layouts (Magic, capacitance only) and the passives, the offset network among them, from the schematic. "Model" means the real-number model built from that run's characterisation at the same corner. The compression figures come from the converged sweep: qco = 0 on every npn13G2 model and trapezoidal integration at 0.75 ps (design notes, "AM-PM against the simulator's time step").
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain, -15 dBm into each input (dB) | 10.12 | 7.12 | 9.59 | 13.34 | 5 or more | extracted |
-| Small-signal gain (dB) | 10.27 | 7.40 | 9.72 | 13.40 | 5 or more | extracted |
-| Output P1dB (dBm) | 13.67 | 14.49 | 14.07 | 11.36 | 5 or more | extracted |
-| AM-PM, P1dB - 10 dB to P1dB, 28 GHz (deg) | 1.66 | 2.23 | 2.62 | 1.44 | 3 or less | extracted |
-| AM-PM at 26.5 GHz (deg) | 2.47 | 0.98 | 1.94 | 2.21 | 3 or less (tt binding, others project) | extracted |
-| AM-PM at 29.5 GHz (deg) | 2.37 | 3.54 | 3.17 | 2.75 | 3 or less (tt binding, others project) | extracted |
-| PAE at P1dB (%) | 16.5 |  |  |  | 10 or more at tt | extracted |
-| Peak collector-base voltage at P1dB (V) | 2.22 | 2.34 | 2.06 | 1.80 | 3.8 or less | extracted |
-| Least common-base DC base current, P1dB and top level (uA) | 47.7 | 124.9 | 41.4 | -1.2 | above 0 (project) | extracted |
+| Gain, -15 dBm into each input (dB) | 10.11 | 7.09 | 9.55 | 13.33 | 5 or more | extracted |
+| Small-signal gain (dB) | 10.27 | 7.39 | 9.70 | 13.39 | 5 or more | extracted |
+| Output P1dB (dBm) | 13.84 | 14.75 | 14.44 | 11.19 | 5 or more | extracted |
+| AM-PM, P1dB - 10 dB to P1dB, 28 GHz (deg) | 1.97 | 1.49 | 2.14 | 1.23 | 3 or less | extracted |
+| AM-PM at 26.5 GHz (deg) | 2.60 | 1.04 | 2.27 | 2.26 | 3 or less (tt binding, others project) | extracted |
+| AM-PM at 29.5 GHz (deg) | 1.69 | 2.46 | 2.29 | 1.94 | 3 or less (tt binding, others project) | extracted |
+| PAE at P1dB (%) | 17.9 |  |  |  | 10 or more at tt | extracted |
+| Peak collector-base voltage at P1dB (V) | 2.17 | 2.23 | 2.00 | 1.76 | 3.8 or less | extracted |
+| Least common-base DC base current, P1dB and top level, 28 GHz (uA) | 41.2 | 117.1 | 33.3 | 0.4 | 0 or more (project) | extracted |
 | Quiescent power (mW) | 22.4 |  |  |  | 25 or less at tt | extracted |
-| Main-to-auxiliary quiescent ratio, spread of 30 mismatch samples (sigma/mean) | 0.123 |  |  |  | 0.15 or less | extracted |
+| Main-to-auxiliary quiescent ratio, spread of 30 mismatch samples (sigma/mean) | 0.110 |  |  |  | 0.15 or less | extracted |
 | Ripple attenuation, vcc to either common-emitter base, 1 kHz to 100 MHz (dB) | 44.4 | 43.5 | 45.8 | 46.8 | 40 or more | extracted |
-| Rollett K, 1 to 60 GHz, least | 1.63 | 2.27 | 1.80 | 1.07 | above 1 | extracted |
+| Rollett K, 1 to 60 GHz, least | 1.63 | 2.27 | 1.81 | 1.07 | above 1 | extracted |
 | Rollett K, 60 to 200 GHz, least | 16.9 | 25.7 | 19.1 | 11.0 | | extracted |
-| Rollett \|delta\|, 1 to 60 GHz, greatest | 0.998 | 0.998 | 0.998 | 0.998 | below 1 | extracted |
-| Beta-helper phase margin at codes 0, 8, 15 (deg) | 75.9, 72.1, 76.4 | 71.7, 67.6, 73.4 | 80.8, 80.6, 82.2 | 81.8, 79.7, 81.3 | 45 or more | extracted |
-| Bias time constant after a 5 % reference step, mid code (ns) | 2.05 | 2.67 | 2.02 | 1.52 | 3 or less (project) | extracted |
+| Rollett \|delta\|, 1 to 60 GHz, greatest (at 1 GHz, auxiliary input) | 0.99997 | 0.99996 | 0.99996 | 0.99997 | below 1 | extracted |
+| Auxiliary base lag gained from 26.5 to 29.5 GHz (deg/GHz) | 6.59 | 6.40 | 5.64 | 6.93 | 4 or more (project) | extracted |
+| Beta-helper phase margin at codes 0, 8, 15 (deg) | 75.1, 71.2, 75.6 | 70.9, 66.7, 72.6 | 80.0, 79.8, 81.7 | 81.0, 78.9, 80.8 | 45 or more | extracted |
+| Bias time constant after a 5 % reference step, mid code (ns) | 2.06 | 2.69 | 2.03 | 1.53 | 3 or less (project) | extracted |
 | Cascode base ring decay within 200 ps (dB) | 53.9 | 54.7 | 54.5 | 52.8 | 20 or more (project) | extracted |
-| Model output P1dB (dBm) | 13.42 | 14.42 | 13.87 | 11.40 | | model |
-| Model P1dB against the compression deck (dB) | 0.25 | 0.07 | 0.20 | 0.03 | 0.5 or less | model |
-| Model AM-PM to its own P1dB (deg) | 1.83 | 2.23 | 2.80 | 1.47 | 3 or less at tt (project) | model |
-| EVM, 64-QAM OFDM at -3 dBm average output (%) | 0.94 | 1.57 | 1.12 | 0.63 | 8 or less at tt (stretch) | model |
+| Model output P1dB (dBm) | 13.58 | 14.69 | 14.32 | 11.21 | | model |
+| Model P1dB against the compression deck (dB) | 0.27 | 0.05 | 0.12 | 0.02 | 0.5 or less | model |
+| Model AM-PM to its own P1dB (deg) | 2.02 | 1.40 | 2.27 | 1.27 | 3 or less at tt (project) | model |
+| EVM, 64-QAM OFDM at -3 dBm average output (%) | 0.88 | 1.48 | 0.91 | 0.56 | 8 or less at tt (stretch) | model |
 
-The stretch row of 1 degree of AM-PM at tt is missed (1.66 degrees). The band edges at 29.5 GHz miss the project's 3 degrees at ss_hot and ss_cold, and the common-base base current reverses at ff_cold. Both stand open after four attempts (design notes, "AM-PM on the converged sweep"), so n257 is held to 3 degrees at every corner from 26.5 GHz to somewhat below 29.5 GHz only.
+Every binding row and every project row is met, and n257 is held to 3 degrees at every sign-off corner. The stretch row of 1 degree of AM-PM at tt is missed (1.97 degrees). The capacitor crossings are not held (open cases below).
 
-AM-PM figures carry two kinds of uncertainty. The step setting agrees within 0.08 degrees with 0.1 ps runs on the retuned circuit, and within 0.09 degrees with half-cap and gear runs of the kept circuit's closest cases (design notes). The grid does more: AM-PM is read from the eight sampled levels, and a phase peak between levels is read low. On the previous circuit a grid moved by 0.9 dB moved one figure by 0.3 degrees, and dense sweeps of the kept circuit (0.5 dB steps) read ss_cold at 28 GHz at 2.82 degrees and ss_hot at 2.36, 0.20 and 0.13 degrees above the table. The figures signed off before the converged sweep rested on a simulator artefact, which read tt 26.5 GHz at 2.55 degrees where the converged sweep reads 4.69 on the same circuit.
+AM-PM figures carry two kinds of uncertainty. Half-cap and gear reruns of the two closest cases (design notes) agree within 0.08 degrees: tt at 26.5 GHz reads 2.60, 2.67 and 2.61 degrees with trap at 0.75 ps, trap at 0.375 ps and gear at 0.375 ps, and ss_hot at 29.5 GHz 2.46, 2.38 and 2.44. The grid does more: AM-PM is read from the eight sampled levels, and a phase peak between levels is read low (Q1 of the design review).
+
+### Across n257 at every corner
+
+Small-signal gain, output P1dB, AM-PM and PAE at the band edges and at 28 GHz, from the compression runs of the same sign-off run (extracted):
+
+| Corner | Frequency (GHz) | Small-signal gain (dB) | Output P1dB (dBm) | AM-PM (deg) | PAE at P1dB (%) |
+|---|---|---|---|---|---|
+| tt | 26.5 | 11.31 | 11.98 | 2.60 | 18.1 |
+| tt | 28 | 10.27 | 13.84 | 1.97 | 17.9 |
+| tt | 29.5 | 9.31 | 15.06 | 1.69 | 17.6 |
+| ss_hot | 26.5 | 8.39 | 14.10 | 1.04 | 18.8 |
+| ss_hot | 28 | 7.39 | 14.75 | 1.49 | 17.2 |
+| ss_hot | 29.5 | 6.44 | 15.12 | 2.46 | 15.6 |
+| ss_cold | 26.5 | 10.70 | 13.27 | 2.27 | 19.5 |
+| ss_cold | 28 | 9.70 | 14.44 | 2.14 | 19.1 |
+| ss_cold | 29.5 | 8.75 | 15.06 | 2.29 | 18.4 |
+| ff_cold | 26.5 | 14.52 | 9.77 | 2.26 | 17.2 |
+| ff_cold | 28 | 13.39 | 11.19 | 1.23 | 16.3 |
+| ff_cold | 29.5 | 12.41 | 12.71 | 1.94 | 16.0 |
+
+### Auxiliary offset
+
+Phase of the auxiliary common-emitter base against the main one, with the sources at 0 and -90 degrees, and the ratio of their amplitudes, from the `base_phase` bench of the same run (small signal, extracted):
+
+| Corner | Phase at 26.5 / 28 / 29.5 GHz (deg) | Ratio at 26.5 / 28 / 29.5 GHz (dB) |
+|---|---|---|
+| tt | -43.0 / -53.5 / -62.8 | 2.10 / 2.66 / 2.79 |
+| ss_hot | -53.3 / -63.8 / -72.5 | 2.53 / 2.83 / 2.74 |
+| ss_cold | -54.7 / -64.1 / -71.7 | 2.19 / 2.37 / 2.28 |
+| ff_cold | -33.0 / -44.2 / -53.8 | 1.82 / 2.48 / 2.72 |
 
 ## Curves
 
@@ -151,9 +182,11 @@ The macro is not drawn as one cell yet. Its passives add about 20800 um2 of cap_
 
 The design review (`doc/design_review.rst`) keeps every case with its status. The ones an integrator should know:
 
-- AM-PM at 29.5 GHz is 3.54 degrees at ss_hot and 3.17 at ss_cold, over the 3 degrees that the project holds at every corner's band edges (W2). The specification binds the band edges at tt only, where they are met.
-- The common-base DC base current reverses at ff_cold, by 1.2 uA at 28 GHz and by up to 31 uA at 29.5 GHz (W5).
-- The main common-emitter device sees up to 1.63 V collector to emitter at P1dB at ff_cold and 1.69 V at the top level, against the open-base BVceo of 1.4 V and the model card's 1.6 V (C2).
-- AM-PM is read from eight sampled levels, and a phase peak between two of them is read low: dense sweeps read ss_cold at 28 GHz 0.20 degrees higher, at 2.82 degrees (Q1).
+- The offset network is tuned with cap_cmim, so a capacitor corner that does not pair with the transistor corner as the sign-off corners do moves AM-PM over 3 degrees. In the crossing runs (`doc/crossings.md`) fast transistors with wcs capacitors read 5.90 and 5.62 degrees at 26.5 and 29.5 GHz and slow transistors with bcs capacitors 3.97 degrees at 29.5 GHz. The review of the network read 5.41 degrees at 28 GHz at the first of these, 4.09 degrees at 26.5 GHz at tt transistors with wcs capacitors, and 3.81 degrees at 26.5 GHz at the ff_hot crossing (Z1, Z2, X1). The specification's corners are met.
+- The common-base DC base current holds the project's row at 28 GHz with 0.4 uA to spare at ff_cold, and it reverses there off the grid's frequencies (-0.8 uA at 27.25 GHz, -18.5 uA at 29.5 GHz), where avalanche outweighs a forward base current of a few uA (W5, Z4).
+- The main common-emitter device sees up to 1.63 V collector to emitter at P1dB at ff_cold, against the open-base BVceo of 1.4 V and the model card's 1.6 V (C2).
+- Rollett |delta| of the auxiliary input pair reaches 0.99997 at 1 GHz at ff_cold, because the offset network's series capacitor reflects almost all of that port there. It is under 1 because both ports are passive at 1 GHz, with K of 6 or more.
+- AM-PM is read from eight sampled levels, and a phase peak between two of them is read low (Q1).
+- AM-PM over mismatch follows the main quiescent current, which spreads by 8.9 % (Y7). The network was not run over mismatch samples.
 - Ripple from vcc to the auxiliary base at DAC code 0 is 38 to 39 dB, under the 40 dB that the specification holds at mid code (C5).
 - Rollett K is checked at the quiescent bias only, not at the bias currents of a driven stage (C4).

@@ -236,6 +236,13 @@ The same reruns on the kept circuit of attempt 4 (the divider at 0.85), on the g
 | ss_cold 28 GHz | 2.624 | 2.615 | 2.625 |
 | ff_cold 29.5 GHz | 2.753 | 2.721 | 2.746 |
 
+The same reruns on the circuit with the auxiliary offset network, for its two closest cases, on the grid of its clean-clone sign-off run (08b37d9; the pre-scan runs at its own 1.0 ps cap, so the reruns share that grid):
+
+| Case | trap 0.75 ps (kept) | trap 0.375 ps | gear 0.375 ps |
+|---|---|---|---|
+| tt 26.5 GHz | 2.603 | 2.667 | 2.615 |
+| ss_hot 29.5 GHz | 2.457 | 2.375 | 2.439 |
+
 Two things follow for the figures. Every AM-PM figure signed off before this change rested on the artefact, which held the phase up over the top levels, so the circuit was tuned on it (next note). And the grid itself moves AM-PM by a few tenths of a degree: the same circuit read 4.39 degrees at tt 26.5 GHz on the old run's grid and 4.69 degrees on the grid of the new pre-scan, because the phase is interpolated between levels 1 to 4 dB apart where it bends.
 
 ## Level settling on the converged sweep
