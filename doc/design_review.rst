@@ -470,8 +470,9 @@ this project that covers it. Where that run has not been made yet, the row says 
        machine with scratch ngspice runs. Alone on an idle machine, 846240c took 84.7 CPU-min
        and eca9a75 79.8 CPU-min, a ratio of 0.94.
      - major
-     - The record is remade with eca9a75 and the final commit run alone on the machine, one
-       after the other.
+     - The record is remade with eca9a75 and 08b37d9 run alone on one machine, one after the
+       other: 150.1 and 166.6 CPU-min, a ratio of 1.11, one point over the 1.1 allowed, with
+       29.2 minutes of wall time. The rise comes from the batch pre-scan (Y4).
      - ``doc/cpu.md``.
    * - Y2
      - A fixed input offset cannot hold AM-PM across n257: with the auxiliary source moved

@@ -145,24 +145,24 @@ The compression bench prints, for each of the four devices, the peak collector-b
 
 | Corner | Device | Vcb at P1dB / top (V) | Vce at P1dB / top (V) | Reverse Vbe at P1dB / top (V) | DC base current at P1dB / top (uA) |
 |---|---|---|---|---|---|
-| tt | main common-emitter | 0.80 / 0.83 | 1.54 / 1.58 | -0.58 / -0.54 | 53.0 / 66.6 |
-| tt | main common-base | 2.22 / 2.48 | 2.97 / 3.24 | -0.69 / -0.67 | 71.4 / 74.6 |
-| tt | aux common-emitter | 0.84 / 0.86 | 1.46 / 1.47 | -0.43 / -0.38 | 38.7 / 51.1 |
-| tt | aux common-base | 1.60 / 1.85 | 2.44 / 2.71 | -0.66 / -0.64 | 47.7 / 70.5 |
-| ss_hot | main common-emitter | 0.63 / 0.69 | 1.28 / 1.32 | -0.41 / -0.34 | 189.7 / 278.3 |
-| ss_hot | main common-base | 2.34 / 2.54 | 3.10 / 3.30 | -0.62 / -0.60 | 132.1 / 124.9 |
-| ss_hot | aux common-emitter | 0.74 / 0.82 | 1.25 / 1.28 | -0.23 / -0.13 | 139.2 / 216.0 |
-| ss_hot | aux common-base | 1.86 / 2.09 | 2.69 / 2.94 | -0.58 / -0.55 | 126.2 / 144.3 |
-| ss_cold | main common-emitter | 0.53 / 0.55 | 1.33 / 1.34 | -0.62 / -0.58 | 53.2 / 67.4 |
-| ss_cold | main common-base | 2.06 / 2.27 | 2.92 / 3.14 | -0.76 / -0.75 | 62.6 / 62.3 |
-| ss_cold | aux common-emitter | 0.58 / 0.60 | 1.28 / 1.29 | -0.50 / -0.44 | 42.2 / 55.1 |
-| ss_cold | aux common-base | 1.59 / 1.82 | 2.51 / 2.75 | -0.74 / -0.72 | 41.4 / 66.4 |
-| ff_cold | main common-emitter | 0.82 / 0.87 | 1.63 / 1.69 | -0.74 / -0.72 | 7.8 / 9.2 |
-| ff_cold | main common-base | 1.80 / 1.99 | 2.59 / 2.78 | -0.78 / -0.77 | -0.8 / -0.5 |
-| ff_cold | aux common-emitter | 0.81 / 0.85 | 1.54 / 1.58 | -0.63 / -0.60 | 5.1 / 7.1 |
-| ff_cold | aux common-base | 1.19 / 1.38 | 2.01 / 2.24 | -0.75 / -0.74 | -1.2 / 1.8 |
+| tt | main common-emitter | 0.80 / 0.83 | 1.53 / 1.56 | -0.57 / -0.53 | 54.5 / 69.3 |
+| tt | main common-base | 2.17 / 2.44 | 2.92 / 3.20 | -0.69 / -0.67 | 82.4 / 90.7 |
+| tt | aux common-emitter | 0.80 / 0.81 | 1.42 / 1.42 | -0.45 / -0.40 | 31.8 / 43.0 |
+| tt | aux common-base | 1.41 / 1.66 | 2.22 / 2.49 | -0.67 / -0.65 | 41.2 / 67.5 |
+| ss_hot | main common-emitter | 0.64 / 0.70 | 1.26 / 1.30 | -0.40 / -0.32 | 203.2 / 304.7 |
+| ss_hot | main common-base | 2.23 / 2.44 | 2.99 / 3.22 | -0.61 / -0.59 | 145.3 / 132.4 |
+| ss_hot | aux common-emitter | 0.71 / 0.77 | 1.20 / 1.22 | -0.25 / -0.15 | 113.0 / 172.8 |
+| ss_hot | aux common-base | 1.58 / 1.83 | 2.39 / 2.67 | -0.59 / -0.56 | 117.1 / 147.2 |
+| ss_cold | main common-emitter | 0.54 / 0.56 | 1.31 / 1.32 | -0.60 / -0.56 | 57.9 / 74.3 |
+| ss_cold | main common-base | 2.00 / 2.19 | 2.86 / 3.06 | -0.76 / -0.74 | 75.7 / 70.9 |
+| ss_cold | aux common-emitter | 0.56 / 0.57 | 1.24 / 1.23 | -0.50 / -0.45 | 36.2 / 46.7 |
+| ss_cold | aux common-base | 1.35 / 1.58 | 2.26 / 2.50 | -0.74 / -0.73 | 33.3 / 66.4 |
+| ff_cold | main common-emitter | 0.82 / 0.87 | 1.63 / 1.68 | -0.75 / -0.73 | 7.5 / 9.2 |
+| ff_cold | main common-base | 1.76 / 1.93 | 2.55 / 2.72 | -0.78 / -0.77 | 1.2 / 0.4 |
+| ff_cold | aux common-emitter | 0.78 / 0.81 | 1.52 / 1.55 | -0.66 / -0.63 | 4.1 / 5.6 |
+| ff_cold | aux common-base | 1.10 / 1.24 | 1.88 / 2.07 | -0.76 / -0.75 | 1.5 / 1.6 |
 
-Every Vcb stays under BVcbo, which is the rating that the specification binds. No base-emitter junction is reverse biased (every reverse peak is negative). The common-base devices see up to 3.30 V collector to emitter, and the main common-emitter device 1.54 V at tt and 1.63 V at ff_cold at P1dB (1.69 V at the top level), above the open-base BVceo and, at ff_cold, above the model card's 1.6 V. The 0.85 divider raised the common-emitter collectors against the 0.78 one (1.41 V at ff_cold before). Neither base is open: the common-emitter base sits on the beta helper through the input transformer, and the common-base base on 100 ohm to a decoupled tap, so the breakdown that applies lies between BVceo and BVcbo. The common-base base current shows where that holds: it stays positive at tt, ss_hot and ss_cold, and at ff_cold, where beta is near 2000 and the forward base current only 5 to 9 uA, the avalanche current of the common-base devices about cancels it at 28 GHz (-0.8 and -1.2 uA at P1dB, main and auxiliary) and reverses it at 29.5 GHz. Through the divider's 1.3 kohm the 28 GHz figure moves the cascode base by under 2 mV. These cases are open in the design review (C2, W5).
+Every Vcb stays under BVcbo, which is the rating that the specification binds. No base-emitter junction is reverse biased (every reverse peak is negative). The common-base devices see up to 3.22 V collector to emitter, and the main common-emitter device 1.53 V at tt and 1.63 V at ff_cold at P1dB (1.68 V at the top level), above the open-base BVceo and, at ff_cold, above the model card's 1.6 V. Neither base is open: the common-emitter base sits on the beta helper through the input transformer, and the common-base base on 100 ohm to a decoupled tap, so the breakdown that applies lies between BVceo and BVcbo. The common-base base current shows where that holds: it stays positive at every corner at 28 GHz, and at ff_cold, where beta is near 2000 and the forward base current only a few uA, the avalanche current of the common-base devices nearly cancels it (+1.2 and +1.5 uA at P1dB, main and auxiliary) and reverses it off the grid's frequencies (-18.5 uA at 29.5 GHz). These cases are open in the design review (C2, W5).
 
 ## Area
 
@@ -176,7 +176,7 @@ signoff measures each drawn cell's layout (`area_um2` of the cell configurations
 | aux_dac | 148.5 x 34.8 | 5174 | 1 |
 | drawn core | | 18540 | |
 
-The macro is not drawn as one cell yet. Its passives add about 20800 um2 of cap_cmim (the supply decoupling alone is 15000 um2) and five coils (T1 to T4 and the inverter coil). Taking about 100 x 100 um for each coil on the top metals, an estimate and not a layout, the macro comes to about 90000 um2 before routing, or about 0.12 mm2 with 30 % for wiring and spacing.
+The macro is not drawn as one cell yet. Its passives add about 21200 um2 of cap_cmim (the supply decoupling alone is 15000 um2, the offset network and the retuned T2 about 430 um2) and six coils (T1 to T4, the inverter coil and the offset network's coil). Taking about 100 x 100 um for each coil on the top metals, an estimate and not a layout, the macro comes to about 100000 um2 before routing, or about 0.13 mm2 with 30 % for wiring and spacing.
 
 ## Open cases
 
