@@ -124,16 +124,16 @@ Gain, PAE and output phase against output power at 28 GHz, one line per corner, 
 
 ![compression](datasheet_compression.png)
 
-Small-signal gain and AM-PM across n257 at tt, from seven compression runs of `make band` on the same circuits and benches (extracted):
+Small-signal gain and AM-PM across n257 at tt, from seven compression runs of `make band` on the circuits of 08b37d9 (extracted):
 
 ![band](datasheet_band.png)
 
 | Frequency (GHz) | 26.5 | 27.0 | 27.5 | 28.0 | 28.5 | 29.0 | 29.5 |
 |---|---|---|---|---|---|---|---|
 | Small-signal gain (dB) | 11.31 | 10.95 | 10.60 | 10.27 | 9.94 | 9.62 | 9.31 |
-| Output P1dB (dBm) | 12.19 | 12.75 | 13.22 | 13.67 | 14.00 | 14.39 | 14.66 |
-| AM-PM (deg) | 2.47 | 2.04 | 1.77 | 1.66 | 1.92 | 2.16 | 2.37 |
-| PAE at P1dB (%) | 17.6 | 17.3 | 16.9 | 16.5 | 16.0 | 15.8 | 15.4 |
+| Output P1dB (dBm) | 11.98 | 12.66 | 13.29 | 13.84 | 14.34 | 14.73 | 15.06 |
+| AM-PM (deg) | 2.60 | 2.30 | 2.10 | 1.97 | 1.86 | 1.79 | 1.69 |
+| PAE at P1dB (%) | 18.1 | 18.0 | 18.0 | 17.9 | 17.8 | 17.7 | 17.6 |
 
 The 4-symbol OFDM record through the model of tt (model): spectrum of the input and the output, and the output constellation after the best-fit complex gain:
 
