@@ -48,14 +48,10 @@ REFERENCE_UPPER = 4
 REFERENCE_FIRST_SETTLE = 20e-9
 
 
-def staircase(levels, first_settle, settle, freq):
-    steps = [Step(pavail, first_settle if index == 0 else settle) for index, pavail in enumerate(levels)]
-    return Schedule(steps, freq, PERIODS)
-
-
 def start_staircase(folder, levels, first_settle, settle, freq, params, step_cap=STEP_CAP):
     """Start one stepped run of the sweep deck; the run and each level's window end."""
-    schedule = staircase(levels, first_settle, settle, freq)
+    steps = [Step(pavail, first_settle if index == 0 else settle) for index, pavail in enumerate(levels)]
+    schedule = Schedule(steps, freq, PERIODS)
     run = Run(folder, DECK, params, schedule, [("vdrive", "drive", drive)], RECORD, step_cap)
     return run, list(zip(levels, schedule.ends))
 
