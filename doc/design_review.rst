@@ -572,8 +572,11 @@ this project that covers it. Where that run has not been made yet, the row says 
        the phase difference, so that fault is held by the lag row, which it takes to 2.53,
        3.67, 3.43 and 1.53 deg/GHz at tt, ss_hot, ss_cold and ff_cold. A new planted fault
        wires the offset network into the main input and takes the model's AM-PM to 14.6 deg.
-     - Faults ``input_tuning_swapped`` (row ``aux_offset_lag``) and ``offset_on_main_input``
-       (row ``model_ampm_tt``).
+       That fault is now held by the lag row too, which it takes to -0.31, -1.51, -1.29 and
+       1.97 deg/GHz at tt, ss_hot, ss_cold and ff_cold (``signoff sim ... base_phase`` on the
+       patched copy), because the model bench it used to rerun cost CI a whole model run.
+     - Faults ``input_tuning_swapped`` and ``offset_on_main_input`` (both row
+       ``aux_offset_lag``).
    * - Z4
      - With the network both pending project rows pass at their sign-off points, so they must
        leave the pending list, and cb_base_current then gates on +0.40 uA at ff_cold and

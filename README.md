@@ -95,7 +95,7 @@ ngspice 45 loads VBIC's extrinsic base-collector epi charge with a false current
 
 `model/anistak.sv` is a real-number model on complex envelopes: AM-AM and AM-PM tables indexed by the drive and by the phase offset between the two inputs, with a linear supply-pushing term (datasheet, "Real-number model"). The model bench (`benches/model.py`) characterises the transistors at each corner in one stepped transient with the auxiliary phase stepped inside each settled level, writes the tables, builds the model under Verilator and runs a tone sweep and a 100 MHz 64-QAM OFDM record through it. Its reference P1dB comes from the compression bench's own deck at the same corner, never from the characterisation run.
 
-Three circuit faults are planted as patches that signoff applies to a copy. `tests/faults/offset_on_main_input.patch` wires the offset network into the main input instead of the auxiliary one, which raises the model's AM-PM at tt to 14.6 degrees (row `model_ampm_tt`, a scratch run of the model bench). `tests/faults/input_tuning_swapped.patch` swaps the two input transformers' tuning, which lowers the lag that the auxiliary base gains against the main one across n257 to 1.5 to 3.7 deg/GHz over the corners, against at least 4 in the row `aux_offset_lag` (scratch runs of the `base_phase` bench). `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
+Three circuit faults are planted as patches that signoff applies to a copy. `tests/faults/offset_on_main_input.patch` wires the offset network into the main input instead of the auxiliary one, so the lag that the auxiliary base gains against the main one across n257 falls to -1.51 to 1.97 deg/GHz over the corners, against at least 4 in the row `aux_offset_lag` (scratch runs of the `base_phase` bench on the patched copy). `tests/faults/input_tuning_swapped.patch` swaps the two input transformers' tuning, which lowers the lag that the auxiliary base gains against the main one across n257 to 1.5 to 3.7 deg/GHz over the corners, against at least 4 in the row `aux_offset_lag` (scratch runs of the `base_phase` bench). `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
 
 ## Drawn cells
 
