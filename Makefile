@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anistak.toml
 
-.PHONY: deps test tt model signoff combiner-z qco-artefact layout layout-pictures crossings band offset-map evm-long datasheet
+.PHONY: deps test tt model signoff combiner-z qco-artefact layout layout-pictures crossings band offset-map mismatch evm-long datasheet
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -33,6 +33,12 @@ band: deps
 MAP_ONLY ?=
 offset-map: deps layout
 	$(PYTHON) benches/offset_map.py -j 6 --only '$(MAP_ONLY)'
+
+# AM-PM over fixed-seed mismatch samples: 20 at tt at 26.5, 28 and 29.5 GHz, 10 at ss_hot and 29.5 GHz
+# (design record, not in CI); MISMATCH_ONLY picks tt or ss_hot, and doc/mismatch.md keeps each set's latest run
+MISMATCH_ONLY ?=
+mismatch: deps layout
+	$(PYTHON) benches/mismatch.py -j 7 --only '$(MISMATCH_ONLY)'
 
 # EVM of a 56-symbol OFDM record through the model that a sign-off run characterised at typical
 RUN ?= build/signoff/anistak

@@ -28,7 +28,9 @@ AUX_PARAMS = ("aux_phase", "aux_db")
 # stops at the first level compressed 2 dB, since the levels above cost the most time steps
 # and can stop ngspice (timestep too small) at a crossing corner. Levels up to 0 dBm run in one
 # staircase, and each higher one in a short run of its own that first settles at the level below.
-PRESCAN_LEVELS_DBM = (-25.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0)
+# 12 dBm is reached only where the auxiliary branch's gain expansion holds the compression at
+# 9 dBm under 2 dB, as on some mismatch samples at ss_hot and 29.5 GHz.
+PRESCAN_LEVELS_DBM = (-25.0, -9.0, -6.0, -3.0, 0.0, 3.0, 6.0, 9.0, 12.0)
 PRESCAN_FIRST_RUN = 5
 PRESCAN_FIRST_SETTLE = 3e-9
 PRESCAN_SETTLE = 1.5e-9

@@ -490,4 +490,4 @@ def test_level_figure_names():
 def test_prescan_runs():
     runs = prescan_runs()
     assert runs[0] == PRESCAN_LEVELS_DBM[:5]
-    assert runs[1:] == [(0.0, 3.0), (3.0, 6.0), (6.0, 9.0)]
+    assert runs[1:] == [(0.0, 3.0), (3.0, 6.0), (6.0, 9.0), (9.0, 12.0)]
