@@ -85,7 +85,7 @@ def cell(figures, key):
 
 
 def spread(values):
-    return statistics.pstdev(values) / statistics.fmean(values) if len(values) > 1 else float("nan")
+    return statistics.stdev(values) / statistics.fmean(values) if len(values) > 1 else float("nan")
 
 
 def section(name, corner, commit, table):

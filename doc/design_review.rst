@@ -14,8 +14,8 @@ from a convergence check of the simulator settings. A review of the drawn core, 
 and the datasheet gave W1 to W5. The choice that answers W1 (qco = 0 in the stepped benches,
 trapezoidal integration at 0.75 ps) went to one more fresh reviewer, who ran the
 sign-off's own decks against it (Q1 to Q3). A review of the converged retune gave Y1 to Y7
-and a review of the plan that followed gave X1 to X5; the rows here hold Y1 to Y6, X1 and X2,
-which this circuit answers (Y7 and X3 to X5 belong to later work). The auxiliary offset network
+and a review of the plan that followed gave X1 to X5; the rows here hold Y1 to Y7, X1 and X2
+(X3 to X5 belong to the single-input release, which is not built). The auxiliary offset network
 that answers Y2 went, with the specification, the offset map and its loss budget, to one more
 fresh reviewer (Z rows), who read the proposal after the candidates had been tried in scratch
 runs and before it was committed. The table
@@ -520,6 +520,20 @@ this project that covers it. Where that run has not been made yet, the row says 
        move. Its loss and tilt on the auxiliary drive are in the design notes with the
        rows' figures.
      - Rows ``gain_ss`` and ``pae``.
+   * - Y7
+     - AM-PM does not hold over mismatch: six fixed-seed samples at tt read up to 4.45 deg at
+       26.5 GHz, and AM-PM follows the main quiescent current, which spreads by 8.9 % because
+       two reference instances set it against six common-emitter ones.
+     - serious
+     - Not fixed. The spread is measured and split by source, and three attempts at the
+       mirror show that 5 % needs a reference bank of 1.4 mA or more at the branch's current
+       density, which takes Pq to the 25 mW limit (design notes, "Main bias over mismatch").
+       On 20 samples at tt, 10 read above 3 deg at 26.5 GHz (worst 4.93), 2 at 28 GHz
+       (3.35) and none at 29.5 GHz (2.55); at ss_hot and 29.5 GHz 1 of 10 read above 3 deg
+       (3.05). The
+       datasheet states it as an open case.
+     - Row ``iq_main_spread`` (8.8 % against 5 %, pending with three attempts); ``make
+       mismatch`` on commits 3032069 (tt) and 665a792 (ss_hot), ``doc/mismatch.md``.
    * - X1
      - A resonator of 28 ps of delay moves by about 14 deg over the cap_cmim corners while the
        coil models stay put, so a crossing of slow transistors and bcs capacitors loses the

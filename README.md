@@ -83,7 +83,7 @@ Two commands do all the set-up and runs on a fresh machine, from the project's r
     make tt      # draws the cells, then the whole PA at typical: one tone and the 28 GHz compression sweep
     make test    # the measurement code's tests
 
-`make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners, and the compression sweep at both band edges at the capacitor crossings, and writes `doc/crossings.md`, `make offset-map` runs the compression sweep with the auxiliary source's phase and drive moved at every corner and band edge and writes `doc/offset_map.md` (design notes, "An auxiliary offset that follows frequency"), `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio, and `make qco-artefact` shows the simulator's epi-charge artefact on one npn13G2 (design notes, "AM-PM against the simulator's time step"). For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
+`make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners, and the compression sweep at both band edges at the capacitor crossings, and writes `doc/crossings.md`, `make offset-map` runs the compression sweep with the auxiliary source's phase and drive moved at every corner and band edge and writes `doc/offset_map.md` (design notes, "An auxiliary offset that follows frequency"), `make mismatch` runs the compression sweep on 20 fixed-seed mismatch samples at typical at 26.5, 28 and 29.5 GHz and on 10 at ss_hot and 29.5 GHz, with the quiescent bench on the same seeds, and writes `doc/mismatch.md` (design notes, "Main bias over mismatch"), `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio, and `make qco-artefact` shows the simulator's epi-charge artefact on one npn13G2 (design notes, "AM-PM against the simulator's time step"). For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
 
 The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, Verilator 5 for the real-number model, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `.ci/run` installs make and Verilator from the distribution where they are missing. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
 

@@ -69,6 +69,7 @@ Every figure below comes from the whole sign-off run of `.ci/run` on commit 08b3
 | Least common-base DC base current, P1dB and top level, 28 GHz (uA) | 41.2 | 117.1 | 33.3 | 0.4 | 0 or more (project) | extracted |
 | Quiescent power (mW) | 22.4 |  |  |  | 25 or less at tt | extracted |
 | Main-to-auxiliary quiescent ratio, spread of 30 mismatch samples (sigma/mean) | 0.110 |  |  |  | 0.15 or less | extracted |
+| Main quiescent current, spread of 30 mismatch samples (sigma/mean) | 0.088 |  |  |  | 0.05 or less (project), not met | extracted |
 | Ripple attenuation, vcc to either common-emitter base, 1 kHz to 100 MHz (dB) | 44.4 | 43.5 | 45.8 | 46.8 | 40 or more | extracted |
 | Rollett K, 1 to 60 GHz, least | 1.63 | 2.27 | 1.81 | 1.07 | above 1 | extracted |
 | Rollett K, 60 to 200 GHz, least | 16.9 | 25.7 | 19.1 | 11.0 | | extracted |
@@ -82,7 +83,7 @@ Every figure below comes from the whole sign-off run of `.ci/run` on commit 08b3
 | Model AM-PM to its own P1dB (deg) | 2.02 | 1.40 | 2.27 | 1.27 | 3 or less at tt (project) | model |
 | EVM, 64-QAM OFDM at -3 dBm average output (%) | 0.88 | 1.48 | 0.91 | 0.56 | 8 or less at tt (stretch) | model |
 
-Every binding row and every project row is met, and n257 is held to 3 degrees at every sign-off corner. The stretch row of 1 degree of AM-PM at tt is missed (1.97 degrees). The capacitor crossings are not held (open cases below).
+Every binding row is met, and so is every project row but the main current's spread over mismatch (below). n257 is held to 3 degrees at every sign-off corner without mismatch. The stretch row of 1 degree of AM-PM at tt is missed (1.97 degrees). The capacitor crossings are not held (open cases below).
 
 AM-PM figures carry two kinds of uncertainty. Half-cap and gear reruns of the two closest cases (design notes) agree within 0.08 degrees: tt at 26.5 GHz reads 2.60, 2.67 and 2.61 degrees with trap at 0.75 ps, trap at 0.375 ps and gear at 0.375 ps, and ss_hot at 29.5 GHz 2.46, 2.38 and 2.44. The grid does more: AM-PM is read from the eight sampled levels, and a phase peak between levels is read low (Q1 of the design review).
 
@@ -115,6 +116,19 @@ Phase of the auxiliary common-emitter base against the main one, with the source
 | ss_hot | -53.3 / -63.8 / -72.5 | 2.53 / 2.83 / 2.74 |
 | ss_cold | -54.7 / -64.1 / -71.7 | 2.19 / 2.37 / 2.28 |
 | ff_cold | -33.0 / -44.2 / -53.8 | 1.82 / 2.48 / 2.72 |
+
+### Over mismatch
+
+AM-PM on fixed-seed mismatch samples (the kit's mismatch sections, seeds 1 to 20 at tt and 1 to 10 at ss_hot), from `make mismatch` on commit 3032069 at tt and 665a792 at ss_hot, whose circuits are the same (`doc/mismatch.md`, extracted, mid code, untrimmed):
+
+| Corner | Frequency (GHz) | Without mismatch (deg) | Median (deg) | Worst (deg) | Samples above 3 deg |
+|---|---|---|---|---|---|
+| tt | 26.5 | 2.60 | 2.96 | 4.93 | 10 of 20 |
+| tt | 28 | 1.97 | 2.17 | 3.35 | 2 of 20 |
+| tt | 29.5 | 1.69 | 1.89 | 2.55 | 0 of 20 |
+| ss_hot | 29.5 | 2.46 | 2.37 | 3.05 | 1 of 10 |
+
+The main quiescent current spreads by 8.8 % (sigma/mean over the sign-off's 30 samples, 5.52 to 7.99 mA around 7.11 mA), and 9.4 % over the 20 samples above, against the project's 5 %. AM-PM at 26.5 GHz falls by about 1.3 deg for each mA of main current, so the parts with the least main current miss. The main-to-auxiliary ratio spreads by 11.0 %, within the specification's 15 %.
 
 ## Curves
 
@@ -187,6 +201,6 @@ The design review (`doc/design_review.rst`) keeps every case with its status. Th
 - The main common-emitter device sees up to 1.63 V collector to emitter at P1dB at ff_cold, against the open-base BVceo of 1.4 V and the model card's 1.6 V (C2).
 - Rollett |delta| of the auxiliary input pair reaches 0.99997 at 1 GHz at ff_cold, because the offset network's series capacitor reflects almost all of that port there. It is under 1 because both ports are passive at 1 GHz, with K of 6 or more.
 - AM-PM is read from eight sampled levels, and a phase peak between two of them is read low (Q1).
-- AM-PM over mismatch follows the main quiescent current, which spreads by 8.9 % (Y7). The network was not run over mismatch samples.
+- AM-PM is not held over mismatch at 26.5 GHz: half of 20 samples at tt read above 3 degrees (worst 4.93), because AM-PM follows the main quiescent current, which the kit's HBT mismatch spreads by 8.8 % (Y7, design notes "Main bias over mismatch"). Holding it needs a main bias that spreads less than the 25 mW of quiescent power allows with this mirror, and more room at 26.5 GHz.
 - Ripple from vcc to the auxiliary base at DAC code 0 is 38 to 39 dB, under the 40 dB that the specification holds at mid code (C5).
 - Rollett K is checked at the quiescent bias only, not at the bias currents of a driven stage (C4).

@@ -150,6 +150,8 @@ The first try held one ngspice run in pipe mode (`ngspice -p`) and stopped its t
 
 The pre-scan is now plain batch runs. Levels up to 0 dBm run in one staircase, as before. Each higher level then runs on its own, settled first at the level below for the pre-scan's first settling time (3 ns), and the next run starts only if the 2 dB point has not been passed. The low levels' gains are those of the old staircase; a higher level's differs a little, because the level below it started from rest. At tt and 28 GHz the pre-scan now runs 0, 3 dBm and 3, 6 dBm as its two short runs and never reaches 9 dBm.
 
+The first mismatch run at ss_hot and 29.5 GHz (`make mismatch`) lost 4 of its 10 samples to that failure. On sample 3 the gain rose from 5.78 dB at -25 dBm to 7.13 dB at 0 dBm as the auxiliary branch turned on, and 9 dBm was compressed only 1.99 dB against the lowest level. The levels now go on to 12 dBm, which runs only where 9 dBm falls short, so no case of the sign-off changes.
+
 ## AM-PM against the simulator's time step
 
 The first stepped sweeps capped ngspice's step at 0.75 ps with gear integration, and AM-PM moved by up to 0.45 degrees between caps of 0.35 and 1.5 ps without a trend. A finer study (W1 in the design review) showed that it does not converge at all: at ss_hot and 28 GHz the same deck read 2.84, 2.66, 3.87 and 5.35 degrees at 0.75, 0.25, 0.1 and 0.05 ps. The three lowest levels converged, and from the level where the cascodes reach a Vce of 0.2 to 0.3 V every halving of the step raised the phase by more.
@@ -370,6 +372,54 @@ A series capacitor on the auxiliary input reflects nearly all of the auxiliary p
 ### Capacitor crossings
 
 `make crossings` now runs the compression bench at both band edges at the two capacitor crossings and records it in `doc/crossings.md`. As the map said, the network does not hold them. ss_passive_bcs reads 1.75 and 3.97 deg at 26.5 and 29.5 GHz (4.36 at 29.5 GHz before), and ff_passive_wcs 5.90 and 5.62 deg (5.18 and 3.87 before). The fresh review of the network (Z1 and Z2 in the design review) added two cases. At tt transistors the network's offset at 28 GHz moves from -59.8 deg at wcs capacitors to -46.8 at bcs, where the old input moved from -42.2 to -49.7, so a capacitor corner that does not pair with the transistor corner as the sign-off corners do now costs more: ff_passive_wcs reads 5.41 deg at 28 GHz (3.99 before), and tt transistors with wcs capacitors 4.09 deg at 26.5 GHz (3.59 before). The ff_hot crossing misses at 26.5 GHz as it did before (3.81 against 4.02 deg) and holds at 28 and 29.5 GHz (1.80 and 1.08 deg). These cases want less lag than any offset of the map, so holding them needs an offset whose phase rests on the coils or on the branches' own capacitance rather than on cap_cmim, or a trim of about 6.5 deg each way. They stand as open cases in the datasheet.
+
+## Main bias over mismatch
+
+The kit gives every npn13G2 instance its own 10 % area factor whatever its Nx, and that factor scales Is and the junction capacitances together. The main mirror sets the branch's current by the area ratio of two Nx=1 reference instances to six Nx=6 common-emitter instances, so the main quiescent current spreads with the mean of two draws on one side and six on the other. The sign-off's 30 samples of the quiescent bench give a spread (sigma/mean) of 8.8 %, from 5.52 to 7.99 mA around 7.11 mA. The project row iq_main_spread now holds that spread at 5 % on the same samples, and it is not met.
+
+### What mismatch does to AM-PM
+
+`make mismatch` runs the compression bench on 20 fixed-seed samples at tt at 26.5, 28 and 29.5 GHz and on 10 at ss_hot and 29.5 GHz, and the quiescent bench on the same seeds. Every sample's figures are in `doc/mismatch.md` (generated). The quiescent bench and the sweep deck draw the same mismatch for a given seed because both place the harness and then the PA. An operating point of both decks at seed 1 gave the same main current, 6.7568 mA. At tt (runs of commit 3032069) and at ss_hot and 29.5 GHz (commit 665a792, the same circuits):
+
+| Corner | GHz | Without mismatch (deg) | Median (deg) | Worst (deg), sample | Samples above 3 deg |
+|---|---|---|---|---|---|
+| tt | 26.5 | 2.60 | 2.96 | 4.93, 13 | 10 of 20 |
+| tt | 28 | 1.97 | 2.17 | 3.35, 13 | 2 of 20 |
+| tt | 29.5 | 1.69 | 1.89 | 2.55, 13 | 0 of 20 |
+| ss_hot | 29.5 | 2.46 | 2.37 | 3.05, 9 | 1 of 10 |
+
+AM-PM follows the main current. At 26.5 GHz its correlation with the sample's main quiescent current is -0.85, with a slope of -1.27 deg/mA, and the two worst samples have two of the three lowest currents (4.93 deg at 6.13 mA, 4.72 deg at 5.52 mA). The correlation with the main-to-auxiliary ratio is weaker (-0.54), and with the auxiliary current weaker still (-0.33). Samples above 7.5 mA read 1.3 to 2.0 deg at 26.5 GHz, except sample 2 (2.81 deg at 7.93 mA). At tt mismatch also raises the median above the figure without mismatch, because AM-PM rises faster as the current falls than it drops as the current rises. At ss_hot and 29.5 GHz, the band edge with the least room without mismatch, one sample of 10 misses (3.05 deg on sample 9).
+
+At 26.5 GHz there is 0.40 deg between the nominal figure and the limit, which the slope spends in 0.31 mA, 4.4 % of the main current. So a spread of 5 % would still leave several samples of 20 above 3 deg. Holding every sample needs both a tighter main current and more room at 26.5 GHz.
+
+### Sources of the spread
+
+We split the main current's spread by running the quiescent bench (30 samples, tt, schematic, in scratch copies) with the kit's mismatch switched off on some instances by their mm_ok parameter. Each line is a sample set of its own, so each spread carries about 13 % of sampling error.
+
+| Mismatch on | Main Iq sigma/mean | 10 % sqrt(1/k + 1/m) for the same instances |
+|---|---|---|
+| every device (schematic) | 7.9 % | 8.2 % (k = 2, m = 6) |
+| all but the common-emitter instances | 6.6 % | 7.1 % (reference, k = 2) |
+| all but the reference and helper instances | 4.4 % | 4.1 % (common-emitter, m = 6) |
+| resistors, capacitors and the bench's reference generator | 1.2 % | |
+| resistors and capacitors (the bench's generator made ideal) | 0.02 % | |
+
+The reference instances give most of the spread and the common-emitter instances the rest. The 1.2 % comes from the PMOS mirror of the testbench's bias generator, which stands in for the chip's and is not part of the IP, and the resistors and capacitors add nothing that counts. The sign-off's 8.8 % on the extracted cells and the 7.9 % on the schematic differ by their sample sets, since the extracted netlists draw in another order.
+
+### Attempts
+
+Each attempt is a scratch copy of the schematic run on the quiescent bench (30 samples, tt). The reference bank must run at the common-emitter device's current density (7.1 mA over 36 emitters, about 197 uA an emitter), so every Nx=1 reference instance added costs about 0.2 mA of reference current.
+
+| Attempt | Common-emitter instances | Reference instances and their current | Main Iq sigma/mean | Pq at tt (mW) |
+|---|---|---|---|---|
+| before | 6 of Nx=6 | 2, 400 uA | 7.9 % | 22.4 |
+| 1 | 12 of Nx=3 (ballast 66 ohm each) | 2, 400 uA | 7.5 % | 22.2 |
+| 2 | 12 of Nx=3 | 8, 1.6 mA | 5.7 % | 25.1 |
+| 3 | 12 of Nx=3 | 12, 2.4 mA | 4.5 % | 27.0 |
+
+Attempt 1 only halves the common-emitter share, so it moves the spread by a few tenths of a percent. Attempts 2 and 3 feed the larger reference bank from the bench's generator, which is above the 400 uA that the chip's bias generator provides. On the chip the extra reference current would come from vcc through a mirror of the 400 uA, which adds that mirror's own branch, so their Pq is a lower bound. A spread of 5 % needs 1/k + 1/m of about 0.24 or less (for example k = 7 with m = 12), so the reference bank needs 1.4 mA or more, and Pq reaches the 25 mW of the specification at tt before any mirror from the pin is counted. The aim of 3 % would need about 23 instances on each side. Emitter degeneration of the common-emitter instances would divide both shares by 1 + I Re / VT, but it needs an RF bypass at each emitter of the 28 GHz stage and it changes how the stage self-biases under drive, so it was not tried. A loop that senses the branch's DC current would hold the mean of the driven current too, which moves the compression behaviour that every row is signed off on, so it was not tried either.
+
+The row stays unmet in `signoff/pending` with these three attempts in its out_of_reach list, and the circuit is unchanged. AM-PM over mismatch at 26.5 GHz stands as an open case in the datasheet.
 
 ## Control-block errors pass silently
 
