@@ -390,6 +390,17 @@ The kit gives every npn13G2 instance its own 10 % area factor whatever its Nx, a
 
 AM-PM follows the main current. At 26.5 GHz its correlation with the sample's main quiescent current is -0.85, with a slope of -1.27 deg/mA, and the two worst samples have two of the three lowest currents (4.93 deg at 6.13 mA, 4.72 deg at 5.52 mA). The correlation with the main-to-auxiliary ratio is weaker (-0.54), and with the auxiliary current weaker still (-0.33). Samples above 7.5 mA read 1.3 to 2.0 deg at 26.5 GHz, except sample 2 (2.81 deg at 7.93 mA). At tt mismatch also raises the median above the figure without mismatch, because AM-PM rises faster as the current falls than it drops as the current rises. At ss_hot and 29.5 GHz, the band edge with the least room without mismatch, one sample of 10 misses (3.05 deg on sample 9).
 
+The samples nearest the limit were rerun at half the step cap and with gear at half the cap, on the grid of their own pre-scan (scratch runs of the sweep alone, the same seeds):
+
+| Case | trap 0.75 ps (kept) | trap 0.375 ps | gear 0.375 ps |
+|---|---|---|---|
+| tt 26.5 GHz, sample 11 | 3.108 | 3.198 | 3.153 |
+| tt 26.5 GHz, sample 2 | 2.805 | 2.855 | 2.816 |
+| tt 28 GHz, sample 5 | 3.203 | 3.329 | 3.270 |
+| ss_hot 29.5 GHz, sample 9 | 3.054 | 2.950 | 3.021 |
+
+They agree within 0.13 deg. Every tt sample keeps its side of the limit, and ss_hot's sample 9 sits on it, so the count there is 0 or 1 of 10 depending on the step.
+
 At 26.5 GHz there is 0.40 deg between the nominal figure and the limit, which the slope spends in 0.31 mA, 4.4 % of the main current. So a spread of 5 % would still leave several samples of 20 above 3 deg. Holding every sample needs both a tighter main current and more room at 26.5 GHz.
 
 ### Sources of the spread
