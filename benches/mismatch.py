@@ -94,10 +94,10 @@ def section(name, corner, commit, table):
         f"| GHz | Worst AM-PM (deg), sample | Median AM-PM (deg) | Samples above {LIMIT_DEG:g} deg | Without mismatch (deg) |",
         "|---|---|---|---|---|",
     ]
-    missing = 0
+    # a sample without every figure, or the nominal run without its own, counts as missing
+    missing = sum(key not in figures for rows in table.values() for _, figures in rows for key in CURRENTS + FIGURES)
     for freq, rows in table.items():
         samples = [(k, figures) for k, figures in rows[1:] if "ampm_deg" in figures]
-        missing += len(rows) - 1 - len(samples)
         ampm = [figures["ampm_deg"] for _, figures in samples]
         if not ampm:
             lines.append(f"| {freq / 1e9:g} | no figure | | | {cell(rows[0][1], 'ampm_deg')} |")
@@ -164,7 +164,7 @@ def main(argv=None):
         "draws the same mismatch for every device of the PA because both decks place the harness and then the PA. "
         "The row \"none\" is the same bench without mismatch.\n\n" + "\n".join(body)
     )
-    print(f"{DOC}: {missing} sets or samples without figures")
+    print(f"{DOC}: {missing} sets or figures missing")
     return 1 if missing else 0
 
 
