@@ -470,9 +470,12 @@ this project that covers it. Where that run has not been made yet, the row says 
        machine with scratch ngspice runs. Alone on an idle machine, 846240c took 84.7 CPU-min
        and eca9a75 79.8 CPU-min, a ratio of 0.94.
      - major
-     - The record is remade with eca9a75 and 08b37d9 run alone on one machine, one after the
-       other: 150.1 and 166.6 CPU-min, a ratio of 1.11, one point over the 1.1 allowed, with
-       29.2 minutes of wall time. The rise comes from the batch pre-scan (Y4).
+     - The record is remade with eca9a75 and the final commits run alone on one machine, one
+       after the other. eca9a75 itself read 122.7 and 144.8 CPU-min in two runs a few hours
+       apart, so one run moves by up to 18 %. The pair that ran last reads 0.88 (d731b3c
+       against eca9a75), the first pairs 1.17 and 1.20, and the means of the runs of each
+       1.02. Every run stayed under 30 minutes of wall time (18.8 to 25.2). The planted fault
+       that reran the model bench now reruns the ``base_phase`` bench.
      - ``doc/cpu.md``.
    * - Y2
      - A fixed input offset cannot hold AM-PM across n257: with the auxiliary source moved

@@ -44,7 +44,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every figure per corner, the band edges at every corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit 08b37d9 on 2026-12-21 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. Every row of the specification and every project row is met in that run. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, the offset network, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
+The datasheet (`doc/datasheet.md`) gives every figure per corner, the band edges at every corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit d731b3c on 2026-12-22 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. Every row of the specification is met in that run, and every project row but the main quiescent current's spread over mismatch (8.8 % against 5 %), which stands in `signoff/pending` with three recorded attempts (design notes, "Main bias over mismatch"), so the verdict of the whole PA is SIGNOFF OPEN. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, the offset network, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,6 +67,7 @@ The datasheet (`doc/datasheet.md`) gives every figure per corner, the band edges
 | EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 0.87665 | % | tt | 0.87665 | 0.87665 | met on the schematic (stretch) |
 | AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, slow and fast corners | at most 3 | 2.4585 | deg | ss_hot freq=29500000000.0 | 1.0371 | 2.4585 | met on the schematic |
 | DC base current of the common-base devices at P1dB and at the top sweep level, 28 GHz, least of both branches | at least 0 | 0.39543 | uA | ff_cold freq=28000000000.0 | 0.39543 | 117.07 | met on the schematic |
+| Main quiescent current, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.05 | 0.088017 |  | tt, sigma/mean of 30 samples | 0.088017 | 0.088017 | missed on the schematic |
 | Lag of the auxiliary common-emitter base against the main one gained from 26.5 to 29.5 GHz, small signal | at least 4 | 5.6407 | deg/GHz | ss_cold | 5.6407 | 6.9297 | met on the schematic |
 | Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 52.776 | dB | ff_cold | 52.776 | 54.67 | met on the schematic |
 | Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 70.868 | deg | ss_hot code=0 | 70.868 | 81.023 | met on the schematic |

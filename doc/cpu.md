@@ -1,18 +1,25 @@
 # CPU time of the sign-off run
 
-Each figure below comes from the whole `.ci/run` in a fresh clone beside `../shared` with an empty HOME and CI=true, on one 8-core machine on 2026-12-21, the two runs one after the other and nothing else running on the machine (`/usr/bin/time -v` around the whole script). eca9a75 is the last commit before the offset map and the auxiliary offset network. 08b37d9 holds every circuit, bench and configuration of this work; the commits after it change documents only.
+Each figure below comes from the whole `.ci/run` in a fresh clone beside `../shared` with an empty HOME and CI=true, on one 8-core machine, with nothing else running on the machine (`/usr/bin/time -v` around the whole script). eca9a75 is the last commit before the offset map and the auxiliary offset network. 0e95e4b holds the network (its circuits are those of 08b37d9). c22b1a0 and d731b3c add the main-current spread row on the quiescent bench's existing samples and move the planted fault `offset_on_main_input` from the model bench to the `base_phase` bench, and they run the same benches (d731b3c changes only the attempt records that the row names and the mismatch target, which CI does not run).
 
-| Commit | Wall (min) | User CPU (min) | System CPU (min) | CPU against eca9a75 | Verdicts |
-|---|---|---|---|---|---|
-| eca9a75 | 25.5 | 148.4 | 1.7 | 1.00 | anistak SIGNOFF OPEN (two project rows pending), four cells SIGNOFF PASS, 312 tests passed |
-| 08b37d9 | 29.2 | 164.8 | 1.8 | 1.11 | anistak SIGNOFF PASS, four cells SIGNOFF PASS, 320 tests passed |
+The five runs of 2026-12-21 and 12-22, in the order they ran, one after the other:
 
-The CPU time grew by 11 %, one point over the 10 % that this work allowed, and the wall time stayed under 30 minutes. The same eca9a75 took 79.8 CPU-min and 14.0 minutes of wall time in an earlier measurement on another idle machine of this kind, so figures from different machines are not comparable, and only the ratio of two runs on one machine counts.
+| Order | Commit | Wall (min) | User CPU (min) | System CPU (min) | CPU (min) | Verdicts |
+|---|---|---|---|---|---|---|
+| 1 | eca9a75 | 21.0 | 121.4 | 1.3 | 122.7 | anistak SIGNOFF OPEN (two project rows pending), four cells SIGNOFF PASS, 312 tests passed |
+| 2 | 0e95e4b | 25.2 | 141.5 | 1.5 | 143.1 | anistak SIGNOFF PASS, four cells SIGNOFF PASS, 320 tests passed |
+| 3 | c22b1a0 | 21.5 | 145.4 | 1.6 | 147.1 | anistak SIGNOFF OPEN (iq_main_spread pending, its out_of_reach entries not yet files, which signoff reported as an error), four cells SIGNOFF PASS, 320 tests passed |
+| 4 | eca9a75 | 24.2 | 143.2 | 1.6 | 144.8 | as run 1 |
+| 5 | d731b3c | 18.8 | 125.4 | 1.4 | 126.8 | anistak SIGNOFF OPEN (iq_main_spread pending), four cells SIGNOFF PASS, 320 tests passed |
+
+The same commit eca9a75 took 122.7 and 144.8 CPU-min on this machine a few hours apart, so one run's CPU time moves by up to 18 % with nothing in the project changed. A single pair of runs therefore cannot place a ratio to within the 10 % that this work allowed. Taken as pairs that ran one after the other, d731b3c took 0.88 times the CPU of eca9a75 (runs 4 and 5), and 0e95e4b and c22b1a0 took 1.17 and 1.20 times the first eca9a75 run. Taken as the means of the runs of each, the CI of this work (c22b1a0 and d731b3c, 137.0 CPU-min) took 1.02 times that of eca9a75 (133.8 CPU-min). Every run stayed under 30 minutes of wall time.
+
+In an earlier pair on 2026-12-21, eca9a75 took 150.1 CPU-min and 25.5 minutes of wall time, and 08b37d9 166.6 CPU-min and 29.2 minutes.
 
 What moved the time:
 
-- The pre-scan now stops at 2 dB of compression, but it runs in batch: the levels up to 0 dBm in one staircase and each higher level in a run of its own that first settles at the level below (design notes, "Pre-scan stops at 2 dB of compression"). A case that needs 6 dBm simulates 18 ns of pre-scan where the old one simulated 13.5 ns, so most of the 16 compression runs and the four model benches pay a little more. A first version that resumed one ngspice run level by level cost less, and it was dropped after ngspice's heap error.
-- The planted fault `input_tuning_swapped` now reruns the cheap `base_phase` bench at four corners instead of the model bench at tt, and the new fault `offset_on_main_input` reruns the model bench at tt, so the faults cost about as much as before.
-- The `base_phase` bench adds four AC runs of a few seconds each.
+- The pre-scan now stops at 2 dB of compression, but it runs in batch: the levels up to 0 dBm in one staircase and each higher level in a run of its own that first settles at the level below (design notes, "Pre-scan stops at 2 dB of compression"). A case that needs 6 dBm simulates 18 ns of pre-scan where the old one simulated 13.5 ns, and each short run starts ngspice twice (the model listing and the run), so the 12 compression runs and the four model benches pay a little more. The level of 12 dBm that the mismatch samples needed runs only where 9 dBm falls short of 2 dB, which no case of the sign-off does.
+- The planted fault `offset_on_main_input` first reran the model bench at tt. It now reruns the `base_phase` bench at four corners, a few seconds each, and the faults check went from 392 s to 24 s of wall time (runs 2 and 3).
+- The `base_phase` bench adds four AC runs of a few seconds each, and the main-current spread row reads the quiescent bench's 30 samples that the ratio row already runs.
 
 A pre-scan whose first staircase ran up to 3 dBm would save one of its short runs in most cases. It moves the grid of every sweep a little, so it needs a sign-off run of its own, and it was not tried.

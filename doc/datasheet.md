@@ -54,7 +54,7 @@ The tables come from `anistak_tables.svh`, which the model bench of the sign-off
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on commit 08b37d9 in a fresh clone (`build/signoff/anistak`, the run measured in `doc/cpu.md`), unless the row says otherwise. "Extracted" means that the branch, both mirrors and the DAC were simulated from their extracted layouts (Magic, capacitance only) and the passives, the offset network among them, from the schematic. "Model" means the real-number model built from that run's characterisation at the same corner. The compression figures come from the converged sweep: qco = 0 on every npn13G2 model and trapezoidal integration at 0.75 ps (design notes, "AM-PM against the simulator's time step").
+Every figure below comes from the whole sign-off run of `.ci/run` on commit d731b3c in a fresh clone (`build/signoff/anistak`, run 5 of `doc/cpu.md`), unless the row says otherwise. Its circuits are those of 08b37d9, whose sign-off table (`spec/table.md`) matched this run's to the last digit printed apart from the new spread row, and the curves and the band table below come from that run. "Extracted" means that the branch, both mirrors and the DAC were simulated from their extracted layouts (Magic, capacitance only) and the passives, the offset network among them, from the schematic. "Model" means the real-number model built from that run's characterisation at the same corner. The compression figures come from the converged sweep: qco = 0 on every npn13G2 model and trapezoidal integration at 0.75 ps (design notes, "AM-PM against the simulator's time step").
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
