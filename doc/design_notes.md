@@ -428,7 +428,7 @@ Each attempt is a scratch copy of the schematic run on the quiescent bench (30 s
 | 2 | 12 of Nx=3 | 8, 1.6 mA | 5.7 % | 25.1 |
 | 3 | 12 of Nx=3 | 12, 2.4 mA | 4.5 % | 27.0 |
 
-Attempt 1 only halves the common-emitter share, so it moves the spread by a few tenths of a percent. Attempts 2 and 3 feed the larger reference bank from the bench's generator, which is above the 400 uA that the chip's bias generator provides. On the chip the extra reference current would come from vcc through a mirror of the 400 uA, which adds that mirror's own branch, so their Pq is a lower bound. A spread of 5 % needs 1/k + 1/m of about 0.24 or less (for example k = 7 with m = 12), so the reference bank needs 1.4 mA or more, and Pq reaches the 25 mW of the specification at tt before any mirror from the pin is counted. The aim of 3 % would need about 23 instances on each side. Emitter degeneration of the common-emitter instances would divide both shares by 1 + I Re / VT, but it needs an RF bypass at each emitter of the 28 GHz stage and it changes how the stage self-biases under drive, so it was not tried. A loop that senses the branch's DC current would hold the mean of the driven current too, which moves the compression behaviour that every row is signed off on, so it was not tried either.
+Attempt 1 only halves the common-emitter share, so it moves the spread by a few tenths of a percent. A fourth run, with six reference instances fed 1.2 mA, lost 2 of its 30 samples to a failed operating point ("timestep too small") and gave no spread, so it is not counted. Attempts 2 and 3 feed the larger reference bank from the bench's generator, which is above the 400 uA that the chip's bias generator provides. On the chip the extra reference current would come from vcc through a mirror of the 400 uA, which adds that mirror's own branch, so their Pq is a lower bound. A spread of 5 % needs 1/k + 1/m of about 0.24 or less (for example k = 7 with m = 12), so the reference bank needs 1.4 mA or more, and Pq reaches the 25 mW of the specification at tt before any mirror from the pin is counted. The aim of 3 % would need about 23 instances on each side. Emitter degeneration of the common-emitter instances would divide both shares by 1 + I Re / VT, but it needs an RF bypass at each emitter of the 28 GHz stage and it changes how the stage self-biases under drive, so it was not tried. A loop that senses the branch's DC current would hold the mean of the driven current too, which moves the compression behaviour that every row is signed off on, so it was not tried either.
 
 The row stays unmet in `signoff/pending`, its out_of_reach list names the three attempts' records (`doc/attempts/`, each with its change as a diff), and the circuit is unchanged. AM-PM over mismatch at 26.5 GHz stands as an open case in the datasheet.
 
@@ -512,6 +512,10 @@ One of the 30 mismatch samples of the quiescent bench failed its operating point
 ## Conditional netlists and signoff
 
 A first coil model chose between a fixed and a frequency-tracking resistor with `.if` inside the subcircuit. In the cell netlists that signoff writes, both resistors of each pair stood outside the `.if`, so every coil ended up with two resistors in parallel and half its loss. The coils now take their loss frequency as a parameter, and the stability bench steps it with `alterparam`.
+
+## Attempt records are files
+
+The first version of the iq_main_spread row listed its three attempts in out_of_reach as lines of text. signoff reads each entry as the path of a record and reported "there is no file" for each, as an error inside the pending row, in the clean-clone run of c22b1a0. The records are now files in `doc/attempts/`, each with its change as a diff and its figures.
 
 ## Sweep validity check and gain expansion
 
