@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.staircase import STEP_CAP, Run, Schedule, Step, corner_params, drive  # noqa: E402
+from benches.staircase import STEP_CAP, Run, Schedule, Step, corner_params, drive, optional_params  # noqa: E402
 from measure import MeasureError, print_figures  # noqa: E402
 from measure.compression import (  # noqa: E402
     p1db_prescan,
@@ -22,7 +22,8 @@ RECORD = "tone.txt"
 PERIODS = 10
 DEVICES = ("main_ce", "main_cb", "aux_ce", "aux_cb")
 COMMON_BASE = ("main_cb", "aux_cb")
-AUX_PARAMS = ("aux_phase", "aux_db")
+# DAC code, set by the code rows and the trim search; auxiliary offset and drive, set by the offset map
+OPTIONAL_PARAMS = ("code", "aux_phase", "aux_db")
 
 # Pre-scan: the small-signal reference, then 3 dB steps up past any corner's 1 dB point. It
 # stops at the first level compressed 2 dB, since the levels above cost the most time steps
@@ -115,10 +116,7 @@ def start_reference(work, p1db_in, freq, params):
 
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
-    params = corner_params("vdd", "vdig", "freq")
-
-    # auxiliary offset and drive, set only by the offset map
-    params.update({name: os.environ[f"SIGNOFF_{name.upper()}"] for name in AUX_PARAMS if f"SIGNOFF_{name.upper()}" in os.environ})
+    params = dict(corner_params("vdd", "vdig", "freq"), **optional_params(*OPTIONAL_PARAMS))
     freq = float(params["freq"])
     try:
         figures = sweep(work, prescan(work, freq, params), freq, params)

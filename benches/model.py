@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import compression  # noqa: E402
-from benches.staircase import Run, Schedule, Step, corner_params, drive  # noqa: E402
+from benches.staircase import Run, Schedule, Step, corner_params, drive, optional_params  # noqa: E402
 from measure import MeasureError, print_figures  # noqa: E402
 from measure import model, ofdm  # noqa: E402
 from measure.compression import reference_op1db_dbm, sweep_grid  # noqa: E402
@@ -123,7 +123,7 @@ def ofdm_through_model(folder, record):
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
-    params = dict(corner_params("vdd", "vdig"), freq=repr(FREQ))
+    params = dict(corner_params("vdd", "vdig"), freq=repr(FREQ), **optional_params("code"))
     folder = work / "model"
     folder.mkdir(parents=True, exist_ok=True)
     try:

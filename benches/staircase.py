@@ -103,6 +103,11 @@ def corner_params(*names):
     return {name: os.environ["SIGNOFF_" + name.upper()] for name in names}
 
 
+def optional_params(*names):
+    """The named params that this run sets, from signoff's environment; the deck's defaults stand for the rest."""
+    return {name: os.environ["SIGNOFF_" + name.upper()] for name in names if "SIGNOFF_" + name.upper() in os.environ}
+
+
 def listing_deck(deck_text, folder):
     """The deck without its control blocks, and without the includes that hold one, listing itself expanded."""
     body, control = [], False
