@@ -1,15 +1,17 @@
 """AM-PM, gain, P1dB, PAE and quiescent currents over fixed-seed mismatch samples; writes doc/mismatch.md."""
 
-import argparse
 import os
 import re
 import statistics
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import runs  # noqa: E402
+
 BUILD = Path("build/mismatch")
 DOC = Path("doc/mismatch.md")
 INCLUDE = "signoff/include/mismatch.toml"
@@ -23,7 +25,6 @@ SETS = {
 
 FIGURES = ("ampm_deg", "gain_ss_db", "op1db_dbm", "pae_pct")
 CURRENTS = ("iq_main_ma", "iq_aux_ma")
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
 def config():
@@ -44,20 +45,7 @@ def run(name, jobs, commit):
         out = BUILD / f"{name}_{bench}"
         command = ["signoff", "sim", str(path), bench, "--corner", corner, "--samples", str(samples), "-j", str(jobs)]
         command += extra + ["--out", str(out)]
-        result = subprocess.run(command, capture_output=True, text=True)
-        (BUILD / f"{name}_{bench}.log").write_text(
-            f"commit {commit}\n$ {' '.join(command)}\nexit {result.returncode}\n{result.stdout}{result.stderr}"
-        )
-
-
-def printed(path):
-    figures = {}
-    if path.exists():
-        for line in path.read_text().splitlines():
-            match = PRINTED.match(line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
+        runs.logged(command, BUILD / f"{name}_{bench}.log", commit)
 
 
 def collect(name):
@@ -69,13 +57,13 @@ def collect(name):
     commit = log.read_text().split()[1]
     folder = BUILD / f"{name}_compression" / "spec" / "compression"
     quiescent = BUILD / f"{name}_quiescent" / "spec" / "quiescent"
-    currents = {k: printed(quiescent / f"{corner}_sample_{k}" / "run.log") for k in range(1, samples + 1)}
-    nominal_currents = printed(quiescent / corner / "run.log")
+    currents = {k: runs.printed(quiescent / f"{corner}_sample_{k}" / "run.log") for k in range(1, samples + 1)}
+    nominal_currents = runs.printed(quiescent / corner / "run.log")
     table = {}
     for freq in freqs:
         tag = f"{corner}_freq_{freq:.1f}"
-        rows = [(0, {**printed(folder / tag / "command.log"), **nominal_currents})]
-        rows += [(k, {**printed(folder / f"{tag}_sample_{k}" / "command.log"), **currents[k]}) for k in range(1, samples + 1)]
+        rows = [(0, {**runs.printed(folder / tag / "command.log"), **nominal_currents})]
+        rows += [(k, {**runs.printed(folder / f"{tag}_sample_{k}" / "command.log"), **currents[k]}) for k in range(1, samples + 1)]
         table[freq] = rows
     return corner, commit, table
 
@@ -130,13 +118,10 @@ def section(name, corner, commit, table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-j", "--jobs", type=int, default=7, help="runs side by side")
-    parser.add_argument("--only", default="", help="run only the sets whose names match this regular expression")
-    args = parser.parse_args(argv)
+    args = runs.options(__doc__, jobs=7).parse_args(argv)
     os.chdir(ROOT)
     BUILD.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    commit = runs.commit()
 
     # The document comes from every set's latest runs, so --only refreshes one set and keeps the other.
     for name in SETS:

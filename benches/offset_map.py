@@ -1,15 +1,17 @@
 """AM-PM against the auxiliary source's offset and drive at every corner and band edge; writes doc/offset_map.md."""
 
-import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import runs  # noqa: E402
+
 BUILD = Path("build/offset_map")
 DOC = Path("doc/offset_map.md")
 CROSSINGS = "signoff/include/crossings.toml"
@@ -23,7 +25,6 @@ WEAK_DB = -2.0
 LIMIT_DEG = 3.0
 
 FIGURES = ("ampm_deg", "gain_ss_db", "op1db_dbm", "pae_pct")
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
 def cases():
@@ -55,8 +56,7 @@ def run(case, config, commit):
         "--at", f"freq={freq:g}", "--at", f"aux_phase={offset:g}", "--at", f"aux_db={aux_db:g}",
         "--out", str(BUILD / case_name(*case)),
     ]
-    result = subprocess.run(command, capture_output=True, text=True)
-    log_path(case).write_text(f"commit {commit}\n$ {' '.join(command)}\nexit {result.returncode}\n{result.stdout}{result.stderr}")
+    runs.logged(command, log_path(case), commit)
 
 
 def collect(case):
@@ -65,12 +65,8 @@ def collect(case):
     if not path.exists():
         return case, {}, None, "not run"
     lines = path.read_text().splitlines()
-    printed = sorted((BUILD / case_name(*case)).glob("spec/compression/*/command.log"))
-    figures = {}
-    for line in printed[0].read_text().splitlines() if len(printed) == 1 else []:
-        match = PRINTED.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            figures[match.group(1)] = float(match.group(2))
+    outputs = sorted((BUILD / case_name(*case)).glob("spec/compression/*/command.log"))
+    figures = {name: value for name, value in runs.printed(outputs[0]).items() if name in FIGURES} if len(outputs) == 1 else {}
     missing = [name for name in FIGURES if name not in figures]
     failure = f"{lines[2]}, no {', '.join(missing)} (see {path})" if missing else None
     return case, figures, lines[0].split()[1], failure
@@ -122,15 +118,12 @@ def windows(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("-j", "--jobs", type=int, default=6, help="compression runs side by side")
-    parser.add_argument("--only", default="", help="run only the cases whose names match this regular expression")
-    args = parser.parse_args(argv)
+    args = runs.options(__doc__, jobs=6).parse_args(argv)
     os.chdir(ROOT)
     BUILD.mkdir(parents=True, exist_ok=True)
     configs = {corner: "signoff/anistak.toml" for corner in CORNERS}
     configs.update({corner: crossing_config() for corner in CAP_CROSSINGS})
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    commit = runs.commit()
 
     # The table comes from every case's latest log, so --only refreshes some cases and keeps the others.
     chosen = [case for case in cases() if re.search(args.only, case_name(*case))]
