@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/anistak.toml
 
-.PHONY: deps test tt model signoff combiner-z qco-artefact layout layout-pictures crossings band offset-map mismatch evm-long datasheet
+.PHONY: deps test tt model signoff combiner-z qco-artefact layout layout-pictures crossings band offset-map mismatch trim evm-long datasheet
 
 deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -39,6 +39,13 @@ offset-map: deps layout
 MISMATCH_ONLY ?=
 mismatch: deps layout
 	$(PYTHON) benches/mismatch.py -j 7 --only '$(MISMATCH_ONLY)'
+
+# AM-PM against the auxiliary DAC code (0, 4, 8, 12, 15) at every corner at 28 GHz and at the band edges at tt, then
+# the model at the code that tt and 28 GHz picks (design record, not in CI); TRIM_ONLY picks runs by name, such as
+# tt_28GHz_code8 or model_tt, and doc/trim.md keeps every run's latest figures
+TRIM_ONLY ?=
+trim: deps layout
+	$(PYTHON) benches/trim.py -j 7 --only '$(TRIM_ONLY)'
 
 # EVM of a 56-symbol OFDM record through the model that a sign-off run characterised at typical
 RUN ?= build/signoff/anistak
