@@ -26,7 +26,7 @@ signoff: deps
 # gain and AM-PM across n257 at typical, seven compression runs side by side (datasheet, not in CI)
 BAND_RUN ?= build/band
 band: deps
-	signoff sim $(CONFIG) compression --corner tt --at freq=26.5e9,27e9,27.5e9,28e9,28.5e9,29e9,29.5e9 -j 7 --out $(BAND_RUN)
+	signoff sim $(CONFIG) compression --corner tt --at freq=26.5e9,27e9,27.5e9,28e9,28.5e9,29e9,29.5e9 --at code=8 --at stress=0 -j 7 --out $(BAND_RUN)
 
 # AM-PM against the auxiliary offset and drive, every corner and band edge and the capacitor crossings
 # (design record, not in CI); MAP_ONLY picks cases by name, and doc/offset_map.md keeps every case's latest run

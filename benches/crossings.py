@@ -33,7 +33,7 @@ RUNS = [
     ("anistak", "stability", "input_match, combiner, whole PA", []),
     ("anistak", "ripple", "supply_decap", []),
     ("anistak", "quiescent", "quiescent point", ["--samples", "0"]),
-    ("anistak", "compression", "whole PA, band edges", ["--at", "freq=26.5e9,29.5e9", "-j", "2"], CAPACITOR_CROSSINGS),
+    ("anistak", "compression", "whole PA, band edges", ["--at", "freq=26.5e9,29.5e9", "--at", "code=8", "--at", "stress=0", "-j", "2"], CAPACITOR_CROSSINGS),
 ]
 
 ROW = re.compile(r"^row (\S+), ([^:]+): (.*)$")

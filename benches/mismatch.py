@@ -38,7 +38,7 @@ def run(name, jobs, commit):
     corner, freqs, samples = SETS[name]
     path = config()
     benches = [
-        ("compression", ["--at", "freq=" + ",".join(f"{freq:g}" for freq in freqs)]),
+        ("compression", ["--at", "freq=" + ",".join(f"{freq:g}" for freq in freqs)] + runs.sweep_at()),
         ("quiescent", []),
     ]
     for bench, extra in benches:

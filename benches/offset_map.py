@@ -53,7 +53,7 @@ def run(case, config, commit):
     corner, freq, offset, aux_db = case
     command = [
         "signoff", "sim", str(config), "compression", "--corner", corner,
-        "--at", f"freq={freq:g}", "--at", f"aux_phase={offset:g}", "--at", f"aux_db={aux_db:g}",
+        "--at", f"freq={freq:g}", "--at", f"aux_phase={offset:g}", "--at", f"aux_db={aux_db:g}", *runs.sweep_at(),
         "--out", str(BUILD / case_name(*case)),
     ]
     runs.logged(command, log_path(case), commit)

@@ -8,6 +8,14 @@ from pathlib import Path
 PRINTED = re.compile(r"^(\w+) = (\S+)$")
 
 
+def sweep_at(code=8):
+    """signoff sim options for the whole compression sweep at one code alone.
+
+    Without them, the code rows' stress runs at codes 0 and 15 are made beside it.
+    """
+    return ["--at", f"code={code}", "--at", "stress=0"]
+
+
 def options(description, jobs):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("-j", "--jobs", type=int, default=jobs, help="runs side by side")

@@ -43,7 +43,7 @@ def peak_volts(pavail_dbm):
 class Schedule:
     """Steps laid end to end, each with its window of whole periods at the end."""
 
-    def __init__(self, steps, freq, periods=10):
+    def __init__(self, steps, freq, periods=10, history=0.0):
         if not steps:
             raise MeasureError("a schedule needs at least one step")
         self.steps = list(steps)
@@ -57,8 +57,9 @@ class Schedule:
             time += step.settle + self.window
             self.ends.append(time)
 
-        # The record starts a tenth of a period before the first window, so it holds it whole.
-        self.record_start = self.ends[0] - self.window - 0.1 / freq
+        # The record starts a tenth of a period before the first window, or before history ahead
+        # of it, so it holds it whole.
+        self.record_start = max(self.ends[0] - self.window - history - 0.1 / freq, 0.0)
         self.stop = self.ends[-1]
 
     def pwl(self, value):
@@ -70,9 +71,9 @@ class Schedule:
             points.append((end, value(step)))
         return " ".join(f"{time:.15e} {level:.12g}" for time, level in points)
 
-    def write(self, path, sources, step_cap=STEP_CAP):
-        """The schedule include: one PWL voltage source per (name, node, value) and the time params."""
-        lines = [f"{name} {node} 0 pwl({self.pwl(value)})" for name, node, value in sources]
+    def write(self, path, sources, step_cap=STEP_CAP, extra=()):
+        """The schedule include: one PWL voltage source per (name, node, value), extra lines and the time params."""
+        lines = [f"{name} {node} 0 pwl({self.pwl(value)})" for name, node, value in sources] + list(extra)
         lines.append(f".param record_start={self.record_start:.15e} stop={self.stop:.15e} step_cap={step_cap:.6e}")
         Path(path).write_text("\n".join(lines) + "\n")
 
@@ -147,10 +148,10 @@ def write_epi_charge(folder, names):
 class Run:
     """One ngspice run of a stepped deck, started in its own folder, with qco = 0 on every npn13G2."""
 
-    def __init__(self, folder, deck, params, schedule, sources, record, step_cap=STEP_CAP):
+    def __init__(self, folder, deck, params, schedule, sources, record, step_cap=STEP_CAP, extra=()):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        schedule.write(self.folder / "schedule.sp", sources, step_cap)
+        schedule.write(self.folder / "schedule.sp", sources, step_cap, extra)
         (self.folder / "run.sp").write_text(deck_for_run(deck, params))
         (self.folder / EPI_CHARGE).write_text("* written once the listing has named the models\n")
         self.models = npn_models(self.folder)

@@ -14,7 +14,8 @@
 
 * drive schedule
 * schedule.sp is written into the run folder by the compression and model benches. It holds vdrive (peak
-* source voltage on node drive, stepped level by level) and the params record_start, stop and step_cap.
+* source voltage on node drive, stepped level by level), vkick_out and vkick_vcc (the disturbance, in amperes)
+* and the params record_start, stop and step_cap.
 .include schedule.sp
 
 * qco = 0 on every npn13G2 model, written by the bench before the run
@@ -30,6 +31,10 @@ rsrc_main src_main in_main 50
 bsrc_aux src_aux 0 v=v(drive)*pow(10,aux_db/20)*sin(2*pi*freq*time+aux_phase*pi/180)
 rsrc_aux src_aux in_aux 50
 rload out 0 50
+
+* seeded disturbance, current kicks into the output and the supply pin
+gkick_out 0 out kick_out 0 1
+gkick_vcc 0 vcc kick_vcc 0 1
 
 xpa in_main in_aux out vcc 0 iref_main iref_aux code3 code2 code1 code0 anistak
 

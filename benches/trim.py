@@ -66,7 +66,7 @@ def compression(corner, freq, code, commit):
     name = run_name(corner, freq, code)
     command = [
         "signoff", "sim", CONFIG, "compression", "--corner", corner,
-        "--at", f"freq={freq:g}", "--at", f"code={code}", "-j", "1", "--out", str(BUILD / name),
+        "--at", f"freq={freq:g}", *runs.sweep_at(code), "-j", "1", "--out", str(BUILD / name),
     ]
     runs.logged(command, BUILD / f"{name}.log", commit)
 

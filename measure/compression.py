@@ -34,6 +34,9 @@ SIGNAL_COLUMNS = (
 )
 STRESS_PREFIXES = ("vcb_", "vce_", "vbe_", "ib_")
 
+# Collector-emitter voltage that the kit's model card flags for npn13G2 (vce_max)
+VCE_FLAG_V = 1.6
+
 
 def dbm(power_w):
     if not power_w > 0:
@@ -68,6 +71,7 @@ class LevelFigures:
     vce_peak_v: dict = field(default_factory=dict)
     vbe_reverse_peak_v: dict = field(default_factory=dict)
     ib_dc_a: dict = field(default_factory=dict)
+    vce_over_flag_s: dict = field(default_factory=dict)
 
     @property
     def pin_w(self):
@@ -149,6 +153,7 @@ def measure_level(
         vce_peak_v={device: window.maximum(values) for device, values in vce.items()},
         vbe_reverse_peak_v={device: -window.minimum(values) for device, values in vbe.items()},
         ib_dc_a={device: window.mean(values) for device, values in base.items()},
+        vce_over_flag_s={device: window.time_above(values, VCE_FLAG_V) for device, values in vce.items()},
     )
 
 
@@ -351,7 +356,7 @@ def sweep_figures(levels):
             or set(level.ib_dc_a) != set(base_devices)
         ):
             raise MeasureError(f"the level at {level.pavail_dbm:g} dBm has other devices than the lowest level")
-        if not set(stress_devices) <= set(level.vcb_peak_v) & set(level.vce_peak_v):
+        if not set(stress_devices) <= set(level.vcb_peak_v) & set(level.vce_peak_v) & set(level.vce_over_flag_s):
             raise MeasureError(f"the level at {level.pavail_dbm:g} dBm lacks a collector peak of a stress device")
     if not vcb_devices:
         raise MeasureError("no device collector-base voltage to judge")
@@ -395,6 +400,8 @@ def sweep_figures(levels):
         "ampm_deg": ampm_deg(pout_dbm, phase_deg, op1db),
         "pae_pct": pae,
         "vcb_peak_v": vcb_peak[worst_device],
+        "idc_main_ma": 1e3 * _between(below.idc_main_a, above.idc_main_a, fraction),
+        "idc_aux_ma": 1e3 * _between(below.idc_aux_a, above.idc_aux_a, fraction),
     }
 
     # Device stress at P1dB and at the top level
@@ -402,6 +409,9 @@ def sweep_figures(levels):
     for device in stress_devices:
         figures[f"vcb_peak_{device}_v"] = vcb_peak[device]
         figures[f"vce_peak_{device}_v"] = _between(below.vce_peak_v[device], above.vce_peak_v[device], fraction)
+        figures[f"vce_over_flag_{device}_ps"] = 1e12 * _between(
+            below.vce_over_flag_s[device], above.vce_over_flag_s[device], fraction
+        )
         figures[f"vbe_reverse_peak_{device}_v"] = _between(
             below.vbe_reverse_peak_v[device], above.vbe_reverse_peak_v[device], fraction
         )
@@ -410,6 +420,7 @@ def sweep_figures(levels):
     for device in stress_devices:
         figures[f"top_vcb_peak_{device}_v"] = top.vcb_peak_v[device]
         figures[f"top_vce_peak_{device}_v"] = top.vce_peak_v[device]
+        figures[f"top_vce_over_flag_{device}_ps"] = 1e12 * top.vce_over_flag_s[device]
         figures[f"top_vbe_reverse_peak_{device}_v"] = top.vbe_reverse_peak_v[device]
     for device in base_devices:
         figures[f"top_ib_{device}_ua"] = 1e6 * top.ib_dc_a[device]

@@ -83,6 +83,10 @@ class Window:
     def maximum(self, values):
         return float(self.samples(values).max())
 
+    def time_above(self, values, level):
+        """Time per period spent above level, on the window's uniform grid."""
+        return float((self.resample(values) > level).mean()) / self.freq
+
     def _checked(self, values):
         values = np.asarray(values, dtype=float)
         if values.shape != self.time.shape:

@@ -99,7 +99,7 @@ def test_compression_cli(runs):
     assert figures["pae_pct"] == pytest.approx(expected["pae_pct"], abs=0.05)
     assert figures["vcb_peak_v"] == pytest.approx(expected["vcb_peak_v"], abs=0.01)
     assert "* vcb_peak_device: q_main" in run.stdout.splitlines()
-    assert len(figures) == 6 + 8 * 11
+    assert len(figures) == 8 + 8 * 11
 
 
 @pytest.mark.parametrize("bad", BAD_FILES, ids=lambda path: path.name)

@@ -362,8 +362,8 @@ def test_missing_base_current_column_fails():
 def test_stress_at_p1db_and_top_level(devices):
     # Each peak and base current linear in input power, so the value at P1dB is exact
     lines = {
-        "main_cb": {"vcb": (0.10, 3.0), "vce": (0.03, 1.6), "vbe": (0.01, 0.2), "ib": (-2e-6, 30e-6)},
-        "aux_ce": {"vcb": (0.05, 2.0), "vce": (0.04, 1.9), "vbe": (0.02, 0.4), "ib": (5e-6, 80e-6)},
+        "main_cb": {"vcb": (0.10, 3.0), "vce": (0.03, 1.6), "vbe": (0.01, 0.2), "ib": (-2e-6, 30e-6), "over": (1e-13, 3e-12)},
+        "aux_ce": {"vcb": (0.05, 2.0), "vce": (0.04, 1.9), "vbe": (0.02, 0.4), "ib": (5e-6, 80e-6), "over": (3e-13, 1e-12)},
     }
 
     def peaks(kind, pin_dbm):
@@ -380,6 +380,7 @@ def test_stress_at_p1db_and_top_level(devices):
                 vce_peak_v=peaks("vce", level.pin_dbm),
                 vbe_reverse_peak_v=peaks("vbe", level.pin_dbm),
                 ib_dc_a=peaks("ib", level.pin_dbm),
+                vce_over_flag_s=peaks("over", level.pin_dbm),
             )
         )
     result = sweep_figures(levels)
@@ -396,6 +397,8 @@ def test_stress_at_p1db_and_top_level(devices):
     for device in devices:
         assert figures[f"ib_{device}_ua"] == pytest.approx(1e6 * peaks("ib", pin_p1db)[device], abs=1e-6)
         assert figures[f"top_ib_{device}_ua"] == pytest.approx(1e6 * peaks("ib", pin_top)[device], abs=1e-6)
+        assert figures[f"vce_over_flag_{device}_ps"] == pytest.approx(1e12 * peaks("over", pin_p1db)[device], abs=1e-9)
+        assert figures[f"top_vce_over_flag_{device}_ps"] == pytest.approx(1e12 * peaks("over", pin_top)[device], abs=1e-9)
 
 
 @pytest.mark.parametrize(

@@ -55,6 +55,13 @@ def test_mean_and_extremes(time):
     assert result.minimum == pytest.approx(0.1, abs=1e-3)
 
 
+@pytest.mark.parametrize("level, share", [(1.6, 1.0 / 3.0), (1.2, 0.5), (0.4, 1.0), (2.0, 0.0)])
+def test_time_above_a_level(time, level, share):
+    # 1.2 V plus 0.8 V of swing is above 1.6 V for a third of each period
+    window = Window(time, FREQ)
+    assert window.time_above(tone(time, 0.8, 33.0, dc=1.2), level) == pytest.approx(share / FREQ, abs=0.02 / FREQ)
+
+
 def test_window_is_the_last_periods(time):
     # Five times the amplitude for the first two periods, none of which is in the last ten.
     envelope = 1.0 + 4.0 * np.clip(1.0 - time * FREQ / 2.0, 0.0, None)
