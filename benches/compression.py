@@ -88,6 +88,7 @@ FORCE_NODES = {"main": "iref_main", "aux": "xpa.xcore.iref_dac"}
 MIRROR_RATIO = {"main": 18.0, "aux": 12.0}
 FORCE_TOLERANCE = 0.01
 FORCE_STEPS = 8
+FORCE_RAMP = 50e-9
 DRIVEN_K_FREQ = 28e9
 
 # Model reference: the sweep's lowest level, and its four levels around P1dB in a second run
@@ -237,9 +238,17 @@ def ngspice(folder, deck_text):
     return done.stdout
 
 
-def forced_deck(deck, params, force):
-    """A whole-PA deck with extra reference current forced into each mirror's input."""
-    lines = [f"iforce_{branch} 0 {FORCE_NODES[branch]} dc {force[branch]:.9g}" for branch in FORCE_NODES]
+def forced_deck(deck, params, force, ramp=None):
+    """A whole-PA deck with extra reference current forced into each mirror's input.
+
+    With ramp (s), each current rises from zero over that time, so a transient deck starts from
+    the quiescent point, whose operating point is found where a forced one can fail.
+    """
+    if ramp is None:
+        values = {branch: f"dc {force[branch]:.9g}" for branch in FORCE_NODES}
+    else:
+        values = {branch: f"pwl(0 0 {ramp:.6g} {force[branch]:.9g})" for branch in FORCE_NODES}
+    lines = [f"iforce_{branch} 0 {FORCE_NODES[branch]} {values[branch]}" for branch in FORCE_NODES]
     text = deck_for_run(deck, params)
     head, control, tail = text.partition(".control")
     if not control:
@@ -250,7 +259,7 @@ def forced_deck(deck, params, force):
 def branch_currents(folder, params, force):
     """Each branch's DC current in A, from the quiescent deck with the forced reference currents."""
     printed = {}
-    for line in ngspice(folder, forced_deck(QUIESCENT_DECK, params, force)).splitlines():
+    for line in ngspice(folder, forced_deck(QUIESCENT_DECK, params, force, FORCE_RAMP)).splitlines():
         name, equals, value = line.partition(" = ")
         if equals:
             printed[name.strip()] = value.strip()
