@@ -19,9 +19,12 @@ xrdrop iref dref gnd rppd w=1u l=14u
 xqhelper vcc iref dbase gnd npn13G2 Nx=1
 xrpulldown dbase gnd gnd rppd w=0.5u l=90u
 
-* always-on unit, so code 0 still gives one LSB and no device sits at zero current
-xqon sum dbase eon gnd npn13G2 Nx=1
-xreon eon gnd gnd rppd w=0.5u l=38u
+* always-on offset, four LSB from two Nx=2 units behind 5 kohm with no switch
+* Code 0 then gives a third of the mid-code current instead of a ninth, which keeps the auxiliary
+* mirror's loop fast enough there. The mirror's ratio is cut to 9 so mid code keeps its current.
+xqon1 sum dbase eon gnd npn13G2 Nx=2
+xqon2 sum dbase eon gnd npn13G2 Nx=2
+xreon eon gnd gnd rppd w=1u l=19u
 
 * bit 3, four Nx=2 units behind 2.5 kohm and a 20 um switch (25 ohm)
 xq3a sum dbase e3 gnd npn13G2 Nx=2
@@ -48,9 +51,8 @@ xre0 e0 s0 gnd rppd w=0.5u l=38u
 xmsw0 s0 code0 gnd gnd sg13_lv_nmos w=2.5u l=0.13u as=0.75p ad=0.75p ps=5.6u pd=5.6u
 
 * output fold, hv PMOS 1:1 mirror on vcc
-* 20/0.75 um: 0.37 V overdrive at 67 uA, and the output keeps 0.25 V over its saturation voltage
-* at code 15, ss_cold. A 0.5 um gate speeds the fold pole but its output conductance puts code 15
-* 0.62 LSB low at ss_cold.
+* 20/0.75 um: at code 15 (135 uA) the output keeps 0.18 V over its saturation voltage at ss_cold.
+* A 0.5 um gate speeds the fold pole, but its output conductance pulls code 15 low at the slow corners.
 xmfold fold fold vcc vcc sg13_hv_pmos w=20u l=0.75u ng=2 as=6p ad=6p ps=41u pd=41u
 xmout iout fold vcc vcc sg13_hv_pmos w=20u l=0.75u ng=2 as=6p ad=6p ps=41u pd=41u
 
@@ -62,6 +64,6 @@ xqcascode fold dref sum gnd npn13G2 Nx=1
 * 100 MHz), and a PMOS reference generator adds about as much at the iref pin. This capacitor
 * feeds the units from vcc past the fold, which takes the same current back out of iout. 30 fF sits
 * between the two cases, so at mid code the auxiliary base keeps 50 dB with and without the
-* generator's share (at code 0 it gets 38 to 39 dB, see the design notes).
+* generator's share. With the 4 LSB offset, code 0 keeps 47 dB or more as well.
 xccancel sum vcc cap_cmim w=4.5u l=4.5u
 .ends aux_dac
