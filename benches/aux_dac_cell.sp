@@ -17,13 +17,18 @@ rdrive0 drive0 code0 1k
 
 xdac iref iout code3 code2 code1 code0 vcc 0 aux_dac
 
-* load: the mirror's 1 pF and 890 ohm filter into two stacked npn diodes, which sit at the
-* mirror's reference plus helper voltage (about 1.7 V)
-xcfilter iout 0 cap_cmim w=25.5u l=25.5u
+* load: the mirror's 0.34 pF and 890 ohm filter into stacked npn diodes at the reference plus
+* helper voltage (about 1.7 V), four separate reference instances below one helper
+* The helper diode carries the whole output instead of the helper's 110 uA, so at code 15 the pin
+* reads a few mV high and the headroom figure errs on the safe side.
+xcfilter iout 0 cap_cmim w=15u l=15u
 xrfilter iout filtered 0 rppd w=1u l=3.2u
 vmeasure filtered load dc 0
-xdiode_top load load middle 0 npn13G2 Nx=1
-xdiode_bottom middle middle 0 0 npn13G2 Nx=1
+xhelper load load middle 0 npn13G2 Nx=1
+xreference1 middle middle 0 0 npn13G2 Nx=1
+xreference2 middle middle 0 0 npn13G2 Nx=1
+xreference3 middle middle 0 0 npn13G2 Nx=1
+xreference4 middle middle 0 0 npn13G2 Nx=1
 
 * A failed operating point silently turns into a transient one, so the current is read at the
 * end of a short transient.
@@ -34,7 +39,7 @@ run
 let end = length(time) - 1
 let lsb_ua = 1e6 * i(vreference)[end] / 8
 let iout_ua = 1e6 * i(vmeasure)[end]
-let ideal_ua = lsb_ua * (v(code_value)[end] + 1)
+let ideal_ua = lsb_ua * (v(code_value)[end] + 4)
 let error_lsb = abs(iout_ua - ideal_ua) / lsb_ua
 let vout_v = v(iout)[end]
 echo "iout_ua = $&iout_ua"

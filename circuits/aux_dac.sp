@@ -51,10 +51,18 @@ xre0 e0 s0 gnd rppd w=0.5u l=38u
 xmsw0 s0 code0 gnd gnd sg13_lv_nmos w=2.5u l=0.13u as=0.75p ad=0.75p ps=5.6u pd=5.6u
 
 * output fold, hv PMOS 1:1 mirror on vcc
-* 20/0.75 um: at code 15 (135 uA) the output keeps 0.18 V over its saturation voltage at ss_cold.
+* 20/0.75 um: at code 15 (142 uA) the output keeps 0.18 V over its saturation voltage at ss_cold.
 * A 0.5 um gate speeds the fold pole, but its output conductance pulls code 15 low at the slow corners.
-xmfold fold fold vcc vcc sg13_hv_pmos w=20u l=0.75u ng=2 as=6p ad=6p ps=41u pd=41u
+xmfold folddrain fold vcc vcc sg13_hv_pmos w=20u l=0.75u ng=2 as=6p ad=6p ps=41u pd=41u
 xmout iout fold vcc vcc sg13_hv_pmos w=20u l=0.75u ng=2 as=6p ad=6p ps=41u pd=41u
+
+* fold drain resistor, 4.2 kohm
+* The output sits 0.53 to 0.83 V under vcc at code 15, while a plain diode would keep the fold
+* drain 1.3 V under it, which cost 0.49 LSB there at ss_cold. The drop across this resistor grows
+* with the code as the output's own headroom shrinks, so both drains stay within 0.25 V of each
+* other at every code. A 40/1.5 um pair at the same overdrive also held half an LSB, but its fold
+* pole slowed the bias at code 0 past 3 ns.
+xrfold folddrain fold gnd rppd w=0.5u l=8u
 
 * cascode, so the fold gate sees one collector instead of all the units
 xqcascode fold dref sum gnd npn13G2 Nx=1
@@ -64,6 +72,6 @@ xqcascode fold dref sum gnd npn13G2 Nx=1
 * 100 MHz), and a PMOS reference generator adds about as much at the iref pin. This capacitor
 * feeds the units from vcc past the fold, which takes the same current back out of iout. 30 fF sits
 * between the two cases, so at mid code the auxiliary base keeps 50 dB with and without the
-* generator's share. With the 4 LSB offset, code 0 keeps 47 dB or more as well.
+* generator's share. With the 4 LSB offset, code 0 keeps 44 dB or more as well.
 xccancel sum vcc cap_cmim w=4.5u l=4.5u
 .ends aux_dac
