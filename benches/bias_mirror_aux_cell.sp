@@ -1,7 +1,7 @@
 * bias_mirror_aux_cell: auxiliary mirror output current over its reference, into one branch's common-emitter devices
-.param vdd=2.5 reference=67.5u
+.param vdd=2.5 reference=90u
 
-* supply and reference, the DAC's output at mid code 8 (bit 3 and the always-on unit)
+* supply and reference, the DAC's output at mid code 8 (bit 3 and the always-on units, 12 LSB)
 vsupply vcc 0 dc {vdd}
 ireference 0 reference_src dc {reference}
 vpin reference_src iref dc 0
