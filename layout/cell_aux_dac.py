@@ -21,8 +21,9 @@ LABEL_PURPOSE = 25
 
 # sizes, from circuits/aux_dac.sp
 RESISTORS = {
-    "xreref": ("1u", 9.5), "xrdrop": ("1u", 14.0), "xrpulldown": ("0.5u", 90.0), "xreon": ("0.5u", 38.0),
+    "xreref": ("1u", 9.5), "xrdrop": ("1u", 14.0), "xrpulldown": ("0.5u", 90.0), "xreon": ("1u", 19.0),
     "xre3": ("1u", 9.5), "xre2": ("1u", 19.0), "xre1": ("0.5u", 19.0), "xre0": ("0.5u", 38.0),
+    "xrfold": ("0.5u", 8.0),
 }
 SWITCHES = {"xmsw3": ("20u", "4"), "xmsw2": ("10u", "2"), "xmsw1": ("5u", "1"), "xmsw0": ("2.5u", "1")}
 SWITCH_LENGTH = "0.13u"
@@ -30,10 +31,11 @@ FOLD = {"w": "20u", "l": "0.75u", "ng": "2"}
 CANCEL_SIDE = "4.5u"
 
 # npn row, left to right: name, Nx, collector, base, emitter
-# The reference sits in the middle and every bit's units pair off about bit 1 at the centre.
+# The reference sits in the middle and every bit's units, the always-on pair too, pair off about bit 1
+# at the centre.
 ROW = [
     ("xqcascode", 1, "fold", "dref", "sum"),
-    ("xqon", 1, "sum", "dbase", "eon"),
+    ("xqon1", 2, "sum", "dbase", "eon"),
     ("xq3a", 2, "sum", "dbase", "e3"),
     ("xq2a", 2, "sum", "dbase", "e2"),
     ("xq3b", 2, "sum", "dbase", "e3"),
@@ -45,6 +47,7 @@ ROW = [
     ("xq3c", 2, "sum", "dbase", "e3"),
     ("xq2b", 2, "sum", "dbase", "e2"),
     ("xq3d", 2, "sum", "dbase", "e3"),
+    ("xqon2", 2, "sum", "dbase", "eon"),
     ("xq0", 1, "sum", "dbase", "e0"),
     ("xqhelper", 1, "vcc", "iref", "dbase"),
 ]
@@ -61,7 +64,7 @@ Y_FOLD = 7.1
 Y_VCC = 8.6
 Y_BASE_VIA = -1.75
 Y_DBASE = -4.35
-Y_EMITTER = {"e3": -5.6, "e2": -6.6, "eref": -7.6}
+Y_EMITTER = {"e3": -5.6, "e2": -6.6, "eref": -7.6, "eon": -8.6}
 Y_ROWS = [-10.0, -12.5, -15.0, -17.5]
 CAP_Y = -12.5
 Y_SWITCH = -24.0
@@ -74,6 +77,7 @@ PAD = 0.4
 RPPD_PAD = 0.28
 GATE_BAR_RISE = 0.38
 FOLD_SPACING = 1.0
+WELL_GAP = 1.2
 
 
 class Canvas:
@@ -175,7 +179,7 @@ def draw(layout):
             x = device["x"]
             canvas.rect(METAL1, x - STUB / 2, Y_DBASE, x + STUB / 2, BASE_STRIP)
     helper = centre["xqhelper"]
-    canvas.hwire(METAL1, centre["xqon"] - STUB / 2, helper - 0.6, Y_DBASE, TRACK)
+    canvas.hwire(METAL1, centre["xqon1"] - STUB / 2, helper - 0.6, Y_DBASE, TRACK)
 
     # emitters down to their tracks, or on to their resistors
     emitter_stub = {}
@@ -218,20 +222,20 @@ def draw(layout):
         return devices[name]["right"] + NPN_GAP / 2
 
     ends = {}
-    ends["xreon"] = resistor(canvas, "xreon", centre["xqon"], "left", Y_ROWS[0])
+    ends["xreon"] = resistor(canvas, "xreon", centre["xqon1"], "left", Y_ROWS[0])
     ends["xre0"] = resistor(canvas, "xre0", centre["xq0"], "right", Y_ROWS[0])
     ends["xre1"] = resistor(canvas, "xre1", centre["xq1"], "right", Y_ROWS[1])
     ends["xreref"] = resistor(canvas, "xreref", gap_after("xq3a"), "left", Y_ROWS[2])
     ends["xre3"] = resistor(canvas, "xre3", gap_after("xqref1"), "left", Y_ROWS[2])
     ends["xre2"] = resistor(canvas, "xre2", gap_after("xqref4"), "left", Y_ROWS[2])
-    ends["xrpulldown"] = resistor(canvas, "xrpulldown", gap_after("xqon"), "left", Y_ROWS[3])
+    ends["xrpulldown"] = resistor(canvas, "xrpulldown", gap_after("xqon1"), "left", Y_ROWS[3])
 
     # emitter and bus drops onto the resistors
-    for name, side in (("xreon", 0), ("xre0", 1), ("xre1", 1)):
+    for name, side in (("xre0", 1), ("xre1", 1)):
         x, y = ends[name][side]
         canvas.vwire(METAL3, x, 0.0, y)
         canvas.via(x, y, METAL1, METAL3)
-    for name, emitter in (("xreref", "eref"), ("xre3", "e3"), ("xre2", "e2")):
+    for name, emitter in (("xreref", "eref"), ("xre3", "e3"), ("xre2", "e2"), ("xreon", "eon")):
         x, y = ends[name][0]
         xs = emitter_stub[emitter] + [x]
         canvas.hwire(METAL2, min(xs), max(xs), Y_EMITTER[emitter], TRACK)
@@ -297,13 +301,25 @@ def draw(layout):
     canvas.rect(METAL1, fingers[0].center().x - 0.2, Y_FOLD - 0.16, fingers[-1].center().x + 0.2, Y_FOLD + 0.05)
     strips_diode = diode.boxes(METAL1)
     strips_out = out.boxes(METAL1)
+
+    # fold drain resistor, standing left of the well, from the diode's drain up to the gate bar
+    tap_x = diode_x - 1.8
     drain = strips_diode[1]
-    canvas.rect(METAL1, drain.left, drain.top - 0.05, drain.right, Y_FOLD)
+    width, length = RESISTORS["xrfold"]
+    resistor_w = float(width.rstrip("u"))
+    resistor_x = tap_x - 0.8 - WELL_GAP - resistor_w
+    resistor_y = Y_FOLD - length - RPPD_PAD
+    canvas.place("rppd", {"w": width, "l": f"{length}u", "b": "0"}, resistor_x, resistor_y)
+    resistor_mid = resistor_x + resistor_w / 2
+    foot_y = resistor_y - RPPD_PAD
+    canvas.via(resistor_mid, foot_y, METAL1, METAL2)
+    canvas.via(drain.center().x, foot_y, METAL1, METAL2)
+    canvas.hwire(METAL2, resistor_mid, drain.center().x, foot_y)
+    canvas.rect(METAL1, resistor_mid - 0.2, Y_FOLD - 0.16, fingers[0].center().x, Y_FOLD + 0.05)
     canvas.via(fingers[-1].center().x, Y_FOLD - 0.08, METAL1, METAL2)
     canvas.hwire(METAL2, fingers[-1].center().x, centre["xqcascode"], Y_FOLD)
 
     # sources and the well tap to vcc
-    tap_x = diode_x - 1.8
     canvas.place("ntap1", {"w": "1u", "l": "1u"}, tap_x, fold_y + 4.5)
     source_y = fold_y + 5.0
     for strip in (strips_diode[0], strips_diode[2], strips_out[0], strips_out[2]):
