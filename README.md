@@ -21,8 +21,8 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 |---|---|---|
 | branch | out in cas gnd | npn13G2 common-emitter under common-base, six separate Nx=6 instances each, a 33 ohm rppd ballast in each common-emitter base, a 100 ohm rppd and a 0.49 pF cap_cmim at the common-base bases, so the common-base base swings with the collector. Main and auxiliary use this cell. Drawn |
 | bias_mirror | iref bias sense vcc gnd | Main beta-helper mirror, two reference instances (ratio 18) between end dummies, rppd and cap_cmim filter with the capacitor on the pin side. Drawn |
-| bias_mirror_aux | iref bias sense vcc gnd | Auxiliary beta-helper mirror, three reference instances (ratio 12) between end dummies, a faster filter. Drawn |
-| aux_dac | iref iout code3 code2 code1 code0 vcc gnd | Four-bit binary-weighted npn13G2 current DAC with one always-on LSB in a common-centroid row, folded to the auxiliary mirror by an npn13G2 cascode and an hv PMOS mirror. Drawn |
+| bias_mirror_aux | iref bias sense vcc gnd | Auxiliary beta-helper mirror, four reference instances (ratio 9) between end dummies, a faster filter. Drawn |
+| aux_dac | iref iout code3 code2 code1 code0 vcc gnd | Four-bit binary-weighted npn13G2 current DAC with four always-on LSB in a common-centroid row, (code + 4)/8 of the reference, folded to the auxiliary mirror by an npn13G2 cascode and an hv PMOS mirror. Drawn |
 | cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.85 of vcc, one rppd feed and one cap_cmim for each branch |
 | input_match | rf bias base gnd | 1:1 transformer model (110 pH, k = 0.75, Q of 12) with cap_cmim tuning, 7 um and 7 um on the main input, 13.1 um and 8 um on the auxiliary one |
 | aux_offset | in out gnd | 0.29 pF series cap_cmim and 130 pH shunt coil (Q of 12) ahead of the auxiliary input transformer, so the auxiliary base lags by more as frequency rises and gets less drive toward 29.5 GHz |
@@ -96,7 +96,7 @@ ngspice 45 loads VBIC's extrinsic base-collector epi charge with a false current
 
 `model/anistak.sv` is a real-number model on complex envelopes: AM-AM and AM-PM tables indexed by the drive and by the phase offset between the two inputs, with a linear supply-pushing term (datasheet, "Real-number model"). The model bench (`benches/model.py`) characterises the transistors at each corner in one stepped transient with the auxiliary phase stepped inside each settled level, writes the tables, builds the model under Verilator and runs a tone sweep and a 100 MHz 64-QAM OFDM record through it. Its reference P1dB comes from the compression bench's own deck at the same corner, never from the characterisation run.
 
-Three circuit faults are planted as patches that signoff applies to a copy. `tests/faults/offset_on_main_input.patch` wires the offset network into the main input instead of the auxiliary one, so the lag that the auxiliary base gains against the main one across n257 falls to -1.51 to 1.97 deg/GHz over the corners, against at least 4 in the row `aux_offset_lag` (scratch runs of the `base_phase` bench on the patched copy). `tests/faults/input_tuning_swapped.patch` swaps the two input transformers' tuning, which lowers the lag that the auxiliary base gains against the main one across n257 to 1.5 to 3.7 deg/GHz over the corners, against at least 4 in the row `aux_offset_lag` (scratch runs of the `base_phase` bench). `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, which slows the auxiliary bias to 3.40 to 6.25 ns over the corners against the 3 ns of the `bias_settle` row.
+Three circuit faults are planted as patches that signoff applies to a copy. `tests/faults/offset_on_main_input.patch` wires the offset network into the main input instead of the auxiliary one, so the lag that the auxiliary base gains against the main one across n257 falls to -1.51 to 1.97 deg/GHz over the corners, against at least 4 in the row `aux_offset_lag` (scratch runs of the `base_phase` bench on the patched copy). `tests/faults/input_tuning_swapped.patch` swaps the two input transformers' tuning, which lowers the lag that the auxiliary base gains against the main one across n257 to 1.5 to 3.7 deg/GHz over the corners, against at least 4 in the row `aux_offset_lag` (scratch runs of the `base_phase` bench). `tests/faults/dac_bus_reversed.patch` wires the DAC's code pins in reverse bit order, so mid code reaches the DAC as code 1 and the auxiliary quiescent current falls to 0.342 mA at tt, against at least 0.7 mA in the row `iq_aux_mid` (`quiescent` bench at code 1, extracted cells).
 
 ## Drawn cells
 
@@ -106,8 +106,8 @@ The branch, both mirrors and the DAC are drawn with the kit's PCells by `layout/
 |---|---|---|---|
 | branch | 100.7 x 37.0 | 3722 | operating power gain at 28 GHz into the combiner's collector load, at least 11.5 dB, and the epi-charge rows: qco = 0 moves the branch's transfers from 1 to 100 GHz by at most 0.01 dB and 0.05 degrees and its DC current by at most 0.1 % at quasi-saturated bias |
 | bias_mirror | 56.7 x 62.5 | 3542 | output over reference current, 16.2 to 19.8 |
-| bias_mirror_aux | 47.3 x 50.3 | 2380 | output over reference current, 10.8 to 13.2 |
-| aux_dac | 148.5 x 34.8 | 5174 | output error against (code + 1)/8 of the reference at codes 0, 8 and 15, at most 0.5 LSB |
+| bias_mirror_aux | 54.0 x 26.5 | 1433 | output over reference current, 8.1 to 9.9 |
+| aux_dac | 161.8 x 34.8 | 5637 | output error against (code + 4)/8 of the reference at every code, at most 0.5 LSB |
 
 ![branch](doc/layout_branch.png)
 ![bias_mirror](doc/layout_bias_mirror.png)

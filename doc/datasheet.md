@@ -21,7 +21,7 @@ Anistak is a 28 GHz dual-input power amplifier hard macro in IHP SG13G2, one per
 | out | output | RF output into 50 ohm, DC at ground |
 | vcc, gnd | supply | 2.375 to 2.625 V through the package's bond wire, gnd is also the substrate |
 | iref_main | input | 400 uA sourced into the pin by the chip's bias generator |
-| iref_aux | input | 60 uA sourced into the pin (the DAC's mid-code output) |
+| iref_aux | input | 60 uA sourced into the pin, the DAC's reference (the DAC gives (code + 4)/8 of it) |
 | code3..code0 | input | Static auxiliary bias code, 0 or vdig (1.08 to 1.32 V). Mid code is 8 |
 
 ## Operating conditions
@@ -202,5 +202,4 @@ The design review (`doc/design_review.rst`) keeps every case with its status. Th
 - Rollett |delta| of the auxiliary input pair reaches 0.99997 at 1 GHz at ff_cold, because the offset network's series capacitor reflects almost all of that port there. It is under 1 because both ports are passive at 1 GHz, with K of 6 or more.
 - AM-PM is read from eight sampled levels, and a phase peak between two of them is read low (Q1).
 - AM-PM is not held over mismatch at 26.5 GHz: half of 20 samples at tt read above 3 degrees (worst 4.93), because AM-PM follows the main quiescent current, which the kit's HBT mismatch spreads by 8.8 % (Y7, design notes "Main bias over mismatch"). Holding it needs a main bias that spreads less than the 25 mW of quiescent power allows with this mirror, and more room at 26.5 GHz.
-- Ripple from vcc to the auxiliary base at DAC code 0 is 38 to 39 dB, under the 40 dB that the specification holds at mid code (C5).
 - Rollett K is checked at the quiescent bias only, not at the bias currents of a driven stage (C4).

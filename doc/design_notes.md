@@ -474,7 +474,38 @@ The model's P1dB now reads up to 0.25 dB low (tt), against 0.13 dB before, which
 
 ## Ripple at the ends of the code range
 
-The 30 fF cancellation in the DAC is sized at mid code, where the binding ripple row runs. At code 0 the auxiliary base gets 38.3 to 39.2 dB over the corners, under the 40 dB of the specification (the first circuit had 38.4 to 39.1 dB), and with a bench generator four times wider 37.1 dB at ss_hot at mid code. These figures come from the fresh review's runs of the intermediate version (C5 in the design review). The binding rows are at mid code, so this is not a row, and it stays open until the fold is made immune to supply ripple at every code.
+The 30 fF cancellation in the DAC is sized at mid code, where the binding ripple row runs. At code 0 the auxiliary base gets 38.3 to 39.2 dB over the corners, under the 40 dB of the specification (the first circuit had 38.4 to 39.1 dB), and with a bench generator four times wider 37.1 dB at ss_hot at mid code. These figures come from the fresh review's runs of the intermediate version (C5 in the design review). The four-LSB offset described under "Every DAC code a mode" has since lifted code 0 to 44.0 dB or more (extracted), and the ripple rows now run at codes 0 and 15 too.
+
+## Every DAC code a mode
+
+Every code of the auxiliary DAC is meant to be a usable operating point, not only mid code. The first DAC had one always-on LSB, so code 0 fed the auxiliary mirror one LSB against nine at mid code (0.093 against 0.799 mA of auxiliary quiescent current at tt, schematic, commit bbcf33c). The mirror loop's crossover follows its reference current, so at code 0 the loop was about nine times slower. The bias time constant there was 7.0 to 9.95 ns against the 3 ns budget (design review C8), and the 30 fF ripple cancellation, sized at mid code, left the auxiliary base at 38.3 to 39.2 dB (C5).
+
+The always-on part is now four LSB, two Nx=2 units behind one 5 kohm rppd, built like bit 2 without its switch. The DAC gives (code + 4)/8 of the 60 uA reference, 30 to 142.5 uA. Mid code then carries 12 LSB instead of 9, so the auxiliary mirror gets a fourth reference instance (ratio 9 in place of 12), and each reference instance still carries 22.5 uA at mid code. The offset alone cured the ripple but left code 0 at 3.06 to 4.22 ns, because the 1 pF filter held the crossover at 80 MHz at ss_hot. The filter capacitor was cut to 0.34 pF and the helper's pull-down raised from about 40 to 110 uA, since the helper's emitter drives the cold end's 2.2 pF and its current sets the loop's second pole. The 890 ohm filter resistor stays: a larger one bought phase margin but took its drop out of the DAC output's headroom at code 15. The three attempts, with their schematic figures, are in `doc/attempts/code0_1.md` to `code0_3.md`.
+
+With the new law the fold carries up to 142 uA, and the error against (code + 4)/8 reached 0.60 LSB at code 15 at ss_cold and 0.53 LSB at ss_hot, over the 0.5 LSB of the row `aux_dac_error` (`signoff sim signoff/aux_dac.toml aux_dac_cell --schematic`, every code). Most of it came from the PMOS fold. At code 15 and ss_cold the output's drain sits 0.53 V under vcc and the diode's 1.3 V, and the 0.75 um gate's output conductance turned that difference into 0.49 LSB. A 4.2 kohm rppd (0.5 by 8 um) now sits between the diode's drain and its gate. Its drop grows with the code as the output's headroom shrinks, so the two drains stay within 0.25 V of each other at every code and corner, and the output keeps its 0.18 V over the saturation voltage at code 15, ss_cold. We also tried a 40/1.5 um pair at the same overdrive. It read 0.39 LSB, but its gate capacitance slowed the bias at code 0 to 3.64 ns and cut the code 0 ripple to 38.5 dB at ss_hot (schematic). With the resistor the worst error is 0.30 LSB at code 15, ss_cold, on the schematic and on the extracted cell alike (`signoff run signoff/aux_dac.toml`, every code at the four corners).
+
+The auxiliary quiescent current at tt now follows the code as below (extracted, `signoff sim signoff/anistak.toml quiescent --corner tt --at code=0,1,4,8,12,15 --samples 0`).
+
+| Code | 0 | 4 | 8 | 12 | 15 |
+|---|---|---|---|---|---|
+| Auxiliary quiescent current (mA) | 0.274 | 0.543 | 0.806 | 1.076 | 1.285 |
+
+The whole PA on the extracted cells, at codes 0, 4, 8, 12 and 15 and the four corners (`signoff sim signoff/anistak.toml ripple stability mirror_loop --at code=0,4,8,12,15`, and `quiescent` with 0 and 30 samples):
+
+| Figure | Worst | Where |
+|---|---|---|
+| Ripple attenuation, either base | 43.48 dB | ss_hot, main base, every code |
+| Ripple attenuation, auxiliary base | 44.03 dB | ss_hot, code 0 |
+| Beta-helper phase margin | 59.7 deg | ss_hot, code 0 |
+| Bias time constant | 2.30 ns | ss_hot, code 0 |
+| Rollett K, least | 1.067 | ff_cold, code 15 |
+| Rollett \|delta\|, greatest | 0.99997 | ff_cold |
+| Quiescent power at tt, mid code | 22.67 mW | |
+| Auxiliary quiescent current, mid code | 0.774 mA | ss_cold |
+| Main-to-auxiliary ratio spread, 30 samples | 0.125 | tt |
+| Main quiescent current spread, 30 samples | 0.104 | tt |
+
+Note that the new instances shift the kit's mismatch draws, so the 30 samples are not the earlier ones. The main current's spread moved from 0.088 to 0.104 although nothing in the main bias changed.
 
 ## Mismatch, 300 samples
 
