@@ -76,7 +76,8 @@ SPUR_STRETCH = 6e-9
 
 # Stress: the first level compressed 1 dB or more once held as long as a sweep level bounds the
 # peak voltages at P1dB from above. A stress run finds it from the pre-scan's levels, each held
-# behind the level below it, and the sweep prints the same figures from its own levels.
+# behind the level below it on the pre-scan's step, since a peak voltage needs no converged
+# phase. The sweep prints the same figures from its own levels.
 STRESS_COMPRESSION_DB = 1.0
 
 # K at the driven currents, at the band centre: extra reference current into each mirror's input,
@@ -195,6 +196,19 @@ def stress_figures(levels, reference_db):
         figures[f"stress_vce_peak_{device}_v"] = level.vce_peak_v[device]
         figures[f"stress_vce_over_flag_{device}_ps"] = 1e12 * level.vce_over_flag_s[device]
     return figures
+
+
+def start_reference(work, p1db_in, freq, params):
+    """Start the sweep's lowest level and its levels around P1dB, for the model's reference."""
+    grid = sweep_grid(p1db_in)
+    started = [start_staircase(work / "reference_lowest", grid[:1], SWEEP_SETTLE, SWEEP_SETTLE, freq, params)]
+    try:
+        upper = grid[REFERENCE_UPPER:]
+        started.append(start_staircase(work / "reference_upper", upper, REFERENCE_FIRST_SETTLE, SWEEP_SETTLE, freq, params))
+    except MeasureError:
+        started[0][0].stop()
+        raise
+    return started
 
 
 def spur_figures(record, windows, freq, ip1db_dbm):
@@ -333,7 +347,9 @@ def stress(work, freq, params):
     )
     for number, index in enumerate(range(start, len(PRESCAN_LEVELS_DBM)), 1):
         pair = PRESCAN_LEVELS_DBM[index - 1 : index + 1]
-        started = [start_staircase(work / f"stress{number}", pair, PRESCAN_FIRST_SETTLE, SWEEP_SETTLE, freq, params)]
+        started = [
+            start_staircase(work / f"stress{number}", pair, PRESCAN_FIRST_SETTLE, SWEEP_SETTLE, freq, params, PRESCAN_STEP_CAP)
+        ]
         level = levels_of(started, freq)[-1]
         compression = reference - level.gain_db
         print(f"* held {level.pavail_dbm:.2f} dBm: compressed {compression:.3f} dB", file=sys.stderr)
