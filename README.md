@@ -23,7 +23,7 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 | bias_mirror | iref bias sense vcc gnd | Main beta-helper mirror, two reference instances (ratio 18) between end dummies, rppd and cap_cmim filter with the capacitor on the pin side. Drawn |
 | bias_mirror_aux | iref bias sense vcc gnd | Auxiliary beta-helper mirror, four reference instances (ratio 9) between end dummies, a faster filter. Drawn |
 | aux_dac | iref iout code3 code2 code1 code0 vcc gnd | Four-bit binary-weighted npn13G2 current DAC with four always-on LSB in a common-centroid row, (code + 4)/8 of the reference, folded to the auxiliary mirror by an npn13G2 cascode and an hv PMOS mirror. Drawn |
-| cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.85 of vcc, one rppd feed and one cap_cmim for each branch |
+| cascode_divider | vcc cas_main cas_aux gnd | rppd divider at 0.87 of vcc, one rppd feed and one cap_cmim for each branch |
 | input_match | rf bias base gnd | 1:1 transformer model (110 pH, k = 0.75, Q of 12) with cap_cmim tuning, 7 um and 7 um on the main input, 13.1 um and 8 um on the auxiliary one |
 | aux_offset | in out gnd | 0.29 pF series cap_cmim and 130 pH shunt coil (Q of 12) ahead of the auxiliary input transformer, so the auxiliary base lags by more as frequency rises and gets less drive toward 29.5 GHz |
 | combiner | main aux vcc out gnd | T3 (210 pH primary, 500 pH secondary) and T4 (199 pH), k = 0.75, the inverter (Z0 = 35 ohm) and tuning, all coils with Q of 12 |
