@@ -18,7 +18,9 @@ and a review of the plan that followed gave X1 to X5; the rows here hold Y1 to Y
 (X3 to X5 belong to the single-input release, which is not built). The auxiliary offset network
 that answers Y2 went, with the specification, the offset map and its loss budget, to one more
 fresh reviewer (Z rows), who read the proposal after the candidates had been tried in scratch
-runs and before it was committed. The table
+runs and before it was committed. The change of the DAC's law and the auxiliary mirror that
+makes every code a mode went to one more fresh reviewer (T rows), who read the schematic
+candidate before it was drawn. The table
 keeps every case with its severity, the fix (or the reason for none) and the test or run of
 this project that covers it. Where that run has not been made yet, the row says so.
 
@@ -217,7 +219,7 @@ this project that covers it. Where that run has not been made yet, the row says 
        stepped compression sweep against the earlier separate 25 ns levels at every corner
        (``doc/design_notes.md``).
    * - V4
-     - Margins that extraction can eat: ripple 4 dB, ratio spread 17 %, and |delta| at
+     - Margins that extraction can eat: ripple 4 dB, ratio spread 17 %, and \|delta\| at
        1 GHz.
      - minor
      - The sign-off now simulates the extracted branch, mirror and DAC cells.
@@ -246,14 +248,19 @@ this project that covers it. Where that run has not been made yet, the row says 
        and peaks at 1.34 V at P1dB, and at ff, 2.625 V and 85 C it peaks at 1.41 to 1.45 V,
        above the 1.4 V BVceo.
      - major
-     - Not changed. BVceo is the open-base rating, and the common-emitter base is driven
-       from the beta helper through the transformer secondary, a low impedance, so the
-       device's breakdown lies well above it, toward BVcbo (3.8 V). The peak Vce of each
-       device is printed for the datasheet. With the divider at 0.85 (the retune of W1) the
-       main common-emitter device peaks at 1.63 V at P1dB and 1.69 V at the top level at
-       ff_cold, so this case stays open, beside the common-base base current of W5.
-     - ``compression`` prints ``vce_peak_*`` of the four devices at P1dB and at the top
-       level at every corner (V5).
+     - Closed with its runs. BVceo is the open-base rating, and neither base is open. The
+       common-emitter base sits on the beta helper through the transformer secondary, and the
+       common-base base sees 0.06 ohm plus 2.0 to 2.6 ohm of reactance at 28 GHz (``cas_base``)
+       and a DC base current that stays positive at 28 GHz at every corner (row
+       ``cb_base_current``, 2.3 uA at least). With the divider now at 0.87 the main
+       common-emitter device peaks at 1.66 V at P1dB at ff_cold and spends 7.8 ps of each
+       35.7 ps period above the model card's 1.6 V, and the common-base devices 14 to 17 ps
+       at up to 3.22 V. Every Vcb stays under BVcbo, also past P1dB at codes 0 and 15. The
+       datasheet's "Peak device voltages" gives every figure.
+     - ``compression`` prints ``vce_peak_*`` and ``vce_over_flag_*`` of the four devices at
+       P1dB and at the top level at every corner, rows ``vcb_peak``, ``vcb_peak_code0``,
+       ``vcb_peak_code15`` and ``cb_base_current``, bench ``cas_base`` (sign-off run of
+       c775f08).
    * - C3
      - The common-base base sits behind 1.64 kohm (divider and feed), so its base current
        under drive pulls it down by 0.11 V (ff_cold) to 0.36 V (ss_hot) at P1dB, and the
@@ -271,18 +278,27 @@ this project that covers it. Where that run has not been made yet, the row says 
        ff_cold is 3.05 at code 8, 1.18 at code 15, 0.17 at a static 3 mA and below zero at
        7 mA. The stability row checks the quiescent point at mid code only.
      - major
-     - The 0.25 pF was not kept; both branches now have the main branch's 100 ohm and
-       0.49 pF. A driven transient at ff_cold (intermediate version) showed nothing above
-       -72 dBc from 14 to 17 GHz. K at the branches' driven currents is not run.
-     - ``stability`` at the quiescent point, every corner. Not covered at driven currents.
+     - Closed with its runs. The 0.25 pF was not kept; both branches have the main branch's
+       100 ohm and 0.49 pF. K is a row at codes 0 and 15 too (least 1.06, ff_cold, code 15).
+       Every compression run kicks each sweep level and searches the output for tones that
+       are no harmonic: the worst, at the levels either side of P1dB and the top level, is
+       -69.3 dBc (ss_cold, 29.5 GHz) against the project's -50 dBc. K with each branch biased
+       at its average current at P1dB is printed: 1.23, 1.86 and 1.37 at tt, ss_hot and
+       ss_cold, and 0.81 at 20.8 GHz at ff_cold, which the datasheet states as a case for
+       integrators whose ports are far from 50 ohm.
+     - Rows ``driven_spur``, ``rollett_k_code0`` and ``rollett_k_code15``; ``compression``
+       prints ``driven_k_min`` at 28 GHz (sign-off run of c775f08).
    * - C5
      - The 30 fF ripple cancellation is sized at mid code with the bench's generator. At
        code 0 the auxiliary base gets 38.3 to 39.2 dB (the first circuit had 38.4 to
        39.1 dB), and with a generator four times wider 37.1 dB at ss_hot.
      - major
-     - Not changed. The binding ripple row is at mid code and holds there. The code 0 and
-       generator cases are recorded as open in ``doc/design_notes.md``.
-     - ``ripple`` at mid code, every corner. Codes 0 and 15 are not a row.
+     - Closed. The DAC now gives four LSB at code 0 (the (code + 4)/8 law, T rows), so the
+       auxiliary base keeps 44.1 to 52.1 dB at code 0 and 44.3 to 49.3 dB at code 15, and
+       the worst base at any code is the main one, 43.3 dB at ss_hot. The wide generator
+       case is T5.
+     - Rows ``ripple_code0`` and ``ripple_code15`` beside ``ripple`` (sign-off run of
+       c775f08).
    * - C6
      - After extraction the auxiliary collector also carries 41 fF more, which moves the
        inverter, and the combiner's table in the design notes is of the first circuit.
@@ -300,9 +316,9 @@ this project that covers it. Where that run has not been made yet, the row says 
      - At code 0 the auxiliary bias takes 7.0 to 9.95 ns, and a 25 ns level leaves about
        8 % of a bias step. The stepped sweep gives each level 10 ns.
      - minor
-     - Recorded. The binding rows are at mid code, where the bias settles in 2.7 ns or
-       less. A compression sweep at code 0 would need longer levels.
-     - ``mirror_loop`` prints ``settle_ns`` at code 0 (no row), and ``doc/crossings.md``.
+     - Fixed with the DAC's four-LSB offset and the faster auxiliary loop (T rows): code 0
+       now settles in 1.38 to 2.30 ns, so a sweep at any code settles in its 10 ns levels.
+     - Rows ``bias_settle_code0`` and ``bias_settle_code15`` (sign-off run of c775f08).
    * - C9
      - Stale comments: the divider's time constant and base current, the mirror benches'
        collector voltage, the branch layout's capacitor and resistor values.
@@ -617,3 +633,45 @@ this project that covers it. Where that run has not been made yet, the row says 
      - minor
      - The design notes give these figures.
      - Design notes, "An auxiliary offset that follows frequency".
+   * - T1
+     - The reversed-bus fault is no longer caught. Under the (code + 4)/8 law the reversed
+       bus turns mid code into code 1, which still settles in 1.20 to 1.98 ns, under the
+       3 ns of ``bias_settle`` that the fault targeted.
+     - serious
+     - A project row holds the auxiliary quiescent current at mid code between 0.7 and
+       0.9 mA, and the fault now targets it (0.342 mA at code 1, tt, extracted). The patch's
+       header says so.
+     - Row ``iq_aux_mid``, fault ``dac_bus_reversed``.
+   * - T2
+     - The new law spans 0.27 to 1.29 mA at tt, old codes 2 to 13, and an earlier table of
+       AM-PM against the code put the least AM-PM at code 0 at three corners and at code 15
+       at ff_cold, so the trim could lose its best settings.
+     - major
+     - Measured rather than assumed. The old code 0 (0.093 mA) on today's circuits reads
+       2.09, 0.70, 2.05 and 1.65 deg at tt, ss_hot, ss_cold and ff_cold at 28 GHz (scratch
+       compression runs on bbcf33c's circuits, extracted), against 1.94, 1.48, 2.10 and 1.18
+       at mid code in the sign-off run of f65179b. Only ss_hot loses by it. The trim search
+       over the new codes is in ``doc/trim.md``.
+     - ``make trim``.
+   * - T3
+     - The DAC's error against the new law exceeds 0.5 LSB from code 13 at ss_cold and
+       code 14 at ss_hot (0.674 LSB at code 15), because the fold's output conductance sees
+       a 0.8 V drain difference at 140 uA.
+     - minor
+     - A 4.2 kohm rppd between the fold diode's drain and its gate holds both drains within
+       0.25 V. Worst error 0.30 LSB, and the row now runs at all 16 codes.
+     - ``aux_dac_error`` in ``signoff/aux_dac.toml``, every code and corner.
+   * - T4
+     - The project's text still gives the old law, ratio 12, a one-LSB code 0 and the old
+       mid-code reference current.
+     - minor
+     - The README, datasheet, circuit comments and cell configurations follow the new law.
+       The architecture's formula for the ratio spread is kept as the plan's.
+     - Reading the files.
+   * - T5
+     - With a reference generator four times wider the auxiliary base's ripple at code 0
+       falls to 40.04 dB at ss_hot (42.59 before), 0.04 dB over the limit.
+     - minor
+     - Recorded. The main base reads 33.4 dB in that case in both designs, so the change
+       does not move the row's worst case.
+     - Design notes, "Every DAC code a mode".

@@ -44,38 +44,50 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 
 ## Results
 
-The datasheet (`doc/datasheet.md`) gives every figure per corner, the band edges at every corner, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit d731b3c on 2026-12-22 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. Every row of the specification is met in that run, and every project row but the main quiescent current's spread over mismatch (8.8 % against 5 %), which stands in `signoff/pending` with three recorded attempts (design notes, "Main bias over mismatch"), so the verdict of the whole PA is SIGNOFF OPEN. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, the offset network, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
+The datasheet (`doc/datasheet.md`) gives every figure per corner, the band edges at every corner, the DAC codes and the trimmed mode, the driven-stability figures, the curves, the peak device voltages, the area and the model. The table is the `spec/table.md` that signoff wrote for the whole sign-off run of `.ci/run` in a fresh clone of commit c775f08 on 2026-12-22 (`build/signoff/anistak/spec/table.md`), over the corners tt, ss_hot, ss_cold and ff_cold. Every row of the specification is met in that run, and every project row but the main quiescent current's spread over mismatch (10.5 % against 5 %), which stands in `signoff/pending` with three recorded attempts (design notes, "Main bias over mismatch"), so the verdict of the whole PA is SIGNOFF OPEN. The branch, both mirrors and the DAC are simulated from their extracted layouts (Magic, capacitance only), and the input networks, the offset network, divider, combiner and decoupling from the schematic, with lumped coil models. signoff labels a row "on the schematic" whenever any cell of its run is a schematic, so here that label covers both. The rows on the model (model P1dB against the transistors, EVM and the model's AM-PM) come from the real-number model built from that run's characterisation at the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.111 | dB | tt freq=28000000000.0 | 10.111 | 10.111 | met on the schematic |
-| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.0919 | dB | ss_hot freq=28000000000.0 | 7.0919 | 13.328 | met on the schematic |
-| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.3869 | dB | ss_hot freq=28000000000.0 | 7.3869 | 13.391 | met on the schematic |
-| Output P1dB at 28 GHz | at least 5 | 11.194 | dBm | ff_cold freq=28000000000.0 | 11.194 | 14.749 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.145 | deg | ss_cold freq=28000000000.0 | 1.2251 | 2.145 | met on the schematic |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.6033 | deg | tt freq=26500000000.0 | 1.6942 | 2.6033 | met on the schematic |
-| PAE at P1dB, 28 GHz, typical | at least 10 | 17.889 | % | tt freq=28000000000.0 | 17.889 | 17.889 | met on the schematic |
-| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.2326 | V | ss_hot freq=28000000000.0 | 1.7633 | 2.2326 | met on the schematic |
-| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.9664 | deg | tt freq=28000000000.0 | 1.9664 | 1.9664 | missed on the schematic (stretch) |
-| Quiescent power from VCC, reference currents included, typical | at most 25 | 22.363 | mW | tt | 22.363 | 22.363 | met on the schematic |
-| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.10976 |  | tt, sigma/mean of 30 samples | 0.10976 | 0.10976 | met on the schematic |
-| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.479 | dB | ss_hot | 43.479 | 46.8 | met on the schematic |
-| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 66.678 | deg | ss_hot | 66.678 | 79.833 | met on the schematic |
-| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.0749 |  | ff_cold | 1.0749 | 2.2717 | met on the schematic |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, typical | at least 5 | 10.136 | dB | tt freq=28000000000.0 | 10.136 | 10.136 | met on the schematic |
+| Whole PA on transistors amplifies a 28 GHz tone, -15 dBm into each input, every corner | at least 5 | 7.1188 | dB | ss_hot freq=28000000000.0 | 7.1188 | 13.351 | met on the schematic |
+| Small-signal gain at 28 GHz, output over both input powers summed | at least 5 | 7.4173 | dB | ss_hot freq=28000000000.0 | 7.4173 | 13.414 | met on the schematic |
+| Output P1dB at 28 GHz | at least 5 | 10.828 | dBm | ff_cold freq=28000000000.0 | 10.828 | 14.738 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 28 GHz | at most 3 | 2.2228 | deg | ss_cold freq=28000000000.0 | 1.085 | 2.2228 | met on the schematic |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, typical | at most 3 | 2.5487 | deg | tt freq=26500000000.0 | 1.6879 | 2.5487 | met on the schematic |
+| PAE at P1dB, 28 GHz, typical | at least 10 | 17.32 | % | tt freq=28000000000.0 | 17.32 | 17.32 | met on the schematic |
+| Peak collector-base voltage of any npn13G2 at P1dB (process specification BVcbo minimum) | at most 3.8 | 2.2165 | V | ss_hot freq=28000000000.0 | 1.6622 | 2.2165 | met on the schematic |
+| AM-PM to P1dB at 28 GHz, typical (stretch) | at most 1 | 1.8691 | deg | tt freq=28000000000.0 | 1.8691 | 1.8691 | missed on the schematic (stretch) |
+| Quiescent power from VCC, reference currents included, typical | at most 25 | 22.747 | mW | tt | 22.747 | 22.747 | met on the schematic |
+| Main-to-auxiliary quiescent current ratio, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.15 | 0.12541 |  | tt, sigma/mean of 30 samples | 0.12541 | 0.12541 | met on the schematic |
+| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both | at least 40 | 43.329 | dB | ss_hot | 43.329 | 46.674 | met on the schematic |
+| Phase margin of the beta-helper loop, worse of the two mirrors | at least 45 | 62.933 | deg | ss_hot | 62.933 | 72.797 | met on the schematic |
+| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value | at least 1 | 1.0683 |  | ff_cold | 1.0683 | 2.2587 | met on the schematic |
 | Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value | at most 1 | 0.99997 |  | ff_cold | 0.99996 | 0.99997 | met on the schematic |
-| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 | 0.26558 | dB | tt | 0.015714 | 0.26558 | met on the schematic |
-| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 0.87665 | % | tt | 0.87665 | 0.87665 | met on the schematic (stretch) |
-| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, slow and fast corners | at most 3 | 2.4585 | deg | ss_hot freq=29500000000.0 | 1.0371 | 2.4585 | met on the schematic |
-| DC base current of the common-base devices at P1dB and at the top sweep level, 28 GHz, least of both branches | at least 0 | 0.39543 | uA | ff_cold freq=28000000000.0 | 0.39543 | 117.07 | met on the schematic |
-| Main quiescent current, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.05 | 0.088017 |  | tt, sigma/mean of 30 samples | 0.088017 | 0.088017 | missed on the schematic |
-| Lag of the auxiliary common-emitter base against the main one gained from 26.5 to 29.5 GHz, small signal | at least 4 | 5.6407 | deg/GHz | ss_cold | 5.6407 | 6.9297 | met on the schematic |
-| Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 52.776 | dB | ff_cold | 52.776 | 54.67 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 70.868 | deg | ss_hot code=0 | 70.868 | 81.023 | met on the schematic |
-| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 72.617 | deg | ss_hot code=15 | 72.617 | 81.718 | met on the schematic |
-| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 2.695 | ns | ss_hot | 1.5275 | 2.695 | met on the schematic |
-| AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 2.0152 | deg | tt | 2.0152 | 2.0152 | met on the schematic |
+| Output P1dB of the model against the transistors at the same corner, absolute difference | at most 0.5 | 0.34476 | dB | tt | 0.0033103 | 0.34476 | met on the schematic |
+| EVM of a 100 MHz 64-QAM OFDM record at -3 dBm average output, model (stretch) | at most 8 | 0.83621 | % | tt | 0.83621 | 0.83621 | met on the schematic (stretch) |
+| AM-PM from 10 dB back-off to P1dB at 26.5 and 29.5 GHz, slow and fast corners | at most 3 | 2.3521 | deg | ss_hot freq=29500000000.0 | 0.97529 | 2.3521 | met on the schematic |
+| DC base current of the common-base devices at P1dB and at the top sweep level, 28 GHz, least of both branches | at least 0 | 2.3211 | uA | ff_cold freq=28000000000.0 | 2.3211 | 129.45 | met on the schematic |
+| Main quiescent current, spread over 30 fixed-seed mismatch samples (sigma/mean) | at most 0.05 | 0.10457 |  | tt, sigma/mean of 30 samples | 0.10457 | 0.10457 | missed on the schematic |
+| Auxiliary quiescent current at mid code, the bias that the AM-PM rows hold | at least 0.7, at most 0.9 | 0.7742 | mA | ss_cold | 0.7742 | 0.81055 | met on the schematic |
+| Lag of the auxiliary common-emitter base against the main one gained from 26.5 to 29.5 GHz, small signal | at least 4 | 5.6342 | deg/GHz | ss_cold | 5.6342 | 6.9111 | met on the schematic |
+| Cascode base ringing after a 100 uA, 10 ps kick, decay within 200 ps, worse branch | at least 20 | 52.655 | dB | ff_cold | 52.655 | 54.583 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 0, worse mirror | at least 45 | 59.726 | deg | ss_hot code=0 | 59.726 | 72.372 | met on the schematic |
+| Phase margin of the beta-helper loops at DAC code 15, worse mirror | at least 45 | 66.165 | deg | ss_hot code=15 | 66.165 | 71.599 | met on the schematic |
+| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, mid code | at most 3 | 1.6484 | ns | ss_hot | 0.90001 | 1.6484 | met on the schematic |
+| Largest output tone 1 to 60 GHz that is no harmonic of the drive, at the sweep levels either side of P1dB and at the top level, after seeded kicks | at most -50 | -69.252 | dBc | ss_cold freq=29500000000.0 | -92.985 | -69.252 | met on the schematic |
+| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both, DAC code 0 | at least 40 | 43.33 | dB | ss_hot code=0 | 43.33 | 46.675 | met on the schematic |
+| Ripple from VCC to either common-emitter base, 1 kHz to 100 MHz, worst of both, DAC code 15 | at least 40 | 43.329 | dB | ss_hot code=15 | 43.329 | 46.673 | met on the schematic |
+| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value, DAC code 0 | at least 1 | 1.0754 |  | ff_cold code=0 | 1.0754 | 2.2539 | met on the schematic |
+| Rollett K, 1 to 60 GHz, each input to the output, the other input in 50 ohm, least value, DAC code 15 | at least 1 | 1.0604 |  | ff_cold code=15 | 1.0604 | 2.2605 | met on the schematic |
+| Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value, DAC code 0 | at most 1 | 0.99997 |  | ff_cold code=0 | 0.99996 | 0.99997 | met on the schematic |
+| Rollett \|delta\|, 1 to 60 GHz, each input to the output, greatest value, DAC code 15 | at most 1 | 0.99997 |  | ff_cold code=15 | 0.99996 | 0.99997 | met on the schematic |
+| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, DAC code 0 | at most 3 | 2.2996 | ns | ss_hot code=0 | 1.375 | 2.2996 | met on the schematic |
+| Bias time constant after a 5 % reference step (to within 1/e of the final change), slower mirror, DAC code 15 | at most 3 | 1.6484 | ns | ss_hot code=15 | 0.89999 | 1.6484 | met on the schematic |
+| Peak collector-base voltage of any npn13G2 at 28 GHz, DAC code 0, at the first pre-scan level compressed 1 dB held 10 ns (at or above its value at P1dB) | at most 3.8 | 2.3662 | V | tt code=0 freq=28000000000.0 stress=1 | 1.8132 | 2.3662 | met on the schematic |
+| Peak collector-base voltage of any npn13G2 at 28 GHz, DAC code 15, at the first pre-scan level compressed 1 dB held 10 ns (at or above its value at P1dB) | at most 3.8 | 2.4121 | V | tt code=15 freq=28000000000.0 stress=1 | 1.8617 | 2.4121 | met on the schematic |
+| AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 1.9423 | deg | tt | 1.9423 | 1.9423 | met on the schematic |
 
-Every AM-PM figure comes from the converged sweep (qco = 0, trapezoidal integration at 0.75 ps, "Transient settings" below). The auxiliary offset network (`aux_offset`) holds AM-PM at 3 degrees or less at 26.5, 28 and 29.5 GHz at every sign-off corner, with the sources at -90 degrees and equal power: the worst case is tt at 26.5 GHz (2.60 degrees), where ss_hot at 29.5 GHz read 3.54 before the network (design notes, "An auxiliary offset that follows frequency"). The capacitor crossings, where the capacitor corner does not pair with the transistor corner as in the sign-off corners, are not held: the crossing runs (`doc/crossings.md`) read up to 5.90 degrees, and the datasheet lists them as open cases. The stretch row ampm_1deg (1.97 degrees at tt) gates nothing, and the stretch row evm (0.88 %, model) is met. The CPU record of the whole run is in `doc/cpu.md`, the crossing corners in `doc/crossings.md`, the offset map in `doc/offset_map.md`, and every design step with its figures in `doc/design_notes.md`.
+Every AM-PM figure comes from the converged sweep (qco = 0, trapezoidal integration at 0.75 ps, "Transient settings" below). The rows at DAC codes 0 and 15 run the ripple, stability and loop benches as mid code does. Their peak Vcb comes from stress runs of the compression bench (`stress = 1`), which hold the first pre-scan level compressed 1 dB for as long as a sweep level, and so bound the value at P1dB from above (design notes, "Code rows on a stress run"). Every compression run also kicks each sweep level and searches the output for tones that are no harmonic of the drive (row `driven_spur`), and prints K at each branch's average current at P1dB at 28 GHz (design notes, "Stability under drive"). The auxiliary offset network (`aux_offset`) holds AM-PM at 3 degrees or less at 26.5, 28 and 29.5 GHz at every sign-off corner, with the sources at -90 degrees and equal power: the worst case is tt at 26.5 GHz (2.55 degrees), where ss_hot at 29.5 GHz read 3.54 before the network (design notes, "An auxiliary offset that follows frequency"). The capacitor crossings, where the capacitor corner does not pair with the transistor corner as in the sign-off corners, are not held: the crossing runs (`doc/crossings.md`) read up to 5.90 degrees, and the datasheet lists them as open cases. The stretch row ampm_1deg (1.87 degrees at tt) gates nothing, and the stretch row evm (0.84 %, model) is met. The CPU record of the whole run is in `doc/cpu.md`, the crossing corners in `doc/crossings.md`, the offset map in `doc/offset_map.md`, and every design step with its figures in `doc/design_notes.md`.
 
 ## Use
 
@@ -84,7 +96,7 @@ Two commands do all the set-up and runs on a fresh machine, from the project's r
     make tt      # draws the cells, then the whole PA at typical: one tone and the 28 GHz compression sweep
     make test    # the measurement code's tests
 
-`make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners, and the compression sweep at both band edges at the capacitor crossings, and writes `doc/crossings.md`, `make offset-map` runs the compression sweep with the auxiliary source's phase and drive moved at every corner and band edge and writes `doc/offset_map.md` (design notes, "An auxiliary offset that follows frequency"), `make mismatch` runs the compression sweep on 20 fixed-seed mismatch samples at typical at 26.5, 28 and 29.5 GHz and on 10 at ss_hot and 29.5 GHz, with the quiescent bench on the same seeds, and writes `doc/mismatch.md` (design notes, "Main bias over mismatch"), `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio, and `make qco-artefact` shows the simulator's epi-charge artefact on one npn13G2 (design notes, "AM-PM against the simulator's time step"). For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
+`make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners, and the compression sweep at both band edges at the capacitor crossings, and writes `doc/crossings.md`, `make offset-map` runs the compression sweep with the auxiliary source's phase and drive moved at every corner and band edge and writes `doc/offset_map.md` (design notes, "An auxiliary offset that follows frequency"), `make mismatch` runs the compression sweep on 20 fixed-seed mismatch samples at typical at 26.5, 28 and 29.5 GHz and on 10 at ss_hot and 29.5 GHz, with the quiescent bench on the same seeds, and writes `doc/mismatch.md` (design notes, "Main bias over mismatch"), `make trim` runs the compression sweep at DAC codes 0, 4, 8, 12 and 15 at 28 GHz at every corner and at both band edges at tt, picks the code of least AM-PM for each case, runs the model bench at the code picked at tt and 28 GHz, and writes `doc/trim.md`, `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio, and `make qco-artefact` shows the simulator's epi-charge artefact on one npn13G2 (design notes, "AM-PM against the simulator's time step"). For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
 
 The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, Verilator 5 for the real-number model, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `.ci/run` installs make and Verilator from the distribution where they are missing. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
 
@@ -122,7 +134,7 @@ The branch, both mirrors and the DAC are drawn with the kit's PCells by `layout/
 | layout/ | the KLayout script that draws the four cells, and the picture script |
 | benches/ | ngspice testbenches, the shared fixture, the stepped sweep and characterisation decks, and the compression and model bench scripts |
 | model/ | the real-number SystemVerilog model and its file testbench |
-| measure/ | Python measurement code (DFT phase and amplitude, compression figures, loop gain, K and delta, ringing, model tables and Verilator runs, OFDM record and EVM) |
+| measure/ | Python measurement code (DFT phase and amplitude, compression figures, tones that are no harmonic of the drive, loop gain, K and delta, ringing, model tables and Verilator runs, OFDM record and EVM) |
 | tests/ | pytest tests of measure/ and the bench schedules, inputs in tests/cases/, the planted layout and circuit faults in tests/faults/ |
 | signoff/ | the configurations of the whole PA and of each drawn cell, their shared corners and the crossing corners in signoff/include/, the locked limits and the pending list |
 | doc/ | datasheet and its plot script, design review, design notes, crossing runs, CPU record and the layout pictures |

@@ -54,36 +54,40 @@ The tables come from `anistak_tables.svh`, which the model bench of the sign-off
 
 ## Results
 
-Every figure below comes from the whole sign-off run of `.ci/run` on commit d731b3c in a fresh clone (`build/signoff/anistak`, run 5 of `doc/cpu.md`), unless the row says otherwise. Its circuits are those of 08b37d9, whose sign-off table (`spec/table.md`) matched this run's to the last digit printed apart from the new spread row, and the curves and the band table below come from that run. "Extracted" means that the branch, both mirrors and the DAC were simulated from their extracted layouts (Magic, capacitance only) and the passives, the offset network among them, from the schematic. "Model" means the real-number model built from that run's characterisation at the same corner. The compression figures come from the converged sweep: qco = 0 on every npn13G2 model and trapezoidal integration at 0.75 ps (design notes, "AM-PM against the simulator's time step").
+Every figure below comes from the whole sign-off run of `.ci/run` on commit c775f08 in a fresh clone (`build/signoff/anistak`, run 7 of `doc/cpu.md`), unless the row says otherwise. "Extracted" means that the branch, both mirrors and the DAC were simulated from their extracted layouts (Magic, capacitance only) and the passives, the offset network among them, from the schematic. "Model" means the real-number model built from that run's characterisation at the same corner. The compression figures come from the converged sweep: qco = 0 on every npn13G2 model and trapezoidal integration at 0.75 ps (design notes, "AM-PM against the simulator's time step"). The DAC is at mid code unless the row names a code.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Gain, -15 dBm into each input (dB) | 10.11 | 7.09 | 9.55 | 13.33 | 5 or more | extracted |
-| Small-signal gain (dB) | 10.27 | 7.39 | 9.70 | 13.39 | 5 or more | extracted |
-| Output P1dB (dBm) | 13.84 | 14.75 | 14.44 | 11.19 | 5 or more | extracted |
-| AM-PM, P1dB - 10 dB to P1dB, 28 GHz (deg) | 1.97 | 1.49 | 2.14 | 1.23 | 3 or less | extracted |
-| AM-PM at 26.5 GHz (deg) | 2.60 | 1.04 | 2.27 | 2.26 | 3 or less (tt binding, others project) | extracted |
-| AM-PM at 29.5 GHz (deg) | 1.69 | 2.46 | 2.29 | 1.94 | 3 or less (tt binding, others project) | extracted |
-| PAE at P1dB (%) | 17.9 |  |  |  | 10 or more at tt | extracted |
-| Peak collector-base voltage at P1dB (V) | 2.17 | 2.23 | 2.00 | 1.76 | 3.8 or less | extracted |
-| Least common-base DC base current, P1dB and top level, 28 GHz (uA) | 41.2 | 117.1 | 33.3 | 0.4 | 0 or more (project) | extracted |
-| Quiescent power (mW) | 22.4 |  |  |  | 25 or less at tt | extracted |
-| Main-to-auxiliary quiescent ratio, spread of 30 mismatch samples (sigma/mean) | 0.110 |  |  |  | 0.15 or less | extracted |
-| Main quiescent current, spread of 30 mismatch samples (sigma/mean) | 0.088 |  |  |  | 0.05 or less (project), not met | extracted |
-| Ripple attenuation, vcc to either common-emitter base, 1 kHz to 100 MHz (dB) | 44.4 | 43.5 | 45.8 | 46.8 | 40 or more | extracted |
-| Rollett K, 1 to 60 GHz, least | 1.63 | 2.27 | 1.81 | 1.07 | above 1 | extracted |
-| Rollett K, 60 to 200 GHz, least | 16.9 | 25.7 | 19.1 | 11.0 | | extracted |
-| Rollett \|delta\|, 1 to 60 GHz, greatest (at 1 GHz, auxiliary input) | 0.99997 | 0.99996 | 0.99996 | 0.99997 | below 1 | extracted |
-| Auxiliary base lag gained from 26.5 to 29.5 GHz (deg/GHz) | 6.59 | 6.40 | 5.64 | 6.93 | 4 or more (project) | extracted |
-| Beta-helper phase margin at codes 0, 8, 15 (deg) | 75.1, 71.2, 75.6 | 70.9, 66.7, 72.6 | 80.0, 79.8, 81.7 | 81.0, 78.9, 80.8 | 45 or more | extracted |
-| Bias time constant after a 5 % reference step, mid code (ns) | 2.06 | 2.69 | 2.03 | 1.53 | 3 or less (project) | extracted |
-| Cascode base ring decay within 200 ps (dB) | 53.9 | 54.7 | 54.5 | 52.8 | 20 or more (project) | extracted |
-| Model output P1dB (dBm) | 13.58 | 14.69 | 14.32 | 11.21 | | model |
-| Model P1dB against the compression deck (dB) | 0.27 | 0.05 | 0.12 | 0.02 | 0.5 or less | model |
-| Model AM-PM to its own P1dB (deg) | 2.02 | 1.40 | 2.27 | 1.27 | 3 or less at tt (project) | model |
-| EVM, 64-QAM OFDM at -3 dBm average output (%) | 0.88 | 1.48 | 0.91 | 0.56 | 8 or less at tt (stretch) | model |
+| Gain, -15 dBm into each input (dB) | 10.14 | 7.12 | 9.58 | 13.35 | 5 or more | extracted |
+| Small-signal gain (dB) | 10.29 | 7.42 | 9.72 | 13.41 | 5 or more | extracted |
+| Output P1dB (dBm) | 13.56 | 14.74 | 14.28 | 10.83 | 5 or more | extracted |
+| AM-PM, P1dB - 10 dB to P1dB, 28 GHz (deg) | 1.87 | 1.33 | 2.22 | 1.09 | 3 or less | extracted |
+| AM-PM at 26.5 GHz (deg) | 2.55 | 0.98 | 2.23 | 2.21 | 3 or less (tt binding, others project) | extracted |
+| AM-PM at 29.5 GHz (deg) | 1.69 | 2.35 | 2.15 | 1.84 | 3 or less (tt binding, others project) | extracted |
+| PAE at P1dB (%) | 17.3 |  |  |  | 10 or more at tt | extracted |
+| Peak collector-base voltage at P1dB (V) | 2.08 | 2.22 | 1.94 | 1.66 | 3.8 or less | extracted |
+| Peak collector-base voltage past P1dB at code 0 / code 15, 28 GHz (V) | 2.37 / 2.41 | 2.27 / 2.31 | 1.98 / 2.02 | 1.81 / 1.86 | 3.8 or less (project) | extracted |
+| Least common-base DC base current, P1dB and top level, 28 GHz (uA) | 41.1 | 129.5 | 41.7 | 2.3 | 0 or more (project) | extracted |
+| Largest tone that is no harmonic, 1 to 60 GHz, levels either side of P1dB and top level, 26.5 / 28 / 29.5 GHz (dBc) | -85.4 / -77.7 / -70.1 | -89.0 / -88.7 / -88.2 | -75.6 / -79.6 / -69.3 | -93.0 / -79.0 / -70.7 | -50 or less (project) | extracted |
+| Quiescent power (mW) | 22.7 |  |  |  | 25 or less at tt | extracted |
+| Auxiliary quiescent current at mid code (mA) | 0.806 | 0.796 | 0.774 | 0.811 | 0.7 to 0.9 (project) | extracted |
+| Main-to-auxiliary quiescent ratio, spread of 30 mismatch samples (sigma/mean) | 0.125 |  |  |  | 0.15 or less | extracted |
+| Main quiescent current, spread of 30 mismatch samples (sigma/mean) | 0.105 |  |  |  | 0.05 or less (project), not met | extracted |
+| Ripple attenuation, vcc to either common-emitter base, 1 kHz to 100 MHz, codes 0, 8, 15 (dB) | 44.3, 44.3, 44.3 | 43.3, 43.3, 43.3 | 45.7, 45.7, 45.4 | 46.7, 46.7, 46.7 | 40 or more (code 8 binding, codes 0 and 15 project) | extracted |
+| Rollett K, 1 to 60 GHz, least, codes 0, 8, 15 | 1.63, 1.62, 1.62 | 2.25, 2.26, 2.26 | 1.79, 1.80, 1.79 | 1.08, 1.07, 1.06 | above 1 (code 8 binding, codes 0 and 15 project) | extracted |
+| Rollett K, 60 to 200 GHz, least | 16.9 | 25.7 | 19.0 | 11.0 | | extracted |
+| Rollett \|delta\|, 1 to 60 GHz, greatest (at 1 GHz, auxiliary input), every code | 0.99997 | 0.99996 | 0.99996 | 0.99997 | below 1 | extracted |
+| Rollett K at the average currents of P1dB, 28 GHz, least | 1.23 | 1.86 | 1.37 | 0.81 | printed | extracted |
+| Auxiliary base lag gained from 26.5 to 29.5 GHz (deg/GHz) | 6.57 | 6.39 | 5.63 | 6.91 | 4 or more (project) | extracted |
+| Beta-helper phase margin at codes 0, 8, 15 (deg) | 64.8, 67.6, 69.3 | 59.7, 62.9, 66.2 | 71.4, 72.7, 71.6 | 72.4, 72.8, 71.6 | 45 or more | extracted |
+| Bias time constant after a 5 % reference step, codes 0, 8, 15 (ns) | 1.80, 1.27, 1.27 | 2.30, 1.65, 1.65 | 1.76, 1.30, 1.30 | 1.38, 0.90, 0.90 | 3 or less (project) | extracted |
+| Cascode base ring decay within 200 ps (dB) | 53.8 | 54.6 | 54.4 | 52.7 | 20 or more (project) | extracted |
+| Model output P1dB (dBm) | 13.21 | 14.68 | 14.05 | 10.83 | | model |
+| Model P1dB against the compression deck (dB) | 0.34 | 0.06 | 0.24 | 0.00 | 0.5 or less | model |
+| Model AM-PM to its own P1dB (deg) | 1.94 | 1.21 | 2.36 | 1.14 | 3 or less at tt (project) | model |
+| EVM, 64-QAM OFDM at -3 dBm average output (%) | 0.84 | 1.47 | 0.88 | 0.54 | 8 or less at tt (stretch) | model |
 
-Every binding row is met, and so is every project row but the main current's spread over mismatch (below). n257 is held to 3 degrees at every sign-off corner without mismatch. The stretch row of 1 degree of AM-PM at tt is missed (1.97 degrees). The capacitor crossings are not held (open cases below).
+Every binding row is met, and so is every project row but the main current's spread over mismatch (below). n257 is held to 3 degrees at every sign-off corner without mismatch. The stretch row of 1 degree of AM-PM at tt is missed (1.87 degrees). The capacitor crossings are not held (open cases below).
 
 AM-PM figures carry two kinds of uncertainty. Half-cap and gear reruns of the two closest cases (design notes) agree within 0.08 degrees: tt at 26.5 GHz reads 2.60, 2.67 and 2.61 degrees with trap at 0.75 ps, trap at 0.375 ps and gear at 0.375 ps, and ss_hot at 29.5 GHz 2.46, 2.38 and 2.44. The grid does more: AM-PM is read from the eight sampled levels, and a phase peak between levels is read low (Q1 of the design review).
 
@@ -93,18 +97,18 @@ Small-signal gain, output P1dB, AM-PM and PAE at the band edges and at 28 GHz, f
 
 | Corner | Frequency (GHz) | Small-signal gain (dB) | Output P1dB (dBm) | AM-PM (deg) | PAE at P1dB (%) |
 |---|---|---|---|---|---|
-| tt | 26.5 | 11.31 | 11.98 | 2.60 | 18.1 |
-| tt | 28 | 10.27 | 13.84 | 1.97 | 17.9 |
-| tt | 29.5 | 9.31 | 15.06 | 1.69 | 17.6 |
-| ss_hot | 26.5 | 8.39 | 14.10 | 1.04 | 18.8 |
-| ss_hot | 28 | 7.39 | 14.75 | 1.49 | 17.2 |
-| ss_hot | 29.5 | 6.44 | 15.12 | 2.46 | 15.6 |
-| ss_cold | 26.5 | 10.70 | 13.27 | 2.27 | 19.5 |
-| ss_cold | 28 | 9.70 | 14.44 | 2.14 | 19.1 |
-| ss_cold | 29.5 | 8.75 | 15.06 | 2.29 | 18.4 |
-| ff_cold | 26.5 | 14.52 | 9.77 | 2.26 | 17.2 |
-| ff_cold | 28 | 13.39 | 11.19 | 1.23 | 16.3 |
-| ff_cold | 29.5 | 12.41 | 12.71 | 1.94 | 16.0 |
+| tt | 26.5 | 11.33 | 11.56 | 2.55 | 17.2 |
+| tt | 28 | 10.29 | 13.56 | 1.87 | 17.3 |
+| tt | 29.5 | 9.33 | 14.90 | 1.69 | 17.2 |
+| ss_hot | 26.5 | 8.42 | 14.06 | 0.98 | 18.7 |
+| ss_hot | 28 | 7.42 | 14.74 | 1.33 | 17.1 |
+| ss_hot | 29.5 | 6.48 | 15.14 | 2.35 | 15.6 |
+| ss_cold | 26.5 | 10.72 | 12.89 | 2.23 | 18.7 |
+| ss_cold | 28 | 9.72 | 14.28 | 2.22 | 18.6 |
+| ss_cold | 29.5 | 8.78 | 14.98 | 2.15 | 18.1 |
+| ff_cold | 26.5 | 14.54 | 9.39 | 2.21 | 16.3 |
+| ff_cold | 28 | 13.41 | 10.83 | 1.09 | 15.6 |
+| ff_cold | 29.5 | 12.43 | 12.39 | 1.84 | 15.4 |
 
 ### Auxiliary offset
 
@@ -112,14 +116,14 @@ Phase of the auxiliary common-emitter base against the main one, with the source
 
 | Corner | Phase at 26.5 / 28 / 29.5 GHz (deg) | Ratio at 26.5 / 28 / 29.5 GHz (dB) |
 |---|---|---|
-| tt | -43.0 / -53.5 / -62.8 | 2.10 / 2.66 / 2.79 |
-| ss_hot | -53.3 / -63.8 / -72.5 | 2.53 / 2.83 / 2.74 |
-| ss_cold | -54.7 / -64.1 / -71.7 | 2.19 / 2.37 / 2.28 |
-| ff_cold | -33.0 / -44.2 / -53.8 | 1.82 / 2.48 / 2.72 |
+| tt | -43.1 / -53.5 / -62.8 | 2.07 / 2.63 / 2.77 |
+| ss_hot | -53.3 / -63.8 / -72.5 | 2.51 / 2.81 / 2.72 |
+| ss_cold | -54.7 / -64.1 / -71.6 | 2.17 / 2.35 / 2.26 |
+| ff_cold | -33.1 / -44.1 / -53.8 | 1.78 / 2.44 / 2.69 |
 
 ### Over mismatch
 
-AM-PM on fixed-seed mismatch samples (the kit's mismatch sections, seeds 1 to 20 at tt and 1 to 10 at ss_hot), from `make mismatch` on commit 3032069 at tt and 665a792 at ss_hot, whose circuits are the same (`doc/mismatch.md`, extracted, mid code, untrimmed):
+AM-PM on fixed-seed mismatch samples (the kit's mismatch sections, seeds 1 to 20 at tt and 1 to 10 at ss_hot), from `make mismatch` on commit 3032069 at tt and 665a792 at ss_hot, whose circuits are the same (`doc/mismatch.md`, extracted, mid code, untrimmed). These circuits are those before the DAC's four-LSB offset, the auxiliary mirror at ratio 9 and the divider at 0.87, and `make mismatch` has not been run again since:
 
 | Corner | Frequency (GHz) | Without mismatch (deg) | Median (deg) | Worst (deg) | Samples above 3 deg |
 |---|---|---|---|---|---|
@@ -128,7 +132,31 @@ AM-PM on fixed-seed mismatch samples (the kit's mismatch sections, seeds 1 to 20
 | tt | 29.5 | 1.69 | 1.89 | 2.55 | 0 of 20 |
 | ss_hot | 29.5 | 2.46 | 2.37 | 3.05 | 1 of 10 |
 
-The main quiescent current spreads by 8.8 % (sigma/mean over the sign-off's 30 samples, 5.52 to 7.99 mA around 7.11 mA), and 9.4 % over the 20 samples above, against the project's 5 %. AM-PM at 26.5 GHz falls by about 1.3 deg for each mA of main current, so the parts with the least main current miss. The main-to-auxiliary ratio spreads by 11.0 %, within the specification's 15 %.
+On those circuits the main quiescent current spread by 8.8 % (sigma/mean over the sign-off's 30 samples, 5.52 to 7.99 mA around 7.11 mA), and 9.4 % over the 20 samples above, against the project's 5 %. AM-PM at 26.5 GHz falls by about 1.3 deg for each mA of main current, so the parts with the least main current miss. The new reference instances of the auxiliary mirror and the DAC shift the kit's mismatch draws, so the same 30 seeds now give 10.5 % for the main current, whose circuit did not change, and 12.5 % for the main-to-auxiliary ratio, within the specification's 15 %.
+
+### Under drive
+
+Each sweep level of the compression bench gets two seeded current kicks (into the output and the supply pin, 10 ps wide, 1 mA scale, 0.5 to 1.5 ns into the level), and the last 6 ns of every level are searched for the largest output tone from 1 to 60 GHz that is no harmonic of the drive, with 0.5 GHz around each harmonic left out (design notes, "Stability under drive"). The row holds the levels either side of P1dB and the top level; the table gives the worst of those (same run, extracted):
+
+| Corner | 26.5 GHz (dBc) | 28 GHz (dBc) | 29.5 GHz (dBc) |
+|---|---|---|---|
+| tt | -85.4 at 26.0 GHz | -77.7 at 37.2 GHz | -70.1 at 44.3 GHz |
+| ss_hot | -89.0 at 41.6 GHz | -88.7 at 42.0 GHz | -88.2 at 17.2 GHz |
+| ss_cold | -75.6 at 41.0 GHz | -79.6 at 19.3 GHz | -69.3 at 47.4 GHz |
+| ff_cold | -93.0 at 24.5 GHz | -79.0 at 20.2 GHz | -70.7 at 19.0 GHz |
+
+The worst, -69.3 dBc, is 19 dB under the project's -50 dBc.
+
+The same runs bias the whole PA at each branch's average current at P1dB (28 GHz) and take K from 1 to 60 GHz there, with the forced currents below:
+
+| Corner | Main branch (mA) | Auxiliary branch (mA) | K, least | at (GHz) | \|delta\|, greatest |
+|---|---|---|---|---|---|
+| tt | 28.5 | 18.1 | 1.23 | 19.9 | 0.99997 |
+| ss_hot | 33.8 | 23.9 | 1.86 | 19.9 | 0.99996 |
+| ss_cold | 31.6 | 21.6 | 1.37 | 19.9 | 0.99996 |
+| ff_cold | 17.4 | 9.6 | 0.81 | 20.8 | 1.064 |
+
+At ff_cold K falls under 1 near 21 GHz at these currents. The stage reaches that bias only as an average over a period, so K there is a small-signal picture of a large-signal state and proves nothing either way. It does mean that a source or load far from 50 ohm near 21 GHz could make a driven stage at ff_cold oscillate, which no bench here has tried. With the 50 ohm ports of the benches the driven transient shows nothing above -79 dBc at that corner and 28 GHz.
 
 ## Curves
 
@@ -155,28 +183,30 @@ The 4-symbol OFDM record through the model of tt (model): spectrum of the input 
 
 ## Peak device voltages
 
-The compression bench prints, for each of the four devices, the peak collector-base and collector-emitter voltage, the peak reverse base-emitter voltage and the DC base current at P1dB and at its top level (1.5 dB past the pre-scan's P1dB), at 28 GHz, from the same run (extracted). The ratings are those of the process specification, section 3.1: BVcbo 3.8 V, BVceo 1.4 V (open base), BVebo 1.0 V. The kit's model card also flags vce_max = 1.6 V.
+The compression bench prints, for each of the four devices, the peak collector-base and collector-emitter voltage, the time per period that the collector-emitter voltage spends above the 1.6 V that the kit's model card flags (vce_max), the peak reverse base-emitter voltage and the DC base current, at P1dB and at its top level (1.5 dB past the pre-scan's P1dB), at 28 GHz, from the same run (extracted). The ratings are those of the process specification, section 3.1: BVcbo 3.8 V, BVceo 1.4 V (open base), BVebo 1.0 V. A period at 28 GHz is 35.7 ps.
 
-| Corner | Device | Vcb at P1dB / top (V) | Vce at P1dB / top (V) | Reverse Vbe at P1dB / top (V) | DC base current at P1dB / top (uA) |
-|---|---|---|---|---|---|
-| tt | main common-emitter | 0.80 / 0.83 | 1.53 / 1.56 | -0.57 / -0.53 | 54.5 / 69.3 |
-| tt | main common-base | 2.17 / 2.44 | 2.92 / 3.20 | -0.69 / -0.67 | 82.4 / 90.7 |
-| tt | aux common-emitter | 0.80 / 0.81 | 1.42 / 1.42 | -0.45 / -0.40 | 31.8 / 43.0 |
-| tt | aux common-base | 1.41 / 1.66 | 2.22 / 2.49 | -0.67 / -0.65 | 41.2 / 67.5 |
-| ss_hot | main common-emitter | 0.64 / 0.70 | 1.26 / 1.30 | -0.40 / -0.32 | 203.2 / 304.7 |
-| ss_hot | main common-base | 2.23 / 2.44 | 2.99 / 3.22 | -0.61 / -0.59 | 145.3 / 132.4 |
-| ss_hot | aux common-emitter | 0.71 / 0.77 | 1.20 / 1.22 | -0.25 / -0.15 | 113.0 / 172.8 |
-| ss_hot | aux common-base | 1.58 / 1.83 | 2.39 / 2.67 | -0.59 / -0.56 | 117.1 / 147.2 |
-| ss_cold | main common-emitter | 0.54 / 0.56 | 1.31 / 1.32 | -0.60 / -0.56 | 57.9 / 74.3 |
-| ss_cold | main common-base | 2.00 / 2.19 | 2.86 / 3.06 | -0.76 / -0.74 | 75.7 / 70.9 |
-| ss_cold | aux common-emitter | 0.56 / 0.57 | 1.24 / 1.23 | -0.50 / -0.45 | 36.2 / 46.7 |
-| ss_cold | aux common-base | 1.35 / 1.58 | 2.26 / 2.50 | -0.74 / -0.73 | 33.3 / 66.4 |
-| ff_cold | main common-emitter | 0.82 / 0.87 | 1.63 / 1.68 | -0.75 / -0.73 | 7.5 / 9.2 |
-| ff_cold | main common-base | 1.76 / 1.93 | 2.55 / 2.72 | -0.78 / -0.77 | 1.2 / 0.4 |
-| ff_cold | aux common-emitter | 0.78 / 0.81 | 1.52 / 1.55 | -0.66 / -0.63 | 4.1 / 5.6 |
-| ff_cold | aux common-base | 1.10 / 1.24 | 1.88 / 2.07 | -0.76 / -0.75 | 1.5 / 1.6 |
+| Corner | Device | Vcb at P1dB / top (V) | Vce at P1dB / top (V) | Time above 1.6 V at P1dB / top (ps per period) | Reverse Vbe at P1dB / top (V) | DC base current at P1dB / top (uA) |
+|---|---|---|---|---|---|---|
+| tt | main common-emitter | 0.83 / 0.85 | 1.56 / 1.59 | 0 / 0 | -0.58 / -0.54 | 53.0 / 67.5 |
+| tt | main common-base | 2.08 / 2.37 | 2.83 / 3.13 | 15.1 / 14.0 | -0.69 / -0.68 | 92.6 / 106.0 |
+| tt | aux common-emitter | 0.84 / 0.84 | 1.46 / 1.45 | 0 / 0 | -0.46 / -0.41 | 30.2 / 41.5 |
+| tt | aux common-base | 1.33 / 1.59 | 2.13 / 2.42 | 15.1 / 15.1 | -0.67 / -0.66 | 41.1 / 72.9 |
+| ss_hot | main common-emitter | 0.66 / 0.72 | 1.28 / 1.32 | 0 / 0 | -0.40 / -0.32 | 201 / 308 |
+| ss_hot | main common-base | 2.22 / 2.44 | 2.98 / 3.22 | 16.2 / 15.1 | -0.61 / -0.59 | 170 / 158 |
+| ss_hot | aux common-emitter | 0.74 / 0.79 | 1.23 / 1.24 | 0 / 0 | -0.25 / -0.15 | 113 / 176 |
+| ss_hot | aux common-base | 1.55 / 1.83 | 2.37 / 2.67 | 16.7 / 16.2 | -0.59 / -0.56 | 129 / 166 |
+| ss_cold | main common-emitter | 0.57 / 0.59 | 1.34 / 1.37 | 0 / 0 | -0.61 / -0.56 | 56.6 / 72.6 |
+| ss_cold | main common-base | 1.94 / 2.15 | 2.80 / 3.02 | 15.3 / 14.5 | -0.76 / -0.74 | 83.9 / 81.5 |
+| ss_cold | aux common-emitter | 0.59 / 0.60 | 1.27 / 1.27 | 0 / 0 | -0.51 / -0.46 | 35.5 / 47.0 |
+| ss_cold | aux common-base | 1.30 / 1.53 | 2.20 / 2.45 | 15.6 / 15.1 | -0.74 / -0.73 | 41.7 / 69.4 |
+| ff_cold | main common-emitter | 0.85 / 0.90 | 1.66 / 1.71 | 7.8 / 9.5 | -0.75 / -0.73 | 7.1 / 8.7 |
+| ff_cold | main common-base | 1.66 / 1.84 | 2.45 / 2.63 | 14.8 / 14.5 | -0.78 / -0.77 | 3.9 / 5.0 |
+| ff_cold | aux common-emitter | 0.82 / 0.85 | 1.56 / 1.58 | 0 / 0 | -0.67 / -0.64 | 3.6 / 5.1 |
+| ff_cold | aux common-base | 1.01 / 1.16 | 1.80 / 1.99 | 14.2 / 14.5 | -0.76 / -0.75 | 2.3 / 2.5 |
 
-Every Vcb stays under BVcbo, which is the rating that the specification binds. No base-emitter junction is reverse biased (every reverse peak is negative). The common-base devices see up to 3.22 V collector to emitter, and the main common-emitter device 1.53 V at tt and 1.63 V at ff_cold at P1dB (1.68 V at the top level), above the open-base BVceo and, at ff_cold, above the model card's 1.6 V. Neither base is open: the common-emitter base sits on the beta helper through the input transformer, and the common-base base on 100 ohm to a decoupled tap, so the breakdown that applies lies between BVceo and BVcbo. The common-base base current shows where that holds: it stays positive at every corner at 28 GHz, and at ff_cold, where beta is near 2000 and the forward base current only a few uA, the avalanche current of the common-base devices nearly cancels it (+1.2 and +1.5 uA at P1dB, main and auxiliary) and reverses it off the grid's frequencies (-18.5 uA at 29.5 GHz). These cases are open in the design review (C2, W5).
+Every Vcb stays under BVcbo, which is the rating that the specification binds, and so does the bound past P1dB at codes 0 and 15 (results above). No base-emitter junction is reverse biased (every reverse peak is negative). The common-base devices spend 14 to 17 ps of each period above 1.6 V and peak at up to 3.22 V collector to emitter, and the main common-emitter device peaks at 1.66 V at ff_cold, 7.8 ps a period above 1.6 V (9.5 ps at the top level).
+
+What holds the common-base device there is its base. The open-base BVceo assumes a base that avalanche current can charge up, and this one is held at RF and at DC. At 28 GHz the base sees 0.063 to 0.068 ohm plus 2.04 to 2.63 ohm of reactance over the corners (`cas_base` bench: the divider and the 30 pH base wire, schematic), set by the 2 pF decoupling capacitor behind the wire, so the base stays put while the collector swings. At DC it sits behind 1.25 kohm (divider and feed), and its DC base current stays positive at P1dB and at the top level at every corner at 28 GHz (the project row `cb_base_current`, 2.3 uA at least, at ff_cold). A net reverse base current, which would charge the base up, shows only at ff_cold away from 28 GHz (-14.8 uA at 29.5 GHz, a lift of 18 mV through the 1.25 kohm). The breakdown that applies therefore lies between BVceo and BVcbo, and every Vcb is under BVcbo. The common-emitter base sits on the beta helper through the input transformer's secondary, a low impedance as well (design review C2, W5).
 
 ## Area
 
@@ -197,9 +227,9 @@ The macro is not drawn as one cell yet. Its passives add about 21200 um2 of cap_
 The design review (`doc/design_review.rst`) keeps every case with its status. The ones an integrator should know:
 
 - The offset network is tuned with cap_cmim, so a capacitor corner that does not pair with the transistor corner as the sign-off corners do moves AM-PM over 3 degrees. In the crossing runs (`doc/crossings.md`) fast transistors with wcs capacitors read 5.90 and 5.62 degrees at 26.5 and 29.5 GHz and slow transistors with bcs capacitors 3.97 degrees at 29.5 GHz. The review of the network read 5.41 degrees at 28 GHz at the first of these, 4.09 degrees at 26.5 GHz at tt transistors with wcs capacitors, and 3.81 degrees at 26.5 GHz at the ff_hot crossing (Z1, Z2, X1). The specification's corners are met.
-- The common-base DC base current holds the project's row at 28 GHz with 0.4 uA to spare at ff_cold, and it reverses there off the grid's frequencies (-0.8 uA at 27.25 GHz, -18.5 uA at 29.5 GHz), where avalanche outweighs a forward base current of a few uA (W5, Z4).
-- The main common-emitter device sees up to 1.63 V collector to emitter at P1dB at ff_cold, against the open-base BVceo of 1.4 V and the model card's 1.6 V (C2).
+- The common-base DC base current holds the project's row at 28 GHz with 2.3 uA to spare at ff_cold, with the divider at 0.87, and it reverses there at 29.5 GHz (-14.8 uA), where avalanche outweighs a forward base current of a few uA (W5, Z4). That lifts the base by about 18 mV.
+- The main common-emitter device sees up to 1.66 V collector to emitter at P1dB at ff_cold, 7.8 ps of each period above the model card's 1.6 V, against the open-base BVceo of 1.4 V (C2, "Peak device voltages").
 - Rollett |delta| of the auxiliary input pair reaches 0.99997 at 1 GHz at ff_cold, because the offset network's series capacitor reflects almost all of that port there. It is under 1 because both ports are passive at 1 GHz, with K of 6 or more.
 - AM-PM is read from eight sampled levels, and a phase peak between two of them is read low (Q1).
-- AM-PM is not held over mismatch at 26.5 GHz: half of 20 samples at tt read above 3 degrees (worst 4.93), because AM-PM follows the main quiescent current, which the kit's HBT mismatch spreads by 8.8 % (Y7, design notes "Main bias over mismatch"). Holding it needs a main bias that spreads less than the 25 mW of quiescent power allows with this mirror, and more room at 26.5 GHz.
-- Rollett K is checked at the quiescent bias only, not at the bias currents of a driven stage (C4).
+- AM-PM is not held over mismatch at 26.5 GHz: on the circuits before the DAC change half of 20 samples at tt read above 3 degrees (worst 4.93), because AM-PM follows the main quiescent current, which the kit's HBT mismatch spreads by 8.8 % there and 10.5 % on today's draws (Y7, design notes "Main bias over mismatch"). Holding it needs a main bias that spreads less than the 25 mW of quiescent power allows with this mirror, and more room at 26.5 GHz.
+- Rollett K with each branch biased at its average current at P1dB falls to 0.81 near 21 GHz at ff_cold ("Under drive"). With 50 ohm ports the driven transient shows no tone, but no bench has driven the PA from other impedances (C4).

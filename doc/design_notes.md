@@ -152,6 +152,8 @@ The pre-scan is now plain batch runs. Levels up to 0 dBm run in one staircase, a
 
 The first mismatch run at ss_hot and 29.5 GHz (`make mismatch`) lost 4 of its 10 samples to that failure. On sample 3 the gain rose from 5.78 dB at -25 dBm to 7.13 dB at 0 dBm as the auxiliary branch turned on, and 9 dBm was compressed only 1.99 dB against the lowest level. The levels now go on to 12 dBm, which runs only where 9 dBm falls short, so no case of the sign-off changes.
 
+The pre-scan now runs on a 1.5 ps step cap in place of 1.0 ps, to take back part of the CPU time of the code rows' stress runs. At tt and 28 GHz, code 15, its gains moved by 0.07 dB at -25 dBm, 0.05 dB at -9 dBm and 0.00 dB at 0 dBm (scratch runs of the stress pre-scan at both caps, extracted), which moves the sweep's grid by about a tenth of a dB. The sweep measures its own P1dB on that grid, so only the interpolation between its levels sees the shift.
+
 ## AM-PM against the simulator's time step
 
 The first stepped sweeps capped ngspice's step at 0.75 ps with gear integration, and AM-PM moved by up to 0.45 degrees between caps of 0.35 and 1.5 ps without a trend. A finer study (W1 in the design review) showed that it does not converge at all: at ss_hot and 28 GHz the same deck read 2.84, 2.66, 3.87 and 5.35 degrees at 0.75, 0.25, 0.1 and 0.05 ps. The three lowest levels converged, and from the level where the cascodes reach a Vce of 0.2 to 0.3 V every halving of the step raised the phase by more.
@@ -506,6 +508,28 @@ The whole PA on the extracted cells, at codes 0, 4, 8, 12 and 15 and the four co
 | Main quiescent current spread, 30 samples | 0.104 | tt |
 
 Note that the new instances shift the kit's mismatch draws, so the 30 samples are not the earlier ones. The main current's spread moved from 0.088 to 0.104 although nothing in the main bias changed.
+
+### Code rows on a stress run
+
+The code rows on ripple, K, |delta|, phase margin and bias time constant run the same AC and loop benches as mid code, at codes 0 and 15. Peak Vcb at P1dB would need a whole compression sweep at each code and corner, eight runs of about six minutes each, which the CI time does not allow. A compression run with the param `stress = 1` instead takes the pre-scan's first staircase for the small-signal gain, and then holds the first level that is compressed 1 dB or more for 10 ns behind the level below it, as long as a sweep level, on the pre-scan's 1.5 ps step. Vcb grows with drive, and the level lies past P1dB, so its peak Vcb (`vcb_bound_v`) bounds the one at P1dB from above. A sampled peak on the 1.5 ps step reads up to 1 % of the swing low, about 15 mV, against 1.4 V of margin. The sweep prints the same figure from its own levels, so the two can be compared at mid code: at tt and 28 GHz the sweep's held level (1.79 dBm per input, compressed 1.19 dB) gives 2.17 V against 2.08 V at P1dB (sign-off run of c775f08, extracted). The stress runs of that run read 1.81 to 2.37 V at code 0 and 1.86 to 2.41 V at code 15 over the corners.
+
+### Cascode divider at 0.87
+
+With the new auxiliary mirror the project row `cb_base_current` read -0.36 uA at ff_cold and 28 GHz, at the top sweep level (CI run of f65179b, extracted), where it had read +0.40 uA before. At ff_cold beta is near 2000, so the main common-base device's forward base current is a few uA and its avalanche current at the collector's peak nearly cancels it, and small changes move the sum across zero. A pre-scan on the former 1.0 ps step, which moves the top level by 0.13 dB, read -3.47 uA, and no trend with the level shows, so the grid was not the cause. Raising the divider takes the common-base Vcb peak down and the avalanche with it (compression at ff_cold and 28 GHz, extracted, scratch runs of c775f08's circuits):
+
+| Tap | Least common-base base current (uA) | Main, top level (uA) | AM-PM at ff_cold (deg) | Main common-emitter Vce peak at P1dB (V) |
+|---|---|---|---|---|
+| 0.85 | -0.36 | -0.36 | 1.18 | 1.63 |
+| 0.86 | +0.97 | +1.89 | 1.14 | 1.64 |
+| 0.87 (kept) | +2.32 | +5.04 | 1.09 | 1.66 |
+
+At 0.87 ss_cold at 28 GHz reads 2.22 degrees (2.10 at 0.85) and tt at 26.5 GHz 2.55 degrees (2.62), both on the same runs. The common-emitter collectors rise with the tap, so the main common-emitter device now peaks at 1.66 V at ff_cold (C2).
+
+## Stability under drive
+
+The stability rows judge K and |delta| at the quiescent point, but under drive the auxiliary branch draws twenty to thirty times its quiescent current and the main branch four times its own. The compression sweep therefore doubles as the driven-stability bench. Each sweep level gets two seeded current kicks, one into the output and one into the supply pin, 10 ps wide with a peak drawn from a normal distribution of 1 mA (seed 1), 0.5 to 1.5 ns after the level starts. An oscillation then has something to grow from. The last 6 ns of every level, which start about 3 ns after its kicks, are searched for the largest output tone between 1 and 60 GHz that is no harmonic of the drive (`measure/spur.py`). The search fits DC and four harmonics, each with a second-order envelope, to the output by least squares, and takes a Hann-windowed spectrum of what is left. The envelope takes up the carrier's slow drift over the stretch (self-heating and the cascode base sag), and tones within 0.5 GHz of a harmonic are not searched, because that drift lands there. The project row `driven_spur` holds the two levels either side of P1dB and the top level to -50 dBc at 26.5, 28 and 29.5 GHz and every corner, and every level's figure is printed. The kicks fall 8.5 ns or more before each level's window, so the sweep's figures do not see them.
+
+The same run then takes each branch's average current at P1dB from the sweep and biases the whole PA there for the stability deck. An ideal current is forced into each mirror's input (the main reference pin, and the DAC's output into the auxiliary mirror), and secant steps on the quiescent deck set each branch within 1 % of its average. The forced currents rise over 50 ns of a transient, because at ss_hot a forced operating point failed to converge where the ramp from the quiescent point did not. The auxiliary mirror's input then sits above vcc and the DAC's output PMOS conducts backwards, so the forced current carries that too. None of this bias network matters at 1 to 60 GHz, where K is read. It runs at 28 GHz only. In the sign-off run of c775f08 the worst tone is -69.3 dBc (ss_cold, 29.5 GHz, top level), and K at the driven currents is 1.23, 1.86, 1.37 and 0.81 at tt, ss_hot, ss_cold and ff_cold (datasheet, "Under drive").
 
 ## Mismatch, 300 samples
 
