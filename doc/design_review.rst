@@ -650,8 +650,13 @@ this project that covers it. Where that run has not been made yet, the row says 
      - Measured rather than assumed. The old code 0 (0.093 mA) on today's circuits reads
        2.09, 0.70, 2.05 and 1.65 deg at tt, ss_hot, ss_cold and ff_cold at 28 GHz (scratch
        compression runs on bbcf33c's circuits, extracted), against 1.94, 1.48, 2.10 and 1.18
-       at mid code in the sign-off run of f65179b. Only ss_hot loses by it. The trim search
-       over the new codes is in ``doc/trim.md``.
+       at mid code in the sign-off run of f65179b. Only ss_hot gains much from it. The trim
+       search over the new codes (``doc/trim.md``) puts the least AM-PM at code 0 at ss_hot
+       (0.96 deg), ss_cold (2.13) and tt at 29.5 GHz (1.40), and at code 15 at tt at
+       26.5 GHz (2.36), so the ends of the range do carry the trim. At ss_hot the old code 0
+       read 0.70 deg, on the circuits before the divider moved to 0.87, 0.26 deg under the
+       new code 0. Recorded; the law is kept, since
+       the old code 0 cannot hold the ripple and bias rows.
      - ``make trim``.
    * - T3
      - The DAC's error against the new law exceeds 0.5 LSB from code 13 at ss_cold and

@@ -2,6 +2,34 @@
 
 Each figure below comes from the whole `.ci/run` in a fresh clone beside `../shared` with an empty HOME and CI=true, on one 8-core machine, with nothing else running on the machine (`/usr/bin/time -v` around the whole script). eca9a75 is the last commit before the offset map and the auxiliary offset network. 0e95e4b holds the network (its circuits are those of 08b37d9). c22b1a0 and d731b3c add the main-current spread row on the quiescent bench's existing samples and move the planted fault `offset_on_main_input` from the model bench to the `base_phase` bench, and they run the same benches (d731b3c changes only the attempt records that the row names and the mismatch target, which CI does not run).
 
+## Every DAC code a mode
+
+Three more runs of 2026-12-22, alone on the same machine, in this order. ec4bf05 is the last commit before this work (its circuits and benches are those of d731b3c, run 5 below). c775f08 holds the DAC's four-LSB offset, the auxiliary mirror at ratio 9, the divider at 0.87, the code rows, the stress runs, the kicks and spur search and the K at the driven currents.
+
+| Order | Commit | Wall (min) | User CPU (min) | System CPU (min) | CPU (min) | Verdicts |
+|---|---|---|---|---|---|---|
+| 6 | f65179b | 18.0 | 130.6 | 1.8 | 132.4 | anistak SIGNOFF FAIL: the model bench stopped after its pre-scan (a function it imports had been deleted) and `cb_base_current` read -0.36 uA; four cells SIGNOFF PASS, 357 tests passed |
+| 7 | c775f08 | 24.0 | 181.2 | 2.3 | 183.5 | anistak SIGNOFF OPEN (iq_main_spread pending), four cells SIGNOFF PASS, 364 tests passed |
+| 8 | ec4bf05 | 21.1 | 141.6 | 1.7 | 143.3 | anistak SIGNOFF OPEN (iq_main_spread pending), four cells SIGNOFF PASS, 320 tests passed |
+
+Run 6 is not a measurement of a working commit, since its model bench did almost nothing, and is listed because it ran. Taken as the pair that ran one after the other, c775f08 takes 1.28 times the CPU of ec4bf05, over the 1.1 that this work allowed. Its wall time stays at 24 minutes.
+
+The run folders show where the time went. Summed over every run folder of the whole PA's sign-off, from the first to the last file written, under the load of the run (so these are wall minutes of runs that share the machine, and they add up to more than the wall time):
+
+| Part | ec4bf05 (min) | c775f08 (min) |
+|---|---|---|
+| compression sweeps, 12 | 78.7 | 88.2 |
+| compression pre-scans, 12 | 19.7 | 22.8 |
+| stress runs for the code rows, 8 | | 17.0 |
+| driven-bias search and K at the driven currents, 4 | | 2.9 |
+| model bench, 4 | 58.2 | 65.1 |
+| stability, ripple, loop, quiescent, tone, kick and lag benches | 8.1 | 11.6 |
+| total | 164.7 | 207.4 |
+
+The new work itself (the stress runs, the driven-bias search and the AC benches at codes 0 and 15) accounts for about 23 of the 43 extra minutes. The rest is the same sweeps and model runs taking 10 to 15 % longer while more runs share the machine. The 1.5 ps pre-scan step did not show in the total. What could still bring the stress runs down, not tried: holding codes 0 and 15 in the tail of the mid-code 28 GHz sweep by stepping the code pins in its schedule, which would replace eight runs by four longer sweeps.
+
+## Earlier runs
+
 The five runs of 2026-12-21 and 12-22, in the order they ran, one after the other:
 
 | Order | Commit | Wall (min) | User CPU (min) | System CPU (min) | CPU (min) | Verdicts |

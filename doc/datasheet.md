@@ -134,6 +134,29 @@ AM-PM on fixed-seed mismatch samples (the kit's mismatch sections, seeds 1 to 20
 
 On those circuits the main quiescent current spread by 8.8 % (sigma/mean over the sign-off's 30 samples, 5.52 to 7.99 mA around 7.11 mA), and 9.4 % over the 20 samples above, against the project's 5 %. AM-PM at 26.5 GHz falls by about 1.3 deg for each mA of main current, so the parts with the least main current miss. The new reference instances of the auxiliary mirror and the DAC shift the kit's mismatch draws, so the same 30 seeds now give 10.5 % for the main current, whose circuit did not change, and 12.5 % for the main-to-auxiliary ratio, within the specification's 15 %.
 
+### DAC codes and the trimmed mode
+
+The DAC gives the auxiliary mirror (code + 4)/8 of the 60 uA at iref_aux, so the auxiliary quiescent current at tt runs from 0.274 mA at code 0 through 0.806 mA at mid code to 1.285 mA at code 15 (quiescent bench, extracted). Every code is a mode: ripple, K, |delta|, the beta-helper loops and the bias time constant hold their limits at codes 0 and 15 at every corner (results above), and the peak Vcb past P1dB holds BVcbo at both. At tt and 28 GHz (`make trim`, extracted):
+
+| Code | Small-signal gain (dB) | Output P1dB (dBm) | AM-PM (deg) | PAE at P1dB (%) |
+|---|---|---|---|---|
+| 0 | 10.12 | 13.36 | 1.87 | 17.9 |
+| 8 | 10.29 | 13.56 | 1.87 | 17.3 |
+| 15 | 10.41 | 13.52 | 1.88 | 16.9 |
+
+The code is a trim for AM-PM. `make trim` runs the converged compression sweep at codes 0, 4, 8, 12 and 15 at 28 GHz at every corner and at both band edges at tt, and keeps the code of least AM-PM in each case (`doc/trim.md`, generated from the runs of commit 74d07f6, whose circuits are those of c775f08, extracted):
+
+| Case | Code | AM-PM (deg) | Small-signal gain (dB) | Output P1dB (dBm) | PAE at P1dB (%) | AM-PM at mid code (deg) |
+|---|---|---|---|---|---|---|
+| tt, 28 GHz | 8 | 1.87 | 10.29 | 13.56 | 17.3 | 1.87 |
+| ss_hot, 28 GHz | 0 | 0.96 | 7.24 | 14.63 | 17.4 | 1.33 |
+| ss_cold, 28 GHz | 0 | 2.13 | 9.53 | 14.24 | 19.1 | 2.22 |
+| ff_cold, 28 GHz | 4 | 1.03 | 13.34 | 10.76 | 16.0 | 1.09 |
+| tt, 26.5 GHz | 15 | 2.36 | 11.47 | 11.56 | 16.7 | 2.55 |
+| tt, 29.5 GHz | 0 | 1.40 | 9.15 | 14.84 | 17.8 | 1.69 |
+
+The aim was 1 degree in every case. Only ss_hot at 28 GHz reaches it, and ff_cold misses by 0.03 degrees. At tt and 28 GHz AM-PM does not move with the code at all (1.87 to 1.88 degrees), because there the auxiliary branch's phase, which the offset network sets, matters more than its current. The trim helps most at the band edges, where the least AM-PM lies at the ends of the code range, toward less auxiliary current at 29.5 GHz and more at 26.5 GHz. At tt and 28 GHz the model bench run at the trimmed code (code 8) gives the model's AM-PM as 1.94 degrees against 1.87 on the transistors, and its P1dB as 13.21 dBm against 13.56 dBm on its own reference (model).
+
 ### Under drive
 
 Each sweep level of the compression bench gets two seeded current kicks (into the output and the supply pin, 10 ps wide, 1 mA scale, 0.5 to 1.5 ns into the level), and the last 6 ns of every level are searched for the largest output tone from 1 to 60 GHz that is no harmonic of the drive, with 0.5 GHz around each harmonic left out (design notes, "Stability under drive"). The row holds the levels either side of P1dB and the top level; the table gives the worst of those (same run, extracted):
@@ -206,7 +229,7 @@ The compression bench prints, for each of the four devices, the peak collector-b
 
 Every Vcb stays under BVcbo, which is the rating that the specification binds, and so does the bound past P1dB at codes 0 and 15 (results above). No base-emitter junction is reverse biased (every reverse peak is negative). The common-base devices spend 14 to 17 ps of each period above 1.6 V and peak at up to 3.22 V collector to emitter, and the main common-emitter device peaks at 1.66 V at ff_cold, 7.8 ps a period above 1.6 V (9.5 ps at the top level).
 
-What holds the common-base device there is its base. The open-base BVceo assumes a base that avalanche current can charge up, and this one is held at RF and at DC. At 28 GHz the base sees 0.063 to 0.068 ohm plus 2.04 to 2.63 ohm of reactance over the corners (`cas_base` bench: the divider and the 30 pH base wire, schematic), set by the 2 pF decoupling capacitor behind the wire, so the base stays put while the collector swings. At DC it sits behind 1.25 kohm (divider and feed), and its DC base current stays positive at P1dB and at the top level at every corner at 28 GHz (the project row `cb_base_current`, 2.3 uA at least, at ff_cold). A net reverse base current, which would charge the base up, shows only at ff_cold away from 28 GHz (-14.8 uA at 29.5 GHz, a lift of 18 mV through the 1.25 kohm). The breakdown that applies therefore lies between BVceo and BVcbo, and every Vcb is under BVcbo. The common-emitter base sits on the beta helper through the input transformer's secondary, a low impedance as well (design review C2, W5).
+What holds the common-base device there is its base. The open-base BVceo assumes a base that avalanche current can charge up, and this one is held at RF and at DC. At 28 GHz the base sees 0.062 to 0.068 ohm plus 2.04 to 2.63 ohm of inductive reactance over the corners (`signoff sim signoff/anistak.toml cas_base` at the four corners on the circuits of c775f08: the divider and the 30 pH base wire, schematic; the bench has no row, so CI does not run it), set by the 2 pF decoupling capacitor behind the wire, so the base stays put while the collector swings. At DC it sits behind 1.25 kohm (divider and feed), and its DC base current stays positive at P1dB and at the top level at every corner at 28 GHz (the project row `cb_base_current`, 2.3 uA at least, at ff_cold). A net reverse base current, which would charge the base up, shows only at ff_cold away from 28 GHz (-14.8 uA at 29.5 GHz, a lift of 18 mV through the 1.25 kohm). The breakdown that applies therefore lies between BVceo and BVcbo, and every Vcb is under BVcbo. The common-emitter base sits on the beta helper through the input transformer's secondary, a low impedance as well (design review C2, W5).
 
 ## Area
 
@@ -216,9 +239,9 @@ signoff measures each drawn cell's layout (`area_um2` of the cell configurations
 |---|---|---|---|
 | branch | 100.7 x 37.0 | 3722 | 2 |
 | bias_mirror | 56.7 x 62.5 | 3542 | 1 |
-| bias_mirror_aux | 47.3 x 50.3 | 2380 | 1 |
-| aux_dac | 148.5 x 34.8 | 5174 | 1 |
-| drawn core | | 18540 | |
+| bias_mirror_aux | 54.0 x 26.5 | 1433 | 1 |
+| aux_dac | 161.8 x 34.8 | 5637 | 1 |
+| drawn core | | 18056 | |
 
 The macro is not drawn as one cell yet. Its passives add about 21200 um2 of cap_cmim (the supply decoupling alone is 15000 um2, the offset network and the retuned T2 about 430 um2) and six coils (T1 to T4, the inverter coil and the offset network's coil). Taking about 100 x 100 um for each coil on the top metals, an estimate and not a layout, the macro comes to about 100000 um2 before routing, or about 0.13 mm2 with 30 % for wiring and spacing.
 

@@ -531,6 +531,19 @@ The stability rows judge K and |delta| at the quiescent point, but under drive t
 
 The same run then takes each branch's average current at P1dB from the sweep and biases the whole PA there for the stability deck. An ideal current is forced into each mirror's input (the main reference pin, and the DAC's output into the auxiliary mirror), and secant steps on the quiescent deck set each branch within 1 % of its average. The forced currents rise over 50 ns of a transient, because at ss_hot a forced operating point failed to converge where the ramp from the quiescent point did not. The auxiliary mirror's input then sits above vcc and the DAC's output PMOS conducts backwards, so the forced current carries that too. None of this bias network matters at 1 to 60 GHz, where K is read. It runs at 28 GHz only. In the sign-off run of c775f08 the worst tone is -69.3 dBc (ss_cold, 29.5 GHz, top level), and K at the driven currents is 1.23, 1.86, 1.37 and 0.81 at tt, ss_hot, ss_cold and ff_cold (datasheet, "Under drive").
 
+### Convergence of the new figures
+
+The divider at 0.87 moved every AM-PM figure, and the spur search is new. The sweeps closest to a limit, tt at 26.5 GHz (the worst AM-PM at a band edge) and ss_cold at 29.5 GHz (the worst tone), were rerun at half the step cap and with gear at half the cap, on the grid of their own pre-scan and with the same kicks (scratch runs of the sweep alone on the folders of the sign-off run of c775f08, extracted):
+
+| Case | Figure | trap 0.75 ps (sign-off) | trap 0.375 ps | gear 0.375 ps |
+|---|---|---|---|---|
+| tt, 26.5 GHz | AM-PM (deg) | 2.549 | 2.607 | 2.565 |
+| tt, 26.5 GHz | largest tone, levels either side of P1dB and top (dBc) | -85.4 | -80.3 | -91.2 |
+| ss_cold, 29.5 GHz | AM-PM (deg) | 2.149 | 2.130 | 2.156 |
+| ss_cold, 29.5 GHz | largest tone (dBc) | -69.3 at 47.4 GHz | -68.7 at 46.8 GHz | -77.2 at 43.9 GHz |
+
+AM-PM agrees within 0.06 degrees. The tone at tt moves by 11 dB between the runs because it sits near the numerical floor of the search, 80 dB or more under the carrier. The ss_cold tone near 47 GHz reads the same at both trapezoidal caps and 8 dB lower with gear, and every reading is 18 dB or more under the project's -50 dBc.
+
 ## Mismatch, 300 samples
 
 One run of the quiescent bench at tt with 300 fixed-seed samples (`signoff sim signoff/anistak.toml quiescent --corner tt --samples 300`, schematic) gave a main-to-auxiliary ratio of 8.55 nominal and a spread (sigma/mean) of 0.113, against 0.124 from the 30 samples of the sign-off run. The architecture's formula, 0.1 sqrt(1/k_m + 1/m + 1/k_a + 1/m + 1/d + 1/u) with k_m = 2 and k_a = 3 reference instances, m = 6 common-emitter instances, d = 4 DAC reference instances and u = 5 mid-code units, gives 0.119. The spread is 25 % under the 0.15 of the specification. Quiescent power over the samples ran from 18.4 to 25.1 mW (sigma 1.26 mW); the row holds it at the nominal tt only.
