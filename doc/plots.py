@@ -60,7 +60,13 @@ def read_figures(path, names):
 
 
 def compression_log(folder, corner, freq):
-    return Path(folder) / "spec" / "compression" / f"{corner}_freq_{freq!r}" / "command.log"
+    """The mid-code sweep's log: a sign-off run names its folder by corner and frequency, and
+    `make band` by corner, code, frequency and stress."""
+    runs = Path(folder) / "spec" / "compression"
+    for name in (f"{corner}_freq_{freq!r}", f"{corner}_code_8.0_freq_{freq!r}_stress_0.0"):
+        if (runs / name).is_dir():
+            return runs / name / "command.log"
+    return runs / f"{corner}_freq_{freq!r}" / "command.log"
 
 
 def spec_max(name):

@@ -189,16 +189,16 @@ Gain, PAE and output phase against output power at 28 GHz, one line per corner, 
 
 ![compression](datasheet_compression.png)
 
-Small-signal gain and AM-PM across n257 at tt, from seven compression runs of `make band` on the circuits of 08b37d9 (extracted):
+Small-signal gain and AM-PM across n257 at tt, from seven compression runs of `make band` on commit 10ddc1c, whose circuits are those of c775f08 (extracted):
 
 ![band](datasheet_band.png)
 
 | Frequency (GHz) | 26.5 | 27.0 | 27.5 | 28.0 | 28.5 | 29.0 | 29.5 |
 |---|---|---|---|---|---|---|---|
-| Small-signal gain (dB) | 11.31 | 10.95 | 10.60 | 10.27 | 9.94 | 9.62 | 9.31 |
-| Output P1dB (dBm) | 11.98 | 12.66 | 13.29 | 13.84 | 14.34 | 14.73 | 15.06 |
-| AM-PM (deg) | 2.60 | 2.30 | 2.10 | 1.97 | 1.86 | 1.79 | 1.69 |
-| PAE at P1dB (%) | 18.1 | 18.0 | 18.0 | 17.9 | 17.8 | 17.7 | 17.6 |
+| Small-signal gain (dB) | 11.33 | 10.97 | 10.62 | 10.29 | 9.96 | 9.64 | 9.33 |
+| Output P1dB (dBm) | 11.56 | 12.26 | 12.93 | 13.56 | 14.09 | 14.49 | 14.90 |
+| AM-PM (deg) | 2.55 | 2.23 | 2.02 | 1.87 | 1.77 | 1.76 | 1.69 |
+| PAE at P1dB (%) | 17.2 | 17.2 | 17.2 | 17.3 | 17.3 | 17.2 | 17.2 |
 
 The 4-symbol OFDM record through the model of tt (model): spectrum of the input and the output, and the output constellation after the best-fit complex gain:
 
