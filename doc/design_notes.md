@@ -606,3 +606,15 @@ This table is the record of the first circuit's combiner (T3 at 1:1 and the 50 f
 | 0.6 | 82.3 - j9.8 | 51.5 - j15.0 | 60.9 |
 
 The auxiliary branch sees a positive real load, so the T4 polarity is right. The main load falls by 16 ohm from r = 0 to 0.6, where the k form falls by 28 ohm: this combiner modulates at 0.57 of the k form, and it does not sit within 5 % of it. The k form assumes resonated windings that turn a current into the load current one for one. Here T3's primary is tuned by a shunt capacitor and its secondaries by one series capacitor, which gives 98 ohm at r = 0 instead of 89 and a weaker link from the auxiliary EMF to the main collector. The Z0 of 35 ohm was chosen by simulation of the whole PA (the AM-PM table above), not from the k form.
+
+## A function lost between the compression and model benches
+
+The model bench imports `start_reference` from the compression bench. An edit that replaced the compression bench's functions between `stress` and `main` deleted it, and no test imported the model bench, so the first CI run of the new benches (f65179b) stopped every model run after its pre-scan. The function is back, and `tests/test_bench_imports.py` now imports every bench script and checks the names that the model bench takes from the compression bench.
+
+## Run params reach the deck
+
+signoff writes every param of a row's `at` into the run's header as a `.param`, command benches included. A first version of the stress runs took `stage = "stress"`, and ngspice stopped on `.param stage={stress}` while listing the deck. The stress runs therefore take a number, `stress = 1`.
+
+## An AC run after the kick transient
+
+The base network's impedance was first measured in the `cas_kick` deck, by an AC run after its transient. ngspice then failed the AC run's operating point at tt (timestep too small), though the transient before it had run. The impedance now has its own small bench, `cas_base`, with the divider and the base wire alone.
