@@ -26,7 +26,7 @@ The run folders show where the time went. Summed over every run folder of the wh
 | stability, ripple, loop, quiescent, tone, kick and lag benches | 8.1 | 11.6 |
 | total | 164.7 | 207.4 |
 
-The new work itself (the stress runs, the driven-bias search and the AC benches at codes 0 and 15) accounts for about 23 of the 43 extra minutes. The rest is the same sweeps and model runs taking 10 to 15 % longer while more runs share the machine. The 1.5 ps pre-scan step did not show in the total. What could still bring the stress runs down, not tried: holding codes 0 and 15 in the tail of the mid-code 28 GHz sweep by stepping the code pins in its schedule, which would replace eight runs by four longer sweeps.
+The new work itself (the stress runs, the driven-bias search and the AC benches at codes 0 and 15) accounts for about 23 of the 43 extra minutes. The rest is the same sweeps and model runs taking 10 to 15 % longer. To split that, the tt and 28 GHz sweep deck of each run was run again by itself, three decks at a time on the otherwise idle machine (`/usr/bin/time` around ngspice): c775f08's deck took 243.4 CPU-s with its kicks and 245.2 CPU-s with the kicks set to zero, and ec4bf05's 232.6 CPU-s. The kicks cost nothing, and the sweep itself costs 5 % more, most of it from the longer record that the spur search needs (111342 rows against 103709). The other 5 to 10 % comes from the load: in the CI run the same deck took about 440 s of wall time next to the other runs. The 1.5 ps pre-scan step did not show in the total. What could still bring the stress runs down, not tried: holding codes 0 and 15 in the tail of the mid-code 28 GHz sweep by stepping the code pins in its schedule, which would replace eight runs by four longer sweeps.
 
 ## Earlier runs
 
