@@ -542,6 +542,8 @@ The divider at 0.87 moved every AM-PM figure, and the spur search is new. The sw
 | ss_cold, 29.5 GHz | AM-PM (deg) | 2.149 | 2.130 | 2.156 |
 | ss_cold, 29.5 GHz | largest tone (dBc) | -69.3 at 47.4 GHz | -68.7 at 46.8 GHz | -77.2 at 43.9 GHz |
 
+The stress run with the highest bound, tt at code 15, was rerun the same way from its held run's own deck: its peak Vcb reads 2.412 V on the stress runs' 1.5 ps step (sign-off), 2.407 V at 0.75 ps and 2.403 V with gear at 0.75 ps, and its gain 8.619, 8.613 and 8.611 dB.
+
 AM-PM agrees within 0.06 degrees. The tone at tt moves by 11 dB between the runs because it sits near the numerical floor of the search, 80 dB or more under the carrier. The ss_cold tone near 47 GHz reads the same at both trapezoidal caps and 8 dB lower with gear, and every reading is 18 dB or more under the project's -50 dBc.
 
 ## Mismatch, 300 samples
