@@ -61,11 +61,28 @@ def collect(name):
     nominal_currents = runs.printed(quiescent / corner / "run.log")
     table = {}
     for freq in freqs:
-        tag = f"{corner}_freq_{freq:.1f}"
-        rows = [(0, {**runs.printed(folder / tag / "command.log"), **nominal_currents})]
-        rows += [(k, {**runs.printed(folder / f"{tag}_sample_{k}" / "command.log"), **currents[k]}) for k in range(1, samples + 1)]
+        found = sweep_folders(folder, corner, freq)
+        rows = [(0, {**runs.printed(found.get(0, folder / "none") / "command.log"), **nominal_currents})]
+        rows += [
+            (k, {**runs.printed(found.get(k, folder / "none") / "command.log"), **currents[k]}) for k in range(1, samples + 1)
+        ]
         table[freq] = rows
     return corner, commit, table
+
+
+def sweep_folders(folder, corner, freq):
+    """{sample (0 for nominal): run folder} of the mid-code sweeps at freq.
+
+    signoff names a run by its corner and the params that the rows and --at set, here code and
+    stress as well as the frequency, and adds the sample at the end.
+    """
+    name = re.compile(rf"{corner}(_code_8(\.0)?)?_freq_{re.escape(f'{freq:.1f}')}(_stress_0(\.0)?)?(_sample_(\d+))?")
+    found = {}
+    for path in sorted(folder.iterdir()) if folder.is_dir() else []:
+        match = name.fullmatch(path.name)
+        if match:
+            found[int(match.group(6) or 0)] = path
+    return found
 
 
 def cell(figures, key):
