@@ -680,3 +680,9 @@ this project that covers it. Where that run has not been made yet, the row says 
      - Recorded. The main base reads 33.4 dB in that case in both designs, so the change
        does not move the row's worst case.
      - Design notes, "Every DAC code a mode".
+   * - G1
+     - The datasheet left out the reference generator behind its ripple figures, the
+       model's table levels and the drive range of its driven figures.
+     - minor
+     - Each is stated where it is read.
+     - Reading the datasheet and README.

@@ -38,8 +38,8 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, one a file, with 
 | in_main, in_aux | input | RF inputs, 50 ohm, DC-blocked by their transformers, in_aux 90 degrees behind in_main |
 | out | output | RF output into 50 ohm, DC at ground |
 | vcc, gnd | supply | 2.375 to 2.625 V, gnd is also the substrate |
-| iref_main | input | 400 uA sourced into the pin |
-| iref_aux | input | 60 uA sourced into the pin |
+| iref_main | input | 400 uA sourced into the pin. The ripple figures include the benches' reference generator, a 1:1 hv PMOS mirror on vcc (0.4 um of width per uA, L 0.5 um). A generator whose current follows vcc more closely lowers them, and can take them under 40 dB. |
+| iref_aux | input | 60 uA sourced into the pin. The ripple figures include the benches' reference generator, a 1:1 hv PMOS mirror on vcc (0.4 um of width per uA, L 0.5 um). A generator whose current follows vcc more closely lowers them, and can take them under 40 dB. |
 | code3..code0 | input | Static auxiliary bias code, 0 or vdig (1.08 to 1.32 V), mid code 8 |
 
 ## Results
@@ -87,7 +87,7 @@ The datasheet (`doc/datasheet.md`) gives every figure per corner, the band edges
 | Peak collector-base voltage of any npn13G2 at 28 GHz, DAC code 15, at the first pre-scan level compressed 1 dB held 10 ns (at or above its value at P1dB) | at most 3.8 | 2.4121 | V | tt code=15 freq=28000000000.0 stress=1 | 1.8617 | 2.4121 | met on the schematic |
 | AM-PM of the real-number model from 10 dB back-off to its own P1dB, 28 GHz, typical | at most 3 | 1.9423 | deg | tt | 1.9423 | 1.9423 | met on the schematic |
 
-Every AM-PM figure comes from the converged sweep (qco = 0, trapezoidal integration at 0.75 ps, "Transient settings" below). The rows at DAC codes 0 and 15 run the ripple, stability and loop benches as mid code does. Their peak Vcb comes from stress runs of the compression bench (`stress = 1`), which hold the first pre-scan level compressed 1 dB for as long as a sweep level, and so bound the value at P1dB from above (design notes, "Code rows on a stress run"). Every compression run also kicks each sweep level and searches the output for tones that are no harmonic of the drive (row `driven_spur`), and prints K at each branch's average current at P1dB at 28 GHz (design notes, "Stability under drive"). The auxiliary offset network (`aux_offset`) holds AM-PM at 3 degrees or less at 26.5, 28 and 29.5 GHz at every sign-off corner, with the sources at -90 degrees and equal power: the worst case is tt at 26.5 GHz (2.55 degrees), where ss_hot at 29.5 GHz read 3.54 before the network (design notes, "An auxiliary offset that follows frequency"). The capacitor crossings, where the capacitor corner does not pair with the transistor corner as in the sign-off corners, are not held: the crossing runs (`doc/crossings.md`) read up to 5.90 degrees, and the datasheet lists them as open cases. The stretch row ampm_1deg (1.87 degrees at tt) gates nothing, and the stretch row evm (0.84 %, model) is met. The CPU record of the whole run is in `doc/cpu.md`, the crossing corners in `doc/crossings.md`, the offset map in `doc/offset_map.md`, and every design step with its figures in `doc/design_notes.md`.
+The ripple figures include the benches' reference generator, a 1:1 hv PMOS mirror on vcc (0.4 um of width per uA, L 0.5 um). A generator whose current follows vcc more closely lowers them, and can take them under 40 dB. Every AM-PM figure comes from the converged sweep (qco = 0, trapezoidal integration at 0.75 ps, "Transient settings" below). The rows at DAC codes 0 and 15 run the ripple, stability and loop benches as mid code does. Their peak Vcb comes from stress runs of the compression bench (`stress = 1`), which hold the first pre-scan level compressed 1 dB for as long as a sweep level, and so bound the value at P1dB from above (design notes, "Code rows on a stress run"). Every compression run also kicks each sweep level and searches the output for tones that are no harmonic of the drive (row `driven_spur`), and prints K at each branch's average current at P1dB at 28 GHz (design notes, "Stability under drive"). The auxiliary offset network (`aux_offset`) holds AM-PM at 3 degrees or less at 26.5, 28 and 29.5 GHz at every sign-off corner, with the sources at -90 degrees and equal power: the worst case is tt at 26.5 GHz (2.55 degrees), where ss_hot at 29.5 GHz read 3.54 before the network (design notes, "An auxiliary offset that follows frequency"). The capacitor crossings, where the capacitor corner does not pair with the transistor corner as in the sign-off corners, are not held: the crossing runs (`doc/crossings.md`) read up to 5.90 degrees, and the datasheet lists them as open cases. The stretch row ampm_1deg (1.87 degrees at tt) gates nothing, and the stretch row evm (0.84 %, model) is met. The CPU record of the whole run is in `doc/cpu.md`, the crossing corners in `doc/crossings.md`, the offset map in `doc/offset_map.md`, and every design step with its figures in `doc/design_notes.md`.
 
 ## Use
 

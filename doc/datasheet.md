@@ -20,8 +20,8 @@ Anistak is a 28 GHz dual-input power amplifier hard macro in IHP SG13G2, one per
 | in_main, in_aux | input | RF inputs, 50 ohm, DC-blocked by their transformers. Drive both with equal available power, in_aux 90 degrees behind in_main |
 | out | output | RF output into 50 ohm, DC at ground |
 | vcc, gnd | supply | 2.375 to 2.625 V through the package's bond wire, gnd is also the substrate |
-| iref_main | input | 400 uA sourced into the pin by the chip's bias generator |
-| iref_aux | input | 60 uA sourced into the pin, the DAC's reference (the DAC gives (code + 4)/8 of it) |
+| iref_main | input | 400 uA sourced into the pin by the chip's bias generator. The ripple figures include the benches' reference generator, a 1:1 hv PMOS mirror on vcc (0.4 um of width per uA, L 0.5 um). A generator whose current follows vcc more closely lowers them, and can take them under 40 dB. |
+| iref_aux | input | 60 uA sourced into the pin, the DAC's reference (the DAC gives (code + 4)/8 of it). The ripple figures include the benches' reference generator, a 1:1 hv PMOS mirror on vcc (0.4 um of width per uA, L 0.5 um). A generator whose current follows vcc more closely lowers them, and can take them under 40 dB. |
 | code3..code0 | input | Static auxiliary bias code, 0 or vdig (1.08 to 1.32 V). Mid code is 8 |
 
 ## Operating conditions
@@ -34,6 +34,7 @@ Anistak is a 28 GHz dual-input power amplifier hard macro in IHP SG13G2, one per
 | Reference pins | at least 0.35 V below vcc |
 | Code pin high level vdig | 1.08 to 1.32 V |
 | Input phase offset | in_aux 90 degrees behind in_main |
+| Input drive | up to 1.5 dB past the corner's input P1dB (the compression sweep's top level) |
 
 The sign-off corners are tt (2.5 V, 27 C), ss_hot (2.375 V, 85 C, slow transistors and worst-case passives), ss_cold (2.375 V, -40 C) and ff_cold (2.625 V, -40 C, fast transistors and best-case passives).
 
@@ -50,7 +51,7 @@ The sign-off corners are tt (2.5 V, 27 C), ss_hot (2.375 V, 85 C, slow transisto
 
 The model takes the drive per input p = (|a_main|^2 + |a_aux|^2)/2 and the phase offset theta = arg(a_aux conj(a_main)). It looks up gain G(p, theta) and phase Phi(p, theta) in AM-AM and AM-PM tables by bilinear interpolation, adds a linear supply-pushing term to each, and returns b = sqrt(G (|a_main|^2 + |a_aux|^2)) exp(j (arg a_main + Phi)). Gain is output power over both inputs' available powers summed, as in the compression figures. Below the lowest table level the lowest level's gain and phase hold, and above the top level its output power and phase hold.
 
-The tables come from `anistak_tables.svh`, which the model bench of the sign-off writes for each corner from one characterisation run of the transistors (extracted drawn cells, schematic passives): eight drive levels from 30 dB below the input P1dB to 1.5 dB above it, the auxiliary phase at -100, -90 and -80 degrees inside each level, and a 0.1 V supply step at three levels. No table is committed, because each one belongs to its corner and run. `measure/model.py` writes the tables, builds the model with its file testbench under Verilator and runs it on envelope files.
+The tables come from `anistak_tables.svh`, which the model bench of the sign-off writes for each corner from one characterisation run of the transistors (extracted drawn cells, schematic passives): eight drive levels, at 30, 20, 12, 6, 3 and 1 dB below the input P1dB, at it and 1.5 dB above it, the auxiliary phase at -100, -90 and -80 degrees inside each level, and a 0.1 V supply step at three levels. No table is committed, because each one belongs to its corner and run. `measure/model.py` writes the tables, builds the model with its file testbench under Verilator and runs it on envelope files.
 
 ## Results
 
@@ -73,7 +74,7 @@ Every figure below comes from the whole sign-off run of `.ci/run` on commit c775
 | Auxiliary quiescent current at mid code (mA) | 0.806 | 0.796 | 0.774 | 0.811 | 0.7 to 0.9 (project) | extracted |
 | Main-to-auxiliary quiescent ratio, spread of 30 mismatch samples (sigma/mean) | 0.125 |  |  |  | 0.15 or less | extracted |
 | Main quiescent current, spread of 30 mismatch samples (sigma/mean) | 0.105 |  |  |  | 0.05 or less (project), not met | extracted |
-| Ripple attenuation, vcc to either common-emitter base, 1 kHz to 100 MHz, codes 0, 8, 15 (dB) | 44.3, 44.3, 44.3 | 43.3, 43.3, 43.3 | 45.7, 45.7, 45.4 | 46.7, 46.7, 46.7 | 40 or more (code 8 binding, codes 0 and 15 project) | extracted |
+| Ripple attenuation, vcc to either common-emitter base, 1 kHz to 100 MHz, codes 0, 8, 15 (dB). The ripple figures include the benches' reference generator, a 1:1 hv PMOS mirror on vcc (0.4 um of width per uA, L 0.5 um). A generator whose current follows vcc more closely lowers them, and can take them under 40 dB. | 44.3, 44.3, 44.3 | 43.3, 43.3, 43.3 | 45.7, 45.7, 45.4 | 46.7, 46.7, 46.7 | 40 or more (code 8 binding, codes 0 and 15 project) | extracted |
 | Rollett K, 1 to 60 GHz, least, codes 0, 8, 15 | 1.63, 1.62, 1.62 | 2.25, 2.26, 2.26 | 1.79, 1.80, 1.79 | 1.08, 1.07, 1.06 | above 1 (code 8 binding, codes 0 and 15 project) | extracted |
 | Rollett K, 60 to 200 GHz, least | 16.9 | 25.7 | 19.0 | 11.0 | | extracted |
 | Rollett \|delta\|, 1 to 60 GHz, greatest (at 1 GHz, auxiliary input), every code | 0.99997 | 0.99996 | 0.99996 | 0.99997 | below 1 | extracted |
@@ -179,7 +180,7 @@ The same runs bias the whole PA at each branch's average current at P1dB (28 GHz
 | ss_cold | 31.6 | 21.6 | 1.37 | 19.9 | 0.99996 |
 | ff_cold | 17.4 | 9.6 | 0.81 | 20.8 | 1.064 |
 
-At ff_cold K falls under 1 near 21 GHz at these currents. The stage reaches that bias only as an average over a period, so K there is a small-signal picture of a large-signal state and proves nothing either way. It does mean that a source or load far from 50 ohm near 21 GHz could make a driven stage at ff_cold oscillate, which no bench here has tried. With the 50 ohm ports of the benches the driven transient shows nothing above -79 dBc at that corner and 28 GHz.
+At ff_cold K falls under 1 near 21 GHz at these currents. The stage reaches that bias only as an average over a period, so K there is a small-signal picture of a large-signal state and proves nothing either way. It does mean that a source or load far from 50 ohm near 21 GHz could make a driven stage at ff_cold oscillate, which no bench here has tried. With the 50 ohm ports of the benches the driven transient shows nothing above -79 dBc at that corner and 28 GHz, up to 1.5 dB past P1dB. Driven far past P1dB at ff_cold, the output divides, with a strong tone at 3f/2.
 
 ## Curves
 
@@ -256,3 +257,4 @@ The design review (`doc/design_review.rst`) keeps every case with its status. Th
 - AM-PM is read from eight sampled levels, and a phase peak between two of them is read low (Q1).
 - AM-PM is not held over mismatch at 26.5 GHz: on the circuits before the DAC change half of 20 samples at tt read above 3 degrees (worst 4.93), because AM-PM follows the main quiescent current, which the kit's HBT mismatch spreads by 8.8 % there and 10.5 % on today's draws (Y7, design notes "Main bias over mismatch"). Holding it needs a main bias that spreads less than the 25 mW of quiescent power allows with this mirror, and more room at 26.5 GHz.
 - Rollett K with each branch biased at its average current at P1dB falls to 0.81 near 21 GHz at ff_cold ("Under drive"). With 50 ohm ports the driven transient shows no tone, but no bench has driven the PA from other impedances (C4).
+- The figures cover drive up to 1.5 dB past the corner's input P1dB (the compression sweep's top level). Driven far past P1dB at ff_cold, the output divides, with a strong tone at 3f/2. The input P1dB of ff_cold lies about 10 dB under that of ss_hot (results above), so a drive set for the input P1dB of ss_hot overdrives ff_cold by that much ("Under drive").
