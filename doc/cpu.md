@@ -2,6 +2,18 @@
 
 Each figure below comes from the whole `.ci/run` in a fresh clone beside `../shared` with an empty HOME and CI=true, on one 8-core machine, with nothing else running on the machine (`/usr/bin/time -v` around the whole script). eca9a75 is the last commit before the offset map and the auxiliary offset network. 0e95e4b holds the network (its circuits are those of 08b37d9). c22b1a0 and d731b3c add the main-current spread row on the quiescent bench's existing samples and move the planted fault `offset_on_main_input` from the model bench to the `base_phase` bench, and they run the same benches (d731b3c changes only the attempt records that the row names and the mismatch target, which CI does not run).
 
+## Documents only
+
+Three runs of 2026-12-22, alone on the same machine, in this order, the first of them started on a machine that had just booted. cb3c230 is the last commit before the datasheet's statements on the ripple figures' reference generator, the model's table levels and the drive range. b47d6fd holds them and changes no circuit, bench, configuration or test, so both commits run the same CI.
+
+| Order | Commit | Wall (min) | User CPU (min) | System CPU (min) | CPU (min) | Verdicts |
+|---|---|---|---|---|---|---|
+| 9 | b47d6fd | 24.7 | 182.4 | 2.4 | 184.8 | anistak SIGNOFF OPEN (iq_main_spread pending), four cells SIGNOFF PASS, 364 tests passed |
+| 10 | cb3c230 | 19.4 | 144.5 | 1.9 | 146.4 | as run 9 |
+| 11 | b47d6fd | 18.0 | 134.4 | 1.8 | 136.2 | as run 9 |
+
+The same CI took 184.8 and 136.2 CPU-min, so this pair reads 1.26 as runs 9 and 10 and 0.93 as runs 10 and 11, with nothing in the project changed. Both pairs in this record whose first run was the first after a boot (runs 7 and 8 as well) read their first run highest, so part of the 1.28 of runs 7 and 8 may be the machine and not the work. That was not tested further.
+
 ## Every DAC code a mode
 
 Three more runs of 2026-12-22, alone on the same machine, in this order. ec4bf05 is the last commit before this work (its circuits and benches are those of d731b3c, run 5 below). c775f08 holds the DAC's four-LSB offset, the auxiliary mirror at ratio 9, the divider at 0.87, the code rows, the stress runs, the kicks and spur search and the K at the driven currents.
