@@ -12,7 +12,7 @@ Three runs of 2026-12-22, alone on the same machine, in this order, the first of
 | 10 | cb3c230 | 19.4 | 144.5 | 1.9 | 146.4 | as run 9 |
 | 11 | b47d6fd | 18.0 | 134.4 | 1.8 | 136.2 | as run 9 |
 
-The same CI took 184.8 and 136.2 CPU-min, so this pair reads 1.26 as runs 9 and 10 and 0.93 as runs 10 and 11, with nothing in the project changed. Both pairs in this record whose first run was the first after a boot (runs 7 and 8 as well) read their first run highest, so part of the 1.28 of runs 7 and 8 may be the machine and not the work. That was not tested further.
+The same CI took 184.8 and 136.2 CPU-min, so this pair reads 1.26 as runs 9 and 10 and 0.93 as runs 10 and 11, with nothing in the project changed. In runs 7 and 8 the first run of the pair read highest as well, so part of their 1.28 may be the machine and not the work. Whether run 7 was also the first after a boot is not recorded, and that was not tested further.
 
 ## Every DAC code a mode
 
