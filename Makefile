@@ -6,7 +6,7 @@ CONFIG := signoff/anistak.toml
 .PHONY: deps test tt model signoff combiner-z qco-artefact layout layout-pictures crossings band offset-map mismatch trim evm-long datasheet
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest klayout
 
 test: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

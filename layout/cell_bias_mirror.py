@@ -25,7 +25,11 @@ METAL2_LABEL = (10, 25)
 NPN_PITCH = 6.7
 NPN_HALF = 3.35
 NPN_STRIP_VIA_Y = 1.135
-NPN_DROP_Y = 1.02
+# Metal2 strips to the collector and base stop 0.24 um (rule Mn.e: beside a line wider than 0.39 um
+# over a run of more than 1.0 um) from the emitter's 1.85 um wide Metal2 pad, 0.785 um from the centre
+NPN_EMITTER_PAD_Y = 0.785
+WIDE_METAL2_SPACE = 0.24
+NPN_DROP_Y = NPN_EMITTER_PAD_Y + WIDE_METAL2_SPACE
 NPN_SHORT_Y = 1.25
 NPN_METAL_HALF = 0.925
 NPN_MIRRORED_STRIP_Y = 1.01

@@ -98,7 +98,7 @@ Two commands do all the set-up and runs on a fresh machine, from the project's r
 
 `make signoff` runs the sign-off of the whole PA, and `make model` the model bench at typical. CI (`.ci/run`) also draws the cells and signs off each drawn cell's own configuration. `make layout` draws the four cells into `build/gds/`, `make layout-pictures` remakes the pictures below, `make crossings` runs each block's shortest bench at the crossing corners, and the compression sweep at both band edges at the capacitor crossings, and writes `doc/crossings.md`, `make offset-map` runs the compression sweep with the auxiliary source's phase and drive moved at every corner and band edge and writes `doc/offset_map.md` (design notes, "An auxiliary offset that follows frequency"), `make mismatch` runs the compression sweep on 20 fixed-seed mismatch samples at typical at 26.5, 28 and 29.5 GHz and on 10 at ss_hot and 29.5 GHz, with the quiescent bench on the same seeds, and writes `doc/mismatch.md` (design notes, "Main bias over mismatch"), `make trim` runs the compression sweep at DAC codes 0, 4, 8, 12 and 15 at 28 GHz at every corner and at both band edges at tt, picks the code of least AM-PM for each case, runs the model bench at the code picked at tt and 28 GHz, and writes `doc/trim.md`, `make combiner-z` prints the combiner's Z matrix against the auxiliary current ratio, and `make qco-artefact` shows the simulator's epi-charge artefact on one npn13G2 (design notes, "AM-PM against the simulator's time step"). For the datasheet, `make band` runs the compression sweep at seven frequencies across n257 at typical (into `build/band`), `make evm-long RUN=...` runs a 56-symbol OFDM record through the model that a sign-off run characterised at typical, and `make datasheet RUN=... BAND_RUN=...` draws the datasheet's plots from those runs' files (it installs matplotlib).
 
-The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, Verilator 5 for the real-number model, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `.ci/run` installs make and Verilator from the distribution where they are missing. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
+The project needs the sign-off command `signoff` installed on the machine, with ngspice 45, Verilator 5 for the real-number model, the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the klayout module (`$PYTHON_EXE`, else `python3`; `.ci/run` installs the klayout package where it is missing) to draw the cells. `.ci/run` installs make, patch and Verilator from the distribution where they are missing. `signoff` runs every bench at the corners of `signoff/anistak.limits.toml` and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. What is not met yet stands in `signoff/pending` with its reason.
 
 ## Transient settings
 
@@ -112,7 +112,7 @@ Three circuit faults are planted as patches that signoff applies to a copy. `tes
 
 ## Drawn cells
 
-The branch, both mirrors and the DAC are drawn with the kit's PCells by `layout/draw.py`, and CI draws them from source before the sign-off. Each has its own configuration of kind analog (`signoff/branch.toml`, `bias_mirror.toml`, `bias_mirror_aux.toml`, `aux_dac.toml`) with zero DRC errors, an LVS match and rows simulated on its extracted netlist at the four corners, and the sign-off of the whole PA simulates the same extracted netlists. The transformers, coils, divider, input networks and decoupling stay on the schematic. The layout fault (`tests/faults/bias_mirror_base_via.patch`, a Via1 row left out on the main mirror's reference bases) is caught by LVS.
+The branch, both mirrors and the DAC are drawn with the kit's PCells by `layout/draw.py`, and CI draws them from source before the sign-off. Each has its own configuration of kind analog (`signoff/branch.toml`, `bias_mirror.toml`, `bias_mirror_aux.toml`, `aux_dac.toml`) with zero DRC errors, an LVS match and rows simulated on its extracted netlist at the four corners, and the sign-off of the whole PA simulates the same extracted netlists. The transformers, coils, divider, input networks and decoupling stay on the schematic. The layout fault (`tests/faults/bias_mirror_base_via.patch`, a Via1 row left out on the main mirror's reference bases) is caught by LVS. signoff's drc shows no pair of the kit's rule Mn.e (0.24 um of space beside a Metal2 to Metal5 line wider than 0.39 um, over a run of more than 1.0 um), even where one is drawn, so `tests/test_layout_spacing.py` checks that rule on the four drawn cells, and finds each pair of a planted 0.235 um gap beside the mirrors' emitter pads (`tests/cases/wide_metal_space_gap.patch`).
 
 | Cell | Size (um) | Area (um2) | Row of its own configuration |
 |---|---|---|---|
@@ -135,6 +135,6 @@ The branch, both mirrors and the DAC are drawn with the kit's PCells by `layout/
 | benches/ | ngspice testbenches, the shared fixture, the stepped sweep and characterisation decks, and the compression and model bench scripts |
 | model/ | the real-number SystemVerilog model and its file testbench |
 | measure/ | Python measurement code (DFT phase and amplitude, compression figures, tones that are no harmonic of the drive, loop gain, K and delta, ringing, model tables and Verilator runs, OFDM record and EVM) |
-| tests/ | pytest tests of measure/ and the bench schedules, inputs in tests/cases/, the planted layout and circuit faults in tests/faults/ |
+| tests/ | pytest tests of measure/, the bench schedules and rule Mn.e on the drawn cells, inputs in tests/cases/, the planted layout and circuit faults in tests/faults/ |
 | signoff/ | the configurations of the whole PA and of each drawn cell, their shared corners and the crossing corners in signoff/include/, the locked limits and the pending list |
 | doc/ | datasheet and its plot script, design review, design notes, crossing runs, CPU record and the layout pictures |

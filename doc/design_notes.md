@@ -620,3 +620,7 @@ signoff writes every param of a row's `at` into the run's header as a `.param`, 
 ## An AC run after the kick transient
 
 The base network's impedance was first measured in the `cas_kick` deck, by an AC run after its transient. ngspice then failed the AC run's operating point at tt (timestep too small), though the transient before it had run. The impedance now has its own small bench, `cas_base`, with the divider and the base wire alone.
+
+## Metal2 beside the npn13G2 emitter pad
+
+The npn13G2 PCell (Nx=1) puts its emitter on a Metal2 pad 1.85 um wide that reaches 0.785 um from the device's centre on the base side (0.77 um on the collector side). Rule Mn.e asks 0.24 um of Metal2 space beside a line wider than 0.39 um over a run of more than 1.0 um, and the mirrors' collector and base strips are as wide as the pad, so each strip stops 1.025 um from the centre (`NPN_DROP_Y` in `layout/cell_bias_mirror.py`); the strip's Via1 row still sits 0.015 um inside it. signoff's drc shows no Mn.e pair, so `tests/test_layout_spacing.py` checks the rule on every drawn cell.
