@@ -2,6 +2,17 @@
 
 Each figure below comes from the whole `.ci/run` in a fresh clone beside `../shared` with an empty HOME and CI=true, on one 8-core machine, with nothing else running on the machine (`/usr/bin/time -v` around the whole script). eca9a75 is the last commit before the offset map and the auxiliary offset network. 0e95e4b holds the network (its circuits are those of 08b37d9). c22b1a0 and d731b3c add the main-current spread row on the quiescent bench's existing samples and move the planted fault `offset_on_main_input` from the model bench to the `base_phase` bench, and they run the same benches (d731b3c changes only the attempt records that the row names and the mismatch target, which CI does not run).
 
+## Metal2 spacing in the mirrors
+
+Two runs of 2026-12-24, alone on one 8-core machine, in this order. c1c0272 is the last commit before the mirrors' Metal2 strips moved to 0.24 um from the emitter pads; 6e02b71 holds that move and `tests/test_layout_spacing.py` (six more tests, about 3 s on one core).
+
+| Order | Commit | Wall (min) | User CPU (min) | System CPU (min) | CPU (min) | Verdicts |
+|---|---|---|---|---|---|---|
+| 12 | 6e02b71 | 11.2 | 82.9 | 1.4 | 84.3 | anistak SIGNOFF OPEN (iq_main_spread pending), four cells SIGNOFF PASS, 370 tests passed |
+| 13 | c1c0272 | 11.8 | 88.9 | 1.4 | 90.3 | anistak SIGNOFF OPEN (iq_main_spread pending), four cells SIGNOFF PASS, 364 tests passed |
+
+6e02b71 took 0.93 times the CPU of c1c0272. Both runs took about 62 % of the CPU that the same CI took in runs 9 to 11, so this machine or its load differs from that of 2026-12-22, and figures of different days are not compared.
+
 ## Documents only
 
 Three runs of 2026-12-22, alone on the same machine, in this order, the first of them started on a machine that had just booted. cb3c230 is the last commit before the datasheet's statements on the ripple figures' reference generator, the model's table levels and the drive range. b47d6fd holds them and changes no circuit, bench, configuration or test, so both commits run the same CI.
