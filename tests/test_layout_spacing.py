@@ -16,7 +16,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 
-CELLS = ["branch", "bias_mirror", "bias_mirror_aux", "aux_dac"]
 METALS = {"Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
 SPACE = 0.24
 WIDE = 0.39
@@ -49,16 +48,12 @@ def wide_metal_pairs(gds):
     return pairs
 
 
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    draw(ROOT, folder, CELLS)
-    return folder
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_drawn_cell_keeps_wide_metal_space(drawn, cell):
-    assert wide_metal_pairs(drawn / f"{cell}.gds") == {}
+def test_drawn_cells_keep_wide_metal_space(tmp_path):
+    # draw.py with no cell named draws every cell it knows
+    draw(ROOT, tmp_path, [])
+    cells = sorted(tmp_path.glob("*.gds"))
+    assert cells, "draw.py wrote no GDS"
+    assert {gds.stem: wide_metal_pairs(gds) for gds in cells} == {gds.stem: {} for gds in cells}
 
 
 PLANTED = {
