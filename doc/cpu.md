@@ -4,14 +4,16 @@ Each figure below comes from the whole `.ci/run` in a fresh clone beside `../sha
 
 ## Metal2 spacing in the mirrors
 
-Two runs of 2026-12-24, alone on one 8-core machine, in this order. c1c0272 is the last commit before the mirrors' Metal2 strips moved to 0.24 um from the emitter pads; 6e02b71 holds that move and `tests/test_layout_spacing.py` (six more tests, about 3 s on one core).
+Four runs of 2026-12-24, alone on one 8-core machine, in this order. c1c0272 is the last commit before the mirrors' Metal2 strips moved to 0.24 um from the emitter pads; 6e02b71 holds that move and `tests/test_layout_spacing.py` (six more tests, about 3 s on one core).
 
 | Order | Commit | Wall (min) | User CPU (min) | System CPU (min) | CPU (min) | Verdicts |
 |---|---|---|---|---|---|---|
 | 12 | 6e02b71 | 11.2 | 82.9 | 1.4 | 84.3 | anistak SIGNOFF OPEN (iq_main_spread pending), four cells SIGNOFF PASS, 370 tests passed |
 | 13 | c1c0272 | 11.8 | 88.9 | 1.4 | 90.3 | anistak SIGNOFF OPEN (iq_main_spread pending), four cells SIGNOFF PASS, 364 tests passed |
+| 14 | 2ea48fb | 11.0 | 80.3 | 1.2 | 81.5 | anistak SIGNOFF OPEN (iq_main_spread pending), four cells SIGNOFF PASS, 367 tests passed |
+| 15 | c1c0272 | 11.2 | 82.8 | 1.3 | 84.0 | as run 13 |
 
-6e02b71 took 0.93 times the CPU of c1c0272. Both runs took about 62 % of the CPU that the same CI took in runs 9 to 11, so this machine or its load differs from that of 2026-12-22, and figures of different days are not compared.
+Runs 14 and 15 followed runs 12 and 13 on the same machine, with one `make tt` run alone between them. 2ea48fb checks the same rule with three tests in place of six and changes nothing else that CI runs. 6e02b71 took 0.93 times the CPU of c1c0272 (runs 12 and 13), and 2ea48fb 0.97 times (runs 14 and 15). c1c0272 changes only documents after b47d6fd, so it runs the CI of runs 9 to 11, and it took 84.0 and 90.3 CPU-min here against 136.2 to 184.8 there, so this machine or its load differs from that of 2026-12-22, and figures of different days are not compared.
 
 ## Documents only
 
